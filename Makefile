@@ -1,0 +1,69 @@
+# ============================================================================
+# Makefile    Views, tests and sign-off of ossa-sizer
+# ============================================================================
+
+export PDK            := ihp-sg13g2
+export PDK_ROOT       ?= /opt/pdk
+export KLAYOUT_PATH   := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+export OMP_NUM_THREADS := 1
+
+XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+TCLSH     := tclsh
+KLAYOUT   := klayout
+
+BLOCKS    := lna
+
+# xschem exits without a netlist where HOME has no .xschem folder, and runs
+# that start together need the undo buffer in memory.
+XSCHEM     = mkdir -p "$$HOME/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
+XSCHEM_TCL = set undo_type memory; source lib/ossa/sizes.tcl
+
+.PHONY: all netlist sizes-json gds test signoff clean
+
+all: netlist gds
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+netlist: build/netlist/lna.spice build/bench/lna_rf.spice
+
+build/netlist/lna.spice: design/lna/lna.sch design/lna/sizes.tcl lib/ossa/sizes.tcl
+	mkdir -p $(@D)
+	$(XSCHEM) --tcl '$(XSCHEM_TCL); set top_is_subckt 1; ossa::sizes::use design/lna/sizes.tcl' -o $(@D) -N $(@F) $<
+	test -s $@
+
+build/bench/lna_%.spice: design/lna/tb_%.sch design/lna/lna.sym
+	mkdir -p $(@D)
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	test -s $@
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+sizes-json: build/sizes/lna.json
+
+build/sizes/%.json: design/%/sizes.tcl lib/ossa/sizes.tcl bin/ossa
+	mkdir -p $(@D)
+	$(TCLSH) bin/ossa sizes $< > $@.tmp && mv $@.tmp $@
+
+gds: build/gds/lna.gds
+
+build/gds/lna.gds: layout/lna.py build/sizes/lna.json $(wildcard layout/*.py)
+	mkdir -p $(@D)
+	$(KLAYOUT) -zz -r layout/lna.py -rd sizes=build/sizes/lna.json -rd output=$@
+	test -s $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: netlist
+	$(TCLSH) tests/all.tcl
+
+signoff: netlist gds
+	signoff run signoff/lna.toml
+
+clean:
+	rm -rf build

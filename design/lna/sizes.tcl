@@ -1,0 +1,40 @@
+# ============================================================================
+# sizes.tcl    Device sizes of the wideband LNA
+# ============================================================================
+# These are first sizes, chosen from ngspice operating points and
+# small-signal runs at the three corners of the specification, to the power
+# budget of the architecture, section 2.3. The sizer replaces them. Widths
+# and lengths are in um, w of a MOS device is its total width over ng
+# fingers, and count repeats a capacitor as separate instances.
+
+set sizes {
+    M1    {model sg13_lv_pmos  w 104.0  l 0.13  ng 20}
+    M2    {model sg13_lv_nmos  w 103.0  l 0.13  ng 20}
+    M3    {model sg13_lv_pmos  w  18.4  l 0.13  ng  4}
+    M4    {model sg13_lv_nmos  w  26.5  l 0.13  ng  5}
+    M5    {model sg13_lv_nmos  w  30.0  l 0.13  ng  6}
+    M6    {model sg13_lv_nmos  w   6.0  l 0.13  ng  2}
+    M7    {model sg13_lv_pmos  w  10.0  l 0.13  ng  2}
+    M8    {model sg13_lv_nmos  w   1.0  l 0.13  ng  1}
+    M9    {model sg13_lv_pmos  w   1.0  l 0.13  ng  1}
+    M10   {model sg13_lv_nmos  w   0.5  l 0.13  ng  1}
+
+    R1    {model rppd          w   1.0  l  1.17  b 0}
+    R2    {model rppd          w   0.5  l  6.55  b 0}
+    RD    {model rppd          w   1.0  l  1.06  b 0}
+    RREF  {model rppd          w   0.5  l  3.83  b 0}
+    RB1   {model rppd          w   0.5  l  2.27  b 0}
+    RB2   {model rppd          w   0.5  l  4.52  b 0}
+    RB3   {model rppd          w   0.5  l  7.39  b 0}
+    RB4   {model rppd          w   0.5  l 29.17  b 0}
+    RB5   {model rppd          w   0.5  l 22.68  b 0}
+
+    C1    {model cap_cmim      w  50.6  l 50.6  count 1}
+    C2    {model cap_cmim      w  40.3  l 40.3  count 1}
+    C3    {model cap_cmim      w  60.0  l 60.0  count 1}
+    C4    {model cap_cmim      w  29.1  l 29.1  count 1}
+    C5    {model cap_cmim      w  16.3  l 16.3  count 1}
+    C6    {model cap_cmim      w  16.8  l 16.8  count 1}
+    C7    {model cap_cmim      w  50.0  l 50.0  count 2}
+    C8    {model cap_cmim      w  30.0  l 30.0  count 1}
+}

@@ -1,0 +1,13 @@
+# ============================================================================
+# pkgIndex.tcl    Package index of the ossa sizer
+# ============================================================================
+
+package ifneeded ossa 0.1 [list apply {{dir} {
+    foreach file {
+        sizes.tcl
+        rf.tcl
+    } {
+        uplevel #0 [list source [file join $dir $file]]
+    }
+    package provide ossa 0.1
+}} $dir]
