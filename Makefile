@@ -19,6 +19,7 @@ XSCHEM     = mkdir -p "$$HOME/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC
 XSCHEM_TCL = set undo_type memory; source lib/ossa/sizes.tcl
 
 .PHONY: all netlist sizes-json gds test signoff clean
+.DELETE_ON_ERROR:
 
 all: netlist gds
 
@@ -32,11 +33,13 @@ build/netlist/lna.spice: design/lna/lna.sch design/lna/sizes.tcl lib/ossa/sizes.
 	mkdir -p $(@D)
 	$(XSCHEM) --tcl '$(XSCHEM_TCL); set top_is_subckt 1; ossa::sizes::use design/lna/sizes.tcl' -o $(@D) -N $(@F) $<
 	test -s $@
+	! grep -q 'IS MISSING' $@
 
 build/bench/lna_%.spice: design/lna/tb_%.sch design/lna/lna.sym
 	mkdir -p $(@D)
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	test -s $@
+	! grep -q 'IS MISSING' $@
 
 # ----------------------------------------------------------------------------
 # Layout

@@ -61,6 +61,37 @@ The Makefile has the targets in the following table.
 | make test | every tcltest suite, ending with a line 'N passed, N failed' |
 | make signoff | `signoff run signoff/lna.toml` after the netlists and the layout |
 
-## 6 Open items
+## 6 Results
+
+The figures below come from `signoff run signoff/lna.toml` at commit 25c7de7, run by `.ci/run` on a clean clone with two cores (taskset -c 0,1). The benches ran on the netlist that Magic extracted from the layout. Sign-off judges each binding row on 40 mismatch samples at the typical corner, and every row held there, as the following table shows.
+
+| row | limit | worst of 40 samples | status |
+|-----|-------|---------------------|--------|
+| s11 | at most -10 dB | -13.12 dB | met |
+| s21 | at least 10.8 dB | 14.46 dB | met |
+| nf | at most 5.88 dB | 4.45 dB | met |
+| power | 2 to 11.7 mW | 8.58 mW | met |
+| k | at least 1 | 46.6 | met |
+| delta | at most 1 | 0.145 | met |
+| s12 | at most -30 dB | -59.70 dB | met |
+| sleep | at most 2 uW | not measured | open, the wake bench is not written yet |
+
+The same run printed the nominal figures of each corner, listed in the following table. Every binding row holds at the two extreme corners too.
+
+| figure | typical | slow_hot | fast_cold |
+|--------|---------|----------|-----------|
+| power_mw | 8.08 | 6.93 | 9.40 |
+| s11_max_db | -13.62 | -13.19 | -13.09 |
+| s21_min_db | 15.01 | 12.24 | 17.52 |
+| s21_peak_db | 23.27 | 21.65 | 24.75 |
+| s12_max_db | -60.03 | -59.22 | -60.92 |
+| k_min | 48.2 | 54.2 | 43.0 |
+| delta_max | 0.136 | 0.149 | 0.136 |
+| nf_max_db | 4.35 | 5.41 | 3.30 |
+| fom | 40.0 | 21.1 | 77.7 |
+
+The layout is 390.40 by 116.30 um (45,404 um2), clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. The whole sign-off run took 77.5 s of wall time on those two cores.
+
+## 7 Open items
 
 signoff/pending lists every row, cell and fault of the plan that is not met or not built yet, each with its reason. CI prints it.
