@@ -164,6 +164,8 @@ if {$skipped} {
 }
 puts $summary
 
-set clean [expr {[llength $suites] && $passed + $failed > 0
+# A skipped test fails the run, because nothing but a listed miss may stand
+# unmet.
+set clean [expr {[llength $suites] && $passed + $failed > 0 && !$skipped
                  && ![llength $unlisted] && ![llength $broken] && ![llength $stale]}]
 exit [expr {$clean ? 0 : 1}]

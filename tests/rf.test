@@ -200,12 +200,12 @@ proc attenuator {} {
     return $points
 }
 
-test rf-pad-synthetic-stability {K and delta of the pad by hand} -body {
+test rf-pad-synthetic-stability {K and delta of the pad against a hand calculation} -body {
     set figures [band_of [attenuator] 0.01]
     list [figure $figures k_min] [figure $figures delta_max]
 } -result {2.1250 0.2500}
 
-test rf-pad-synthetic-noise {noise figure of the pad at 27 C by hand} -body {
+test rf-pad-synthetic-noise {noise figure of the pad at 27 C against a hand calculation} -body {
     figure [band_of [attenuator] 0.01] nf_max_db
 } -result 6.1331
 
@@ -331,7 +331,7 @@ test rf-bench-pad-post {on the flat pad the post script prints the band figures 
 
 # FOM = 10^1.55 * 6.05 / (8.4 * (10^0.4 - 1))
 #     = 35.481 * 6.05 / (8.4 * 1.5119) = 214.66 / 12.700 = 16.903
-test rf-baseline {every figure of the baseline by hand} -body {
+test rf-baseline {every figure of the baseline against a hand calculation} -body {
     set figures [figures_of [baseline]]
     list [dict keys $figures] \
         [figure $figures power_mw] [figure $figures s11_max_db] [figure $figures s21_min_db] \
