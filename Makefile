@@ -53,9 +53,13 @@ build/sizes/%.json: design/%/sizes.tcl lib/ossa/sizes.tcl bin/ossa
 
 gds: build/gds/lna.gds
 
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder and deletes them after loading, so two KLayout runs
+# at once can lose a module. Each run gets a temporary folder of its own.
 build/gds/lna.gds: layout/lna.py build/sizes/lna.json $(wildcard layout/*.py)
 	mkdir -p $(@D)
-	$(KLAYOUT) -zz -r layout/lna.py -rd sizes=build/sizes/lna.json -rd output=$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/lna.py \
+	    -rd sizes=build/sizes/lna.json -rd output=$@; status=$$?; rm -rf "$$scratch"; exit $$status
 	test -s $@
 
 # ----------------------------------------------------------------------------
