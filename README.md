@@ -90,7 +90,7 @@ The same run printed the nominal figures of each corner, listed in the following
 | nf_max_db | 4.35 | 5.41 | 3.30 |
 | fom | 40.0 | 21.1 | 77.7 |
 
-The layout is 390.40 by 116.30 um (45,404 um2), clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. The whole sign-off run took 77.5 s of wall time on those two cores.
+The layout is 390.40 by 116.30 um (45,404 um2), clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. A second `signoff run signoff/lna.toml` in the same clone, alone and on the same two cores, took 77.5 s of wall time.
 
 ## 7 Open items
 
