@@ -72,5 +72,16 @@ test: netlist
 signoff: netlist gds
 	signoff run signoff/lna.toml
 
+# ----------------------------------------------------------------------------
+# Noise budget
+# ----------------------------------------------------------------------------
+
+# The budget reads the folder of the last sign-off and does not run it.
+NOISE_FOLDER ?= build/signoff/lna/spec/rf/slow_hot
+
+.PHONY: noise-budget
+noise-budget:
+	$(TCLSH) doc/noise_budget/noise_budget.tcl $(NOISE_FOLDER)
+
 clean:
 	rm -rf build

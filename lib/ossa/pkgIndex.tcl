@@ -6,6 +6,7 @@ package ifneeded ossa 0.1 [list apply {{dir} {
     foreach file {
         sizes.tcl
         rf.tcl
+        wiring.tcl
     } {
         uplevel #0 [list source [file join $dir $file]]
     }
