@@ -56,6 +56,13 @@ RING_RAIL_GAP = 0.60
 RING_SIDE_GAP = 0.50
 EXIT_REACH    = 1.20
 
+# Rows with a source band split their diffusion at this share of the
+# lowest finger. Sources leave below the split on Metal2 and drains above
+# it, so each Metal1 stripe carries only part of its current.
+SOURCE_SHARE  = 0.50
+SOURCE_STRIPE = 0.30     # M1.b holds 0.18 um beside lines up to 0.3 um
+DRAIN_STRIPE  = 0.24
+
 SG13 = "SG13_dev"
 
 
@@ -282,15 +289,18 @@ def check_finger(name, finger):
         raise ValueError(f"{name}: a finger of {finger} um under 0.3 um must be a multiple of 10 nm")
 
 
-def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=None):
+def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=None, wide_gates=(),
+              source_band=False):
     """One row of MOS islands inside its tap ring, drawn with gates up.
 
     islands is a list of lists of devices {name, ng, finger, gate, drain};
     the devices of one island share their finger width. Sources join the
     ring on the rail side. Gates leave across the top of the ring and
     drains across a side, both on Metal2; gate_reach gives the length of a
-    gate exit past the ring by net. Returns the cell and its ports in the
-    cell's coordinates.
+    gate exit past the ring by net. The exit of a net in wide_gates spans
+    its whole strap. With source_band, the sources also join a Metal2
+    sheet that covers the lower part of the row and the rail side of the
+    ring. Returns the cell and its ports in the cell's coordinates.
     """
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"{name}: no MOS kind {kind}")
@@ -344,7 +354,24 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
     # Sources to the ring
     for xc, net, box in columns:
         if net == rail:
-            rect(cell, "Metal1", box.left, inner.bottom, box.right, box.top)
+            left, right = box.left, box.right
+            if source_band:
+                left, right = xc - SOURCE_STRIPE / 2, xc + SOURCE_STRIPE / 2
+            rect(cell, "Metal1", left, inner.bottom, right, box.top)
+
+    # Source band
+    split = None
+    if source_band:
+        split = snap(SOURCE_SHARE * w_min)
+        if split < 0.6:
+            raise ValueError(f"{name}: fingers of {w_min} um are too short for a source band")
+        # The sheet joins the wide strap to the rail, so M2.f asks 0.6 um
+        # between it and the drain band.
+        sheet_top = split - 0.6
+        rect(cell, "Metal2", x_left, outer.bottom, x_right, sheet_top)
+        for xc, net, box in columns:
+            if net == rail:
+                via_column(cell, "Via1", xc, inner.bottom + 0.05, sheet_top - 0.05)
 
     # Gate straps
     ports = {"gate": {}, "drain": {}, "ring": outer}
@@ -378,7 +405,7 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
         # Gate exit over the ring
         xc = snap((ma + mb) / 2.0)
         ym = w + (STRAP_METAL[0] + STRAP_METAL[1]) / 2.0
-        span = max(VIA, min(mb - ma - 0.1, 1.6))
+        span = max(VIA, mb - ma - 0.1 if net in wide_gates else min(mb - ma - 0.1, 1.6))
         via_row(cell, "Via1", ym, xc - span / 2, xc + span / 2)
         exit_box = rect(cell, "Metal2", xc - span / 2 - 0.05, ym - 0.15, xc + span / 2 + 0.05,
                         outer.top + gate_reach.get(net, EXIT_REACH))
@@ -398,7 +425,8 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
             drains.append(net)
     if drains:
         band_space = 0.3
-        band_low, band_high = -0.3, w_min - 0.1
+        band_low, band_high = (-0.3 if split is None else split), w_min - 0.1
+        stripe = 0.21 if split is None else DRAIN_STRIPE
         height = (band_high - band_low - band_space * (len(drains) - 1)) / len(drains)
         if height < 0.3 - 1e-9:
             raise ValueError(f"{name}: fingers of {w_min} um leave no room for {len(drains)} drain bands")
@@ -411,7 +439,7 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
             rect(cell, "Metal2", xa, ya, xb, yb)
             for xc, dnet, box in columns:
                 if dnet == net:
-                    rect(cell, "Metal1", xc - 0.105, ya, xc + 0.105, yb)
+                    rect(cell, "Metal1", xc - stripe / 2, ya, xc + stripe / 2, yb)
                     via_column(cell, "Via1", xc, ya + 0.05, yb - 0.05)
             edge = outer.left if side == "left" else outer.right
             ports["drain"][net] = db.DBox(min(edge, xa if side == "left" else xb), ya,

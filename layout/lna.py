@@ -27,7 +27,9 @@ PAD       = 0.35     # half the Metal pad of a 2 by 2 via stack
 TRUNK     = 1.5      # gate trunks sit this far under and over y_mid
 CAP_GAP   = 2.0      # Metal5 space between the plates of a capacitor pair
 MIM_EDGE  = 0.6      # Metal5 plate past the MIM
-ENTRY     = CAP_GAP / 2 + MIM_EDGE + 1.2   # input tabs sit this far under y_mid
+ENTRY     = CAP_GAP / 2 + MIM_EDGE + 2.2   # input tabs sit this far under y_mid
+FEED      = 0.7      # half height of a stage gate feed on Metal2 to Metal5
+IN_STACK  = 2.4      # side of the via array from TopMetal1 to a feedback resistor
 HEAD      = 0.78     # body end to via stack centre at a resistor head
 GAP       = 2.0      # space between columns
 MARGIN    = 2.0      # block edge to the first and last shapes
@@ -175,21 +177,24 @@ def strap(net, x1, x2, y):
 groups = {}
 
 
-def group(key, kind, name_list, islands, rail, drain_exit, reach=None):
+def group(key, kind, name_list, islands, rail, drain_exit, reach=None, wide=(), band=False):
     lengths = {sizes[n]["l"] for n in name_list}
     if len(lengths) != 1:
         raise RuntimeError(f"group {key}: {' '.join(name_list)} differ in length")
     cell, ports = draw.mos_group(layout, f"lna_{key}", kind, lengths.pop(),
-                                 islands, rail, drain_exit, reach)
+                                 islands, rail, drain_exit, reach, wide, band)
     groups[key] = (cell, ports)
     return cell, ports
 
 
-reach_trunk = {"GN1": 1.3, "GP1": 1.3, "GN2": 1.3, "GP2": 1.3, "EN": 1.3, "ENB": 1.3}
-group("m1", "pmos", ["M1"], [[device("M1", "GP1", "D1")]], "VDD", {"D1": "right"}, reach_trunk)
-group("m2", "nmos", ["M2"], [[device("M2", "GN1", "D1")]], "VSS", {"D1": "right"}, reach_trunk)
-group("m3", "pmos", ["M3"], [[device("M3", "GP2", "D2")]], "VDD", {"D2": "right"}, reach_trunk)
-group("m4", "nmos", ["M4"], [[device("M4", "GN2", "D2")]], "VSS", {"D2": "right"}, reach_trunk)
+# The gates of stages 1 and 2 leave across their whole strap and reach
+# the far edge of the gate feed, so that their current crosses many cuts.
+reach_trunk = {"EN": 1.3, "ENB": 1.3}
+reach_feed = {net: 1.0 + FEED for net in ("GN1", "GP1", "GN2", "GP2")}
+group("m1", "pmos", ["M1"], [[device("M1", "GP1", "D1")]], "VDD", {"D1": "right"}, reach_feed, {"GP1"}, True)
+group("m2", "nmos", ["M2"], [[device("M2", "GN1", "D1")]], "VSS", {"D1": "right"}, reach_feed, {"GN1"}, True)
+group("m3", "pmos", ["M3"], [[device("M3", "GP2", "D2")]], "VDD", {"D2": "right"}, reach_feed, {"GP2"}, True)
+group("m4", "nmos", ["M4"], [[device("M4", "GN2", "D2")]], "VSS", {"D2": "right"}, reach_feed, {"GN2"}, True)
 
 # The mirror reference M6 sits between the halves of M5 wherever M5 has
 # an even finger count. The three share one diffusion where every part
@@ -205,7 +210,7 @@ if ng5 % 2 == 0:
         cc_islands = [[half], [m6], [dict(half)]]
 else:
     cc_islands = [[device("M5", "G5", "D3")], [m6]]
-group("cc", "nmos", ["M5", "M6"], cc_islands, "VSS", {"D3": "right"}, {"G5": 2.1, "VBN": 0.9})
+group("cc", "nmos", ["M5", "M6"], cc_islands, "VSS", {"D3": "right"}, {"G5": 2.1, "VBN": 0.9}, band=True)
 
 group("m9", "pmos", ["M9"], [[device("M9", "EN", "ENB")]], "VDD", {"ENB": "right"}, reach_trunk)
 group("m10", "nmos", ["M10"], [[device("M10", "EN", "ENB")]], "VSS", {"ENB": "right"}, reach_trunk)
@@ -291,15 +296,16 @@ def stage(pair, upper, lower, res, rbn, rbp, pkey, nkey, gn, gp, d):
     x_tab = x_caps_right + 1.5
     for cap, y, net in ((cl, y_gn, gn), (cu, y_gp, gp)):
         inside(y, 0.4, cap["bottom"], net)
-        draw.rect(top, "Metal5", cap["bottom"].right - 0.5, y - 0.4, x_tab + PAD, y + 0.4)
-        stack(x_tab, y, "Metal3", "Metal5")
+        draw.stack_grid(top, db.DBox(x_tab - FEED, y - FEED, x_tab + FEED, y + FEED), "Metal3", "Metal5")
 
     # Feedback resistor along the input tab, its input head on TopMetal1
     x_in = x_tab + 1.0
     w, l = sizes[res]["w"], sizes[res]["l"]
     r = draw.resistor(top, w, l, sizes[res]["b"], x_in + HEAD, y_in - w / 2, horizontal=True)
-    head_stack(r["heads"][0], "left", "TopMetal1")
-    draw.rect(top, "TopMetal1", cl["top"].right - 0.5, y_in - 1.0, x_in + 0.82, y_in + 1.0)
+    head = r["heads"][0]
+    array = db.DBox(head.left - IN_STACK, y_in - IN_STACK / 2, head.left, y_in + IN_STACK / 2)
+    draw.stack_grid(top, array + head, "Metal1", "TopMetal1", array)
+    draw.rect(top, "TopMetal1", cl["top"].right - 0.5, y_in - IN_STACK / 2, array.right, y_in + IN_STACK / 2)
     x_rr, _ = head_stack(r["heads"][1], "right", "Metal3")
 
     # NMOS gate bias resistor under the trunk
@@ -321,11 +327,16 @@ def stage(pair, upper, lower, res, rbn, rbp, pkey, nkey, gn, gp, d):
     strap("VDD", p["ring"].left, p["ring"].right, p["ring"].top - 0.5)
     extent.extend([n["ring"], p["ring"]])
 
-    # Gate trunks
-    xs = gate_stacks(gn, y_gn, n)
-    hwire(y_gn, x_tab, max(xs))
-    xs = gate_stacks(gp, y_gp, p)
-    hwire(y_gp, x_tab, max(xs))
+    # Gate feeds. Each is doubled on Metal5 from the plate of its coupling
+    # capacitor to the far end of the gate exits, and the exits join it
+    # through full arrays of cuts.
+    for cap, y, net, ports in ((cl, y_gn, gn, n), (cu, y_gp, gp, p)):
+        exits = ports["gate"][net]
+        x_end = max(box.right for box in exits)
+        for box in exits:
+            draw.stack_grid(top, db.DBox(box.left, y - FEED, box.right, y + FEED), "Metal2", "Metal5")
+        draw.rect(top, "Metal5", cap["bottom"].right - 0.5, y - FEED, x_end, y + FEED)
+        hwire(y, x_tab, x_end)
 
     # Drain column
     wd = current_width(sizes[pkey.replace("m", "M")]["w"])
@@ -357,15 +368,28 @@ def stage(pair, upper, lower, res, rbn, rbp, pkey, nkey, gn, gp, d):
             "y_d_range": (n["drain"][d].bottom, y_top)}
 
 
+def drain_reach(s, y):
+    """Drain column extended on Metal4 to reach y."""
+    lo, hi = s["y_d_range"]
+    if not lo <= y <= hi:
+        draw.rect(top, "Metal4", s["x_d"] - s["wd"] / 2, min(lo, y), s["x_d"] + s["wd"] / 2, max(hi, y))
+
+
 def drain_to_plate(s, cap, y, what):
     """Drain column up to TopMetal1 and across to a top plate."""
     inside(y, 0.9, cap["top"], what)
     stack(s["x_d"], y, "Metal4", "TopMetal1")
     draw.rect(top, "TopMetal1", s["x_d"] - 0.82, y - 0.9, cap["top"].left + 0.5, y + 0.9)
+    drain_reach(s, y)
 
-    lo, hi = s["y_d_range"]
-    if not lo <= y <= hi:
-        draw.rect(top, "Metal4", s["x_d"] - s["wd"] / 2, min(lo, y), s["x_d"] + s["wd"] / 2, max(hi, y))
+
+def drain_to_bottom_plate(s, cap, y, what):
+    """Drain column up to Metal5 and across to a bottom plate."""
+    half = s["wd"] / 2
+    inside(y, half, cap["bottom"], what)
+    draw.stack_grid(top, db.DBox(s["x_d"] - half, y - half, s["x_d"] + half, y + half), "Metal4", "Metal5")
+    draw.rect(top, "Metal5", s["x_d"], y - half, cap["bottom"].left + 0.5, y + half)
+    drain_reach(s, y)
 
 
 # Stage 1, with IN entering at the left edge
@@ -374,20 +398,18 @@ s1 = stage(pair1, "C2", "C1", "R1", "RB1", "RB2", "m1", "m2", "GN1", "GP1", "D1"
 y_pin = s1["y_in"]
 draw.rect(top, "TopMetal1", 0.0, y_pin - 1.0, pair1[1]["top"].left + 0.5, y_pin + 1.0)
 
-# C3 from D1 to X2
+# C3 from D1 to X2. Its bottom plate is on D1, whose impedance is far
+# lower than that of X2, so the Metal5 plate costs less bandwidth there.
 w3, l3 = cap_size("C3")
 x3 = s1["right"] + GAP
 y3 = max(CORE + MIM_EDGE, y_mid - l3 / 2)
 c3 = draw.capacitor(top, w3, l3, x3 + MIM_EDGE, y3)
 extent.append(c3["bottom"])
-drain_to_plate(s1, c3, min(max(y_mid, c3["top"].bottom + 1.4), c3["top"].top - 1.4), "C3")
-x_t3 = c3["bottom"].right + 2.5
-pair2 = cap_pair(x_t3 + 2.0, "C5", "C4")
+drain_to_bottom_plate(s1, c3, min(max(y_mid, c3["bottom"].bottom + 2.0), c3["bottom"].top - 2.0), "C3")
+pair2 = cap_pair(c3["bottom"].right + 4.5, "C5", "C4")
 y_x2 = entry(pair2[1], "C4")
-inside(y_x2, 0.4, c3["bottom"], "C3")
-draw.rect(top, "Metal5", c3["bottom"].right - 0.5, y_x2 - 0.4, x_t3 + PAD, y_x2 + 0.4)
-stack(x_t3, y_x2, "Metal5", "TopMetal1")
-draw.rect(top, "TopMetal1", x_t3 - 0.82, y_x2 - 1.0, pair2[1]["top"].left + 0.5, y_x2 + 1.0)
+inside(y_x2, 1.0, c3["top"], "C3")
+draw.rect(top, "TopMetal1", c3["top"].right - 0.5, y_x2 - 1.0, pair2[1]["top"].left + 0.5, y_x2 + 1.0)
 
 # Stage 2, with X2 from the bottom plate of C3
 s2 = stage(pair2, "C5", "C4", "R2", "RB3", "RB4", "m3", "m4", "GN2", "GP2", "D2")

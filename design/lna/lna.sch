@@ -120,10 +120,10 @@ l="tcleval([device_size C3 l]u)"
 m=1
 spiceprefix=X
 }
-N 680 -530 680 -550 {lab=D1}
-C {devices/lab_pin.sym} 680 -550 0 0 {name=l19 sig_type=std_logic lab=D1}
-N 680 -470 680 -450 {lab=X2}
-C {devices/lab_pin.sym} 680 -450 0 0 {name=l20 sig_type=std_logic lab=X2}
+N 680 -530 680 -550 {lab=X2}
+C {devices/lab_pin.sym} 680 -550 0 0 {name=l19 sig_type=std_logic lab=X2}
+N 680 -470 680 -450 {lab=D1}
+C {devices/lab_pin.sym} 680 -450 0 0 {name=l20 sig_type=std_logic lab=D1}
 C {sg13g2_pr/cap_cmim.sym} 820 -600 0 0 {name=C5
 model=cap_cmim
 w="tcleval([device_size C5 w]u)"
