@@ -59,9 +59,9 @@ EXIT_REACH    = 1.20
 # Rows with a source band split their diffusion at this share of the
 # lowest finger. Sources leave below the split on Metal2 and drains above
 # it, so each Metal1 stripe carries only part of its current.
-SOURCE_SHARE  = 0.50
+SOURCE_SHARE  = 0.52
 SOURCE_STRIPE = 0.30     # M1.b holds 0.18 um beside lines up to 0.3 um
-DRAIN_STRIPE  = 0.24
+DRAIN_STRIPE  = 0.26
 
 SG13 = "SG13_dev"
 
@@ -241,10 +241,12 @@ def ring(cell, kind, inner, width=TAP_WIDTH, gap=0.1):
             if kind == "ptap":
                 rect(cell, "pSD", xa - 0.03, ya - 0.03, xa + width + 0.03, ya + gap + 0.03)
 
-    # Metal1 over the whole ring
-    region = db.Region(db.DBox(outer).to_itype(cell.layout().dbu)) - \
-        db.Region(db.DBox(x1, y1, x2, y2).to_itype(cell.layout().dbu))
-    cell.shapes(layer(cell.layout(), "Metal1")).insert(region)
+    # Metal1 over the whole ring, as four rectangles. A region made with
+    # DBox.to_itype came out rounded to whole microns in this KLayout.
+    rect(cell, "Metal1", outer.left, outer.bottom, outer.right, y1)
+    rect(cell, "Metal1", outer.left, y2, outer.right, outer.top)
+    rect(cell, "Metal1", outer.left, y1, x1, y2)
+    rect(cell, "Metal1", x2, y1, outer.right, y2)
     if kind == "ntap":
         rect_box(cell, "NWell", outer.enlarged(0.24, 0.24))
     return outer
@@ -310,6 +312,7 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
     # Diffusion pieces
     x = 0.0
     columns = []      # (x centre, net, Metal1 box)
+    ends = set()      # x centres of the outer columns of each piece
     groups = []       # (net, finger x centres, tie column or None, diffusion top, columns of the piece)
     actives = []
     for island in islands:
@@ -329,6 +332,7 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
                 raise RuntimeError(f"{name}: PCell drew {len(stripes)} columns and {len(polys)} gates for ng {ng}")
             for box, net in zip(stripes, nets):
                 columns.append((box.center().x, net, box))
+            ends.update((stripes[0].center().x, stripes[-1].center().x))
             start = 0
             for index in range(1, ng + 1):
                 if index == ng or index in dummies or start in dummies or fingers[index] != fingers[start]:
@@ -351,11 +355,12 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
         inner = db.DBox(inner.left, inner.bottom, inner.right, inner.bottom + 2.0)
     outer = ring(cell, "ptap" if kind == "nmos" else "ntap", inner)
 
-    # Sources to the ring
+    # Sources to the ring. Only inner columns are widened, because the
+    # outer columns of two pieces side by side would leave a notch.
     for xc, net, box in columns:
         if net == rail:
             left, right = box.left, box.right
-            if source_band:
+            if source_band and xc not in ends:
                 left, right = xc - SOURCE_STRIPE / 2, xc + SOURCE_STRIPE / 2
             rect(cell, "Metal1", left, inner.bottom, right, box.top)
 
@@ -370,7 +375,7 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
         sheet_top = split - 0.6
         rect(cell, "Metal2", x_left, outer.bottom, x_right, sheet_top)
         for xc, net, box in columns:
-            if net == rail:
+            if net == rail and xc not in ends:
                 via_column(cell, "Via1", xc, inner.bottom + 0.05, sheet_top - 0.05)
 
     # Gate straps
