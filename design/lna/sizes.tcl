@@ -6,13 +6,21 @@
 # budget of the architecture, section 2.3. The sizer replaces them. Widths
 # and lengths are in um, w of a MOS device is its total width over ng
 # fingers, and count repeats a capacitor as separate instances.
+#
+# M3, M4 and M5 were widened by 1.3, 1.3 and 1.2 after the extraction with
+# wire resistance. The factors come from ngspice runs of the rf bench on
+# the RC netlist of commit b283a81 at slow_hot and fast_cold, with the
+# finger widths of the three devices scaled in that netlist. Stage 2 drives
+# the slowest node of the block, D2, and these factors raised S21 at
+# slow_hot from 11.80 to 13.57 dB and lowered NF from 5.62 to 5.36 dB, for
+# 0.90 mW more at fast_cold.
 
 set sizes {
     M1    {model sg13_lv_pmos  w 104.0  l 0.13  ng 20}
     M2    {model sg13_lv_nmos  w 103.0  l 0.13  ng 20}
-    M3    {model sg13_lv_pmos  w  18.4  l 0.13  ng  4}
-    M4    {model sg13_lv_nmos  w  26.5  l 0.13  ng  5}
-    M5    {model sg13_lv_nmos  w  30.0  l 0.13  ng  6}
+    M3    {model sg13_lv_pmos  w  24.0  l 0.13  ng  4}
+    M4    {model sg13_lv_nmos  w  34.5  l 0.13  ng  5}
+    M5    {model sg13_lv_nmos  w  36.0  l 0.13  ng  6}
     M6    {model sg13_lv_nmos  w   6.0  l 0.13  ng  2}
     M7    {model sg13_lv_pmos  w  10.0  l 0.13  ng  2}
     M8    {model sg13_lv_nmos  w   1.0  l 0.13  ng  1}
