@@ -262,6 +262,12 @@ proc run_bench {folder block} {
     write_text [file join $folder deck.spice] [join $lines \n]
     file copy -force [file join [kit_folder] libs.tech ngspice .spiceinit] $folder
 
+    # ngspice takes two threads unless num_threads is set, whatever
+    # OMP_NUM_THREADS says.
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "\nset num_threads=1"
+    close $channel
+
     set previous [pwd]
     cd $folder
     set failed [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.spice < /dev/null >& run.log} message]
