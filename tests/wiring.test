@@ -1,5 +1,5 @@
 # ============================================================================
-# wiring.test    Tests of the wiring resistance transformations
+# wiring.test    Tests of the wiring resistance and capacitance transformations
 # ============================================================================
 
 package require tcltest 2.5
@@ -167,6 +167,52 @@ test wiring-merge-unknown {a net that does not occur fails} -body {
 } -returnCodes error -match glob -result {*chain.spice: net 'gn9' does not occur in cell stage}
 
 # ----------------------------------------------------------------------------
+# Removal of wiring capacitance
+# ----------------------------------------------------------------------------
+
+proc femtofarad {netlist} {
+    return [format %.3f [expr {[dict get $netlist capacitance] * 1e15}]]
+}
+
+test wiring-capacitance-net {the Cw capacitors of d1 go, lower-case cw4 too, and Cw3 between IN and OUT stays} -body {
+    set netlist [ossa::wiring::remove_capacitance [case capacitance load] {d1}]
+    list [element_names $netlist] [dict get $netlist capacitors]
+} -result {{Rw0 Rw1 Cw3 C1 X0 X1} 4}
+
+test wiring-capacitance-other-end {a Cw from the named net to another goes whichever node it names first} -body {
+    set netlist [case capacitance load]
+    list [element_names [ossa::wiring::remove_capacitance $netlist {VSS}]] \
+        [element_names [ossa::wiring::remove_capacitance $netlist {VDD}]]
+} -result {{Rw0 Rw1 Cw0 Cw2 Cw3 cw4 C1 X0 X1} {Rw0 Rw1 Cw0 Cw1 Cw3 cw4 C1 X0 X1}}
+
+test wiring-capacitance-devices {resistors, C1 and the cap_cmim and MOS lines on d1 stay as they were} -body {
+    set netlist [case capacitance load]
+    set changed [ossa::wiring::remove_capacitance $netlist {d1}]
+    lmap name {Rw0 C1 X0 X1} {
+        expr {[element_line $changed $name] ne "" && [element_line $changed $name] eq [element_line $netlist $name]}
+    }
+} -result {1 1 1 1}
+
+# Cw0 + Cw1 + Cw2 + cw4 = 1 + 2.5 + 0.25 + 0.15 = 3.900 fF on d1. OUT
+# adds Cw3 = 4 fF, and cw4 between d1 and OUT counts once, so 7.900 fF.
+test wiring-capacitance-sum {the capacitance removed against a hand sum, with net names in any case} -body {
+    set netlist [case capacitance load]
+    set drain  [ossa::wiring::remove_capacitance $netlist {D1}]
+    set both   [ossa::wiring::remove_capacitance $netlist {d1 out}]
+    list [dict get $drain capacitors] [femtofarad $drain] [dict get $both capacitors] [femtofarad $both]
+} -result {4 3.900 5 7.900}
+
+test wiring-capacitance-add {counts and capacitance add up over successive removals} -body {
+    set netlist [ossa::wiring::remove_capacitance [case capacitance load] {VSS}]
+    set netlist [ossa::wiring::remove_capacitance $netlist {VDD}]
+    list [dict get $netlist capacitors] [femtofarad $netlist]
+} -result {2 2.750}
+
+test wiring-capacitance-unknown {a net that does not occur fails} -body {
+    ossa::wiring::remove_capacitance [case capacitance load] {d1 d9}
+} -returnCodes error -match glob -result {*capacitance.spice: net 'd9' does not occur in cell load}
+
+# ----------------------------------------------------------------------------
 # Supply terminals of one stage
 # ----------------------------------------------------------------------------
 
@@ -211,6 +257,10 @@ test wiring-missing-ends {a subcircuit without .ends fails, naming its .subckt l
 test wiring-garbled-r {a garbled R value fails, naming the file and line} -body {
     case garbled_r garbled
 } -returnCodes error -match glob -result {*garbled_r.spice line 6: '1.2.3' is not a SPICE number}
+
+test wiring-garbled-c {a garbled C value fails, naming the file and line} -body {
+    case garbled_c garbled
+} -returnCodes error -match glob -result {*garbled_c.spice line 6: '2.5ff' is not a SPICE number}
 
 test wiring-short-c {a C line without its value fails} -body {
     case short_c short

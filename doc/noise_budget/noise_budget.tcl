@@ -24,6 +24,10 @@ set groups {
     all       *                                   {}
 }
 
+# Each of these nets gets a run with its wiring capacitance removed and its
+# wiring resistance kept as extracted.
+set capacitance_nets {d1 x2 d2 g5 d3 gn1 gp1 gn2 gp2 IN OUT}
+
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
@@ -203,7 +207,7 @@ proc change {value reference} {
     return [format %+.3f [expr {$value - $reference}]]
 }
 
-proc budget_text {rows source corner commit} {
+proc budget_text {rows capacitance_rows source corner commit} {
     global agreement_db
     set reference [lindex $rows 0]
     set nf_none  [dict get $reference nf]
@@ -234,6 +238,23 @@ proc budget_text {rows source corner commit} {
             [dict get $row group] [dict get $row wiring] [dict get $row removed] \
             [dict get $row nf] $nf_change [dict get $row s21] $s21_change]
     }
+
+    lappend lines "" \
+        "## 2 Cost of the wiring capacitance" \
+        "" \
+        "Each run repeats the none run with the Cw capacitors of one net removed from the extracted netlist and the wiring resistance kept. A capacitor goes when either of its nodes lies on the net, so its capacitance to other nets goes too, and a capacitor between two of the nets below counts in the row of each." \
+        "" \
+        "The following table gives the wiring capacitance removed from each net with the worst in-band noise figure and the least in-band S21 of its run. A change is the run's figure less that of none in section 1." \
+        "" \
+        "| net | capacitance removed (fF) | NF (dB) | NF change (dB) | S21 (dB) | S21 change (dB) |" \
+        "|-----|--------------------------|---------|----------------|----------|-----------------|"
+    foreach row $capacitance_rows {
+        lappend lines [format "| %s | %.1f | %.3f | %s | %.3f | %s |" \
+            [dict get $row net] [expr {[dict get $row capacitance] * 1e15}] \
+            [dict get $row nf] [change [dict get $row nf] $nf_none] \
+            [dict get $row s21] [change [dict get $row s21] $s21_none]]
+    }
+
     lappend lines "" \
         "The figures come from `tclsh doc/noise_budget/noise_budget.tcl $source`, which ran ngspice on the deck of that sign-off folder at $corner. The library and script were those of $commit."
     return "[join $lines \n]\n"
@@ -251,8 +272,13 @@ proc commit_of {folder} {
 # Runs
 # ----------------------------------------------------------------------------
 
+proc print_figures {label figures} {
+    puts [format "%-16s nf_max_db = %.5f  s21_min_db = %.5f" $label \
+        [dict get $figures nf_max_db] [dict get $figures s21_min_db]]
+}
+
 proc main {arguments} {
-    global root groups cell default_folder output_folder budget_file
+    global root groups capacitance_nets cell default_folder output_folder budget_file
     global deck_file cells_file post_file agreement_db
 
     if {[llength $arguments] > 1} {
@@ -290,14 +316,21 @@ proc main {arguments} {
         }
         dict set netlists $group $changed_netlist
     }
+    set capacitance_netlists [dict create]
+    foreach net $capacitance_nets {
+        set changed_netlist [ossa::wiring::remove_capacitance $netlist [list $net]]
+        if {[dict get $changed_netlist capacitors] == 0} {
+            error "net $net has no wiring capacitance to remove"
+        }
+        dict set capacitance_netlists $net $changed_netlist
+    }
 
     # Group by group
     set rows {}
     foreach {group nets gates} $groups {
         set changed_netlist [dict get $netlists $group]
         set figures [run_group $folder [file join $output_folder $group] $changed_netlist]
-        puts [format "%-9s nf_max_db = %.5f  s21_min_db = %.5f" $group \
-            [dict get $figures nf_max_db] [dict get $figures s21_min_db]]
+        print_figures $group $figures
 
         # Agreement of none with sign-off
         if {$group eq "none"} {
@@ -317,7 +350,21 @@ proc main {arguments} {
             s21      [dict get $figures s21_min_db]]
     }
 
-    write_text $budget_file [budget_text $rows $source $corner $commit]
+    # Net by net
+    set capacitance_rows {}
+    foreach net $capacitance_nets {
+        set changed_netlist [dict get $capacitance_netlists $net]
+        set figures [run_group $folder [file join $output_folder capacitance $net] $changed_netlist]
+        print_figures "$net capacitance" $figures
+
+        lappend capacitance_rows [dict create \
+            net          $net \
+            capacitance  [dict get $changed_netlist capacitance] \
+            nf           [dict get $figures nf_max_db] \
+            s21          [dict get $figures s21_min_db]]
+    }
+
+    write_text $budget_file [budget_text $rows $capacitance_rows $source $corner $commit]
     puts "wrote $budget_file"
 }
 

@@ -1,9 +1,9 @@
 # ============================================================================
-# wiring.tcl    Wiring resistance of an extracted netlist
+# wiring.tcl    Wiring resistance and capacitance of an extracted netlist
 # ============================================================================
 
 namespace eval ossa::wiring {
-    namespace export read_subckt net nets text remove_wiring tie_supplies
+    namespace export read_subckt net nets text remove_wiring remove_capacitance tie_supplies
 
     # Terminals of each device model that extraction writes.
     variable terminals
@@ -26,6 +26,7 @@ namespace eval ossa::wiring {
 
     variable supply_ports      {VDD VSS}
     variable wiring_prefix     rw
+    variable capacitor_prefix  cw
 
     variable spice_scale
     array set spice_scale {
@@ -136,15 +137,17 @@ proc ossa::wiring::read_subckt {path cell} {
     }
 
     return [dict create \
-        path      $path \
-        cell      $cell \
-        ports     $ports \
-        head      [lrange $lines 0 $start] \
-        elements  $elements \
-        tail      [lrange $lines $finish end] \
-        removed   0 \
-        dropped   0 \
-        tied      0]
+        path         $path \
+        cell         $cell \
+        ports        $ports \
+        head         [lrange $lines 0 $start] \
+        elements     $elements \
+        tail         [lrange $lines $finish end] \
+        removed      0 \
+        dropped      0 \
+        tied         0 \
+        capacitors   0 \
+        capacitance  0.0]
 }
 
 proc ossa::wiring::parse_element {fields where} {
@@ -356,6 +359,40 @@ proc ossa::wiring::remove_wiring {netlist names} {
     dict set netlist elements $elements
     dict incr netlist removed $removed
     dict incr netlist dropped $dropped
+    return $netlist
+}
+
+# ----------------------------------------------------------------------------
+# Removal of wiring capacitance
+# ----------------------------------------------------------------------------
+
+# Removes every Cw capacitor with a node on one of the named nets, so its
+# capacitance to other nets goes too. Resistors and devices stay. The
+# capacitance removed is added up in farads.
+proc ossa::wiring::remove_capacitance {netlist names} {
+    variable capacitor_prefix
+    set wanted [known_nets $netlist $names]
+
+    set elements {}
+    set removed 0
+    set capacitance 0.0
+    foreach element [dict get $netlist elements] {
+        if {[dict get $element kind] eq "C"
+                && [string match -nocase $capacitor_prefix* [dict get $element name]]} {
+            lassign [dict get $element nodes] first second
+            if {[string tolower [net $first]] in $wanted
+                    || [string tolower [net $second]] in $wanted} {
+                incr removed
+                set capacitance [expr {$capacitance + [dict get $element number]}]
+                continue
+            }
+        }
+        lappend elements $element
+    }
+
+    dict set netlist elements $elements
+    dict incr netlist capacitors $removed
+    dict set netlist capacitance [expr {[dict get $netlist capacitance] + $capacitance}]
     return $netlist
 }
 
