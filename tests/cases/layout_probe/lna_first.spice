@@ -36,7 +36,7 @@ XRB5   G5 VBN VSS            rppd          w=0.5u l=10u m=1 b=0
 * ----------------------------------------------------------------------------
 XC1    IN GN1                cap_cmim      w=41u l=41u m=1
 XC2    IN GP1                cap_cmim      w=36u l=36u m=1
-XC3    D1 X2                 cap_cmim      w=60u l=60u m=1
+XC3    X2 D1                 cap_cmim      w=60u l=60u m=1
 XC4    X2 GN2                cap_cmim      w=25u l=25u m=1
 XC5    X2 GP2                cap_cmim      w=19u l=19u m=1
 XC6    D2 G5                 cap_cmim      w=24u l=24u m=1

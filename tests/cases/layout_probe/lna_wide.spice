@@ -36,7 +36,7 @@ XRB5   G5 VBN VSS            rppd          w=0.5u l=22.68u m=1 b=0
 * ----------------------------------------------------------------------------
 XC1    IN GN1                cap_cmim      w=20u l=20u m=1
 XC2    IN GP1                cap_cmim      w=60u l=60u m=1
-XC3    D1 X2                 cap_cmim      w=75u l=40u m=1
+XC3    X2 D1                 cap_cmim      w=75u l=40u m=1
 XC4    X2 GN2                cap_cmim      w=60u l=60u m=1
 XC5    X2 GP2                cap_cmim      w=20u l=20u m=1
 XC6    D2 G5                 cap_cmim      w=60u l=60u m=1

@@ -14,6 +14,8 @@ The files are listed in the following table.
 
 A MOS group is one row of islands inside a closed tap ring, drawn in a cell of its own with the gates up and placed mirrored for PMOS. An island of devices with even finger counts and one finger width is one PCell with a dummy finger at each end. A device with an odd count gets a separate one-finger dummy device at each end, because a dummy finger beside its last drain would be a live transistor. Dummy gates and diffusions are tied to the rail of the row. Sources join the ring, gates leave across the top of the ring and drains across a side, all on Metal2.
 
+The signal rows (M1 to M5 with M6) also have a source band. Their diffusion is split at 0.52 of the lowest finger. Below the split the source stripes, widened to 0.30 um, join a Metal2 sheet through columns of Via1, and the sheet runs over the rail side of the ring into the strap to the rail. Above the split the drain stripes, widened to 0.26 um, join the drain band. Each Metal1 stripe then carries only the part of its current that it collects on its own side of the split. The gates of stages 1 and 2 leave across the whole gate strap, not through a single exit of 1.6 um.
+
 Groups keep to Metal1 and Metal2. Routes between them run on Metal3 along x and on Metal4 along y, and the capacitor plates are Metal5 and TopMetal1, so that a route never meets a shape of another net on its own layer.
 
 ## 2 Floorplan
@@ -26,7 +28,7 @@ The columns are listed in the following table, from left to right.
 |--------|---------|
 | A | C2 over C1; IN enters the top plate of C1 from the left edge, and a TopMetal1 bridge joins the two top plates |
 | B | stage 1: R1 beside the input, RB1 under the GN1 trunk, M1 over M2, the D1 column, RB2 right of it |
-| C | C3, top plate on D1, bottom plate to X2 |
+| C | C3, bottom plate on D1, top plate to X2 |
 | C' | C5 over C4, X2 on their top plates as in column A |
 | D | stage 2, drawn as stage 1 |
 | E | C6 with C8 above it, and a Metal5 strip that takes the bottom plate of C8 to VSS |
@@ -36,10 +38,13 @@ The columns are listed in the following table, from left to right.
 
 Every stage hangs from one height, y_mid, which is set by the tallest of the lower capacitors, the NMOS groups with their trunks and the bias resistors below the trunks. The gate trunks run 1.5 um under and over y_mid, and the PMOS and NMOS of a stage face each other across them, so each drain column stays short.
 
+Each gate of stages 1 and 2 is fed twice. A Metal5 strip of 1.4 um runs from the bottom plate of its coupling capacitor to the far end of the gate exits, beside the Metal3 trunk that the bias resistor joins. Over each exit, Metal2 to Metal5 stand as one block with full arrays of cuts, so the gate current crosses tens of cuts on each level where a 2 by 2 via stack had four.
+
 The layout keeps the sensitive nodes as follows.
 
-- IN is only the top plates of C1 and C2, two TopMetal1 tabs of 2 um and the via stack at R1. The bottom plates of C1 and C2 lie between IN and the substrate. The VDD rail stands 5 um above the top of the core, which halves the coupling of the C2 plate to it.
-- D1 and D2 are on the top plates of C3 and C6. The PMOS gate return of each stage stands beside the drain column with its drain head there, so a long RB2 or RB4 adds wire to the gate net, where the coupling capacitor makes it cheap, and not to the drain.
+- IN is only the top plates of C1 and C2, a TopMetal1 tab of 2 um at the edge, a band of 2.4 um into R1 and the via array of 2.4 by 2.4 um at the head of R1. The bottom plates of C1 and C2 lie between IN and the substrate. The VDD rail stands 5 um above the top of the core, which halves the coupling of the C2 plate to it.
+- D1 is on the bottom plate of C3 and X2 on its top plate. D1 is driven by stage 1 with R1 in feedback and has a far lower impedance than X2, so the Metal5 plate costs less bandwidth there. X2 reaches C4 and C5 on TopMetal1 only.
+- D2 is on the top plate of C6. The PMOS gate return of each stage stands beside the drain column with its drain head there, so a long RB2 or RB4 adds wire to the gate net, where the coupling capacitor makes it cheap, and not to the drain.
 - M6 sits between the halves of M5 whenever M5 has an even finger count. The three share one diffusion when every part is even and of one finger width, and stand as three islands in one ring otherwise.
 
 ## 3 Pins
@@ -73,6 +78,10 @@ The traps that were met while drawing, and the way each is handled, are listed i
 | a diode with an odd finger count | LVS found its last drain column open | every drain column of a diode joins its own gate strap |
 | a long RREF hanging under the block | LVS found VBN open | RREF stands upward on the drain of M7 |
 | fingers of 0.3 um | no room for a drain band | bands may reach 0.3 um under the diffusion |
+| a source sheet joined to the wide strap | M2.f between the sheet and the drain band, which asks 0.6 um beside Metal2 wider than 5 um | the sheet stops 0.6 um under the split |
+| Via1 on the 0.16 um stripes of the PCell | V1.c1 on the outer columns of each piece | only the widened inner columns take vias |
+| widened outer columns of two pieces side by side | M1.b as a notch between them | the outer columns of each piece keep the PCell's width |
+| a ring region made with DBox.to_itype | the ring's Metal1 rounded to whole microns, which left notches under M1.b once the fingers of M4 grew to 6.9 um | the ring's Metal1 is four rectangles |
 
 Magic's handling of IHP resistors drawn in Magic does not arise here: the GDS comes from the kit's PCells, which draw EXTBlock themselves.
 
@@ -83,26 +92,16 @@ DRC, LVS and extraction were run with a throwaway configuration of kind `analog`
     make sizes-json gds
     signoff run CONFIG --only drc,lvs,pex -v
 
-The results for the present sizes of the design, with M1 of 104 um in 20 fingers and C7 as two of 50 by 50 um, are listed in the following table.
+The block itself is now signed off by `signoff run signoff/lna.toml`, which runs the same checks with wire resistance in the extraction. Its run at commit af8271f gave the results of the following table, for M1 of 104 um in 20 fingers and C7 as two of 50 by 50 um.
 
 | check | result |
 |-------|--------|
 | drc | pass, no violation in the kit's full deck (main and extra rules); density and antenna rules are not run by sign-off for this cell |
 | lvs | pass, 28 devices and 5 ports match, sizes included |
-| pex | 733 fF of wiring in all |
+| pex | 751.8 fF of wiring in all, with wire resistance |
 | cell size | 390.40 by 116.30 um, 45,404 um2 |
 
-Extraction by Magic gives the wiring capacitance of the nodes of the following table, each summed over all its coupling capacitances.
-
-| node | wiring | of which |
-|------|--------|----------|
-| IN | 20.3 fF | 11.1 fF to VSS, 4.5 fF to GN1 and 3.5 fF to GP1, which add to C1 and C2, 1.1 fF to VDD |
-| D1 | 57.5 fF | 29.4 fF to VSS, 16.9 fF to VDD |
-| D2 | 22.0 fF | 13.5 fF to VSS, 4.3 fF to VDD |
-| X2 | 48.7 fF | 38.2 fF to VSS, which includes the Metal5 plate of C3 |
-| D3 | 67.7 fF | 57.1 fF to VSS, which includes the Metal5 plates of C7 |
-
-Drain bands as high as the fingers cost D1 about 6 fF and D2 about 3 fF against bands of 2.6 um, measured on a scratch copy. They are kept, because they place vias along the whole drain stripe, so that no drain current runs far in the 0.16 um Metal1 of the PCell.
+The wiring capacitance of each signal node and what it costs in NF and S21 at slow_hot are given in the noise budget of the LNA wiring, section 2. The same note gives the cost of the wiring resistance in its section 1.
 
 The same commands were also run on the three size sets in the test cases of the probe, each with its netlist. They exercise the first sizes of the design, odd finger counts with fingers of 0.3 um and capacitors of 5 um, and capacitors up to the MIM.g limit with a long M5 row. All three pass DRC and LVS, and the probe cell passes both against its own netlist. With KLAYOUT_PATH set as the Makefile sets it, they are drawn by:
 
@@ -111,5 +110,15 @@ The same commands were also run on the three size sets in the test cases of the 
 
 ## 6 Open items
 
-- Bent resistors and repeated capacitors other than C7 are not drawn; lna.py stops with a message when the sizes ask for one.
-- The 0.16 um Metal1 source stripes of the kit's MOS PCell carry 0.35 mA each in stage 1 at the budget current of 3.5 mA, which is 2.2 mA/um against the DC average of 1 mA/um in the kit's technology LEF. The block is duty-cycled, so its average current is far lower. More fingers of less width would lower the figure in proportion.
+Bent resistors and repeated capacitors other than C7 are not drawn. lna.py stops with a message when the sizes ask for one.
+
+The source bands bring the Metal1 stripes of stage 1 just under the DC average of 1 mA/um in the kit's technology LEF, but not those of stages 2 and 3. The following table gives the peak current density in each row at fast_cold, where the currents are greatest. It is a hand calculation from the drain currents that doc/cases/stage_currents.spice printed on the schematic of commit af8271f (M2 4.82 mA, M4 1.66 mA, M5 1.84 mA, and M1 and M3 carry the current of the NMOS below them). An inner stripe carries the current of two fingers, and the share that reaches its far end is the part of the finger beyond the last Via1 of its own band.
+
+| row | current per inner stripe | source stripe, 0.30 um | drain stripe, 0.26 um |
+|-----|--------------------------|------------------------|-----------------------|
+| M1, M2 | 0.482 mA | 0.61 of it, 0.97 mA/um | 0.53 of it, 0.98 mA/um |
+| M3 | 0.830 mA | 0.59 of it, 1.63 mA/um | 0.53 of it, 1.69 mA/um |
+| M4 | 0.664 mA | 0.57 of it, 1.27 mA/um | 0.53 of it, 1.35 mA/um |
+| M5 | 0.613 mA | 0.85 of it, 1.73 mA/um | 0.27 of it, 0.63 mA/um |
+
+Stages 2 and 3 stay above the figure. More fingers of less width would lower it in proportion, and M5 shares its split with the shorter fingers of M6. The block is duty-cycled, so its average current is far lower than these figures.
