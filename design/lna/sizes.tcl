@@ -13,7 +13,10 @@
 # finger widths of the three devices scaled in that netlist. Stage 2 drives
 # the slowest node of the block, D2, and these factors raised S21 at
 # slow_hot from 11.80 to 13.57 dB and lowered NF from 5.62 to 5.36 dB, for
-# 0.90 mW more at fast_cold.
+# 0.90 mW more at fast_cold. C4, C5 and C6 then grew by 1.37, 1.6 and 1.3
+# in area and RB3, RB4 and RB5 shrank by the same factors in length. That
+# keeps the gate dividers of M3, M4 and M5 under 1 dB across the band at
+# typical, as doc/cases/gate_dividers.spice shows, and Rb times Cc as it was.
 
 set sizes {
     M1    {model sg13_lv_pmos  w 104.0  l 0.13  ng 20}
@@ -33,16 +36,16 @@ set sizes {
     RREF  {model rppd          w   0.5  l  3.83  b 0}
     RB1   {model rppd          w   0.5  l  2.27  b 0}
     RB2   {model rppd          w   0.5  l  4.52  b 0}
-    RB3   {model rppd          w   0.5  l  7.39  b 0}
-    RB4   {model rppd          w   0.5  l 29.17  b 0}
-    RB5   {model rppd          w   0.5  l 22.68  b 0}
+    RB3   {model rppd          w   0.5  l  5.41  b 0}
+    RB4   {model rppd          w   0.5  l 18.27  b 0}
+    RB5   {model rppd          w   0.5  l 17.45  b 0}
 
     C1    {model cap_cmim      w  50.6  l 50.6  count 1}
     C2    {model cap_cmim      w  40.3  l 40.3  count 1}
     C3    {model cap_cmim      w  60.0  l 60.0  count 1}
-    C4    {model cap_cmim      w  29.1  l 29.1  count 1}
-    C5    {model cap_cmim      w  16.3  l 16.3  count 1}
-    C6    {model cap_cmim      w  16.8  l 16.8  count 1}
+    C4    {model cap_cmim      w  34.0  l 34.0  count 1}
+    C5    {model cap_cmim      w  20.6  l 20.6  count 1}
+    C6    {model cap_cmim      w  19.2  l 19.2  count 1}
     C7    {model cap_cmim      w  50.0  l 50.0  count 2}
     C8    {model cap_cmim      w  30.0  l 30.0  count 1}
 }
