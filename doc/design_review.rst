@@ -72,9 +72,11 @@ says so.
      - Each gate coupling capacitor is sized so that its divider with the
        gate, Miller part included, loses at most 1 dB at typical, and Rb is
        kept in the simulated input resistance and noise.
-     - The first sizes were chosen with an .ac run of each divider. The
-       sizer test of the divider against a hand calculation is not built
-       yet.
+     - The first sizes were chosen with an .ac run of each divider. After
+       M3, M4 and M5 were widened, C4, C5 and C6 grew with them, and
+       doc/cases/gate_dividers.spice gives the dividers of M3, M4 and M5 at
+       0.92 dB or less from 0.7 to 4.6 GHz at typical. The sizer test of
+       the divider against a hand calculation is not built yet.
    * - R7
      - In sleep the signal nodes sit near VDD, so each wake steps them by
        0.6 V, and at Rb Cc of 20 ns a gate is still 40 mV low after 100 ns.
@@ -146,3 +148,89 @@ shortest run that shows it, and its state is given in the table.
        that the datasheet allows and take its window from the time constant
        of that block with R1 and the source. Its row stands in
        signoff/pending.
+
+3 Findings of the review of the sign-off conditions
+---------------------------------------------------
+
+The review of the changed sign-off conditions ("Design review of the
+architecture", section 3) raised three findings. The table below gives R13
+and R14 with the run that covers each. R15 comes with the wake bench and is
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - With wire resistance in the extraction, the landed layout gave NF
+       6.01 dB nominal and 6.11 dB on its worst sample at slow_hot,
+       against 5.88 dB.
+     - high
+     - Each gate of stages 1 and 2 leaves across its whole strap into
+       full arrays of cuts on Metal2 to Metal5, and a Metal5 strip doubles
+       the trunk from the coupling capacitor. IN reaches R1 through an
+       array of 2.4 by 2.4 um. Sources leave on a Metal2 sheet. C3 has its
+       bottom plate on D1. M3, M4 and M5 were widened by 1.3, 1.3 and 1.2
+       from runs on the RC netlist, because the wiring capacitance of D2
+       and G5 cost the most S21, and C4, C5 and C6 grew with them.
+     - The nf row of ``signoff run signoff/lna.toml`` on the design of
+       commit ffb2ef3, 5.48 dB on the worst of 40 samples at slow_hot. The
+       noise budget of the LNA wiring, run on that sign-off's slow_hot
+       folder, puts the wiring resistance of IN and the stage-1 gates at
+       0.06 dB of NF, where the same script gave 0.38 dB on the landed
+       layout. The sizer's slow_hot point with the extracted wiring is not
+       built yet.
+   * - R14
+     - A sampled row without a corner list is judged on its typical
+       samples only, so an NF of 6.01 dB at slow_hot passed.
+     - high
+     - Every sampled row of the locked specification lists the three
+       corners, and the extraction setting of the LNA sits in a locked
+       cell entry. signoff/lna.toml sets no parasitics.
+     - The same sign-off run notes "40 mismatch samples at each corner" on
+       each of the seven sampled rows and judges 120 values for each.
+
+4 Crossings of the corners
+--------------------------
+
+The specification's corners move the transistors and the passives
+together. The rf bench was run once outside CI, with 40 mismatch samples,
+at the two crossings that the specification's ranges also allow. Both ran
+on the RC extraction of the design of commit ffb2ef3 through
+``signoff sim`` with a scratch configuration that adds the two corners.
+The worst of the 40 samples at each crossing is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Crossing
+     - S11 (dB)
+     - S21 (dB)
+     - NF (dB)
+     - Power (mW)
+     - K
+     - S12 (dB)
+   * - ss, 85 C, res and cap bcs
+     - -12.77
+     - 12.91
+     - 5.71
+     - 8.97
+     - 46.7
+     - -57.69
+   * - ff, -40 C, res and cap wcs
+     - -11.90
+     - 17.89
+     - 3.29
+     - 9.59
+     - 26.4
+     - -58.29
+
+Every row holds at both crossings. The noise figure at the slow crossing
+keeps 0.17 dB to its limit, less than the 0.40 dB that it keeps at
+slow_hot. That crossing is the corner to watch for NF.

@@ -43,12 +43,12 @@ The repository is laid out as the following table shows.
 |------|----------|
 | design/lna/ | schematic, symbol, sizes file and rf testbench of the LNA |
 | layout/ | KLayout Python layout scripts |
-| lib/ossa/ | the Tcl package: sizes reader and the rf bench figures |
+| lib/ossa/ | the Tcl package: sizes reader, the rf bench figures and the wiring of an extracted netlist |
 | bin/ossa | command line of the package |
 | benches/ | post scripts of the sign-off benches |
 | signoff/ | sign-off configuration, the locked specification and the open items |
 | tests/ | tcltest suites, their cases and fixtures |
-| doc/ | the review table and the cases of the plan's reviews |
+| doc/ | the review table, the cases of the plan's reviews and the noise budget of the layout's wiring |
 
 ## 5 Targets
 
@@ -60,37 +60,40 @@ The Makefile has the targets in the following table.
 | make gds | build/gds/lna.gds from layout/lna.py |
 | make test | every tcltest suite, ending with a line 'N passed, N failed' |
 | make signoff | `signoff run signoff/lna.toml` after the netlists and the layout |
+| make noise-budget | doc/noise_budget/budget.md from the slow_hot folder of the last sign-off, which it does not run |
 
 ## 6 Results
 
-The figures below come from `signoff run signoff/lna.toml` at commit 25c7de7, run by `.ci/run` on a clean clone with two cores (taskset -c 0,1). The benches ran on the netlist that Magic extracted from the layout. Sign-off judges each binding row on 40 mismatch samples at the typical corner, and every row held there, as the following table shows.
+The figures below come from `signoff run signoff/lna.toml` on the design of commit ffb2ef3. The benches ran on the netlist that Magic extracted from the layout with wire resistance, and sign-off judged each binding row on 40 mismatch samples at each of the three corners. Every binding row held, as the following table shows with the worst of the 40 samples at each corner.
 
-| row | limit | worst of 40 samples | status |
-|-----|-------|---------------------|--------|
-| s11 | at most -10 dB | -13.12 dB | met |
-| s21 | at least 10.8 dB | 14.46 dB | met |
-| nf | at most 5.88 dB | 4.45 dB | met |
-| power | 2 to 11.7 mW | 8.58 mW | met |
-| k | at least 1 | 46.6 | met |
-| delta | at most 1 | 0.145 | met |
-| s12 | at most -30 dB | -59.70 dB | met |
-| sleep | at most 2 uW | not measured | open, the wake bench is not written yet |
+| row | limit | typical | slow_hot | fast_cold | status |
+|-----|-------|---------|----------|-----------|--------|
+| s11 | at most -10 dB | -12.42 dB | -11.59 dB | -12.63 dB | met |
+| s21 | at least 10.8 dB | 15.65 dB | 13.01 dB | 18.05 dB | met |
+| nf | at most 5.88 dB | 4.45 dB | 5.48 dB | 3.42 dB | met |
+| power | 2 to 11.7 mW | 8.24 to 9.33 mW | 7.10 to 8.00 mW | 9.56 to 10.87 mW | met |
+| k | at least 1 | 34.4 | 38.5 | 30.9 | met |
+| delta | at most 1 | 0.158 | 0.181 | 0.144 | met |
+| s12 | at most -30 dB | -58.04 dB | -57.29 dB | -58.85 dB | met |
+| sleep | at most 2 uW | not measured | not measured | not measured | open, the wake bench is not written yet |
 
-The same run printed the nominal figures of each corner, listed in the following table. Every binding row holds at the two extreme corners too.
+The same run printed the nominal figures of each corner, listed in the following table.
 
 | figure | typical | slow_hot | fast_cold |
 |--------|---------|----------|-----------|
-| power_mw | 8.08 | 6.93 | 9.40 |
-| s11_max_db | -13.62 | -13.19 | -13.09 |
-| s21_min_db | 15.01 | 12.24 | 17.52 |
-| s21_peak_db | 23.27 | 21.65 | 24.75 |
-| s12_max_db | -60.03 | -59.22 | -60.92 |
-| k_min | 48.2 | 54.2 | 43.0 |
-| delta_max | 0.136 | 0.149 | 0.136 |
-| nf_max_db | 4.35 | 5.41 | 3.30 |
-| fom | 40.0 | 21.1 | 77.7 |
+| power_mw | 8.86 | 7.60 | 10.32 |
+| s11_max_db | -12.67 | -11.85 | -12.88 |
+| s21_min_db | 16.30 | 13.60 | 18.74 |
+| s21_peak_db | 24.71 | 23.09 | 26.17 |
+| s12_max_db | -58.46 | -57.66 | -59.32 |
+| k_min | 35.3 | 39.6 | 31.6 |
+| delta_max | 0.152 | 0.174 | 0.140 |
+| nf_max_db | 4.34 | 5.36 | 3.32 |
+| fom | 50.4 | 27.1 | 95.9 |
 
-The layout is 390.40 by 116.30 um (45,404 um2), clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. A second `signoff run signoff/lna.toml` in the same clone, alone and on the same two cores, took 77.5 s of wall time.
+The layout is 395.30 by 116.30 um (45,973 um2), clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. The faults m5_quarter_width, mirror_off_power and mirror_off_s21 were each caught. CI_TIMING_PLACEHOLDER
+
+The noise budget of the LNA wiring gives what the wiring resistance and capacitance of the layout cost at slow_hot. The design review findings give the rf bench at the crossings of transistor and passive corners in their section 4.
 
 ## 7 Open items
 

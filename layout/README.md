@@ -92,14 +92,14 @@ DRC, LVS and extraction were run with a throwaway configuration of kind `analog`
     make sizes-json gds
     signoff run CONFIG --only drc,lvs,pex -v
 
-The block itself is now signed off by `signoff run signoff/lna.toml`, which runs the same checks with wire resistance in the extraction. Its run at commit af8271f gave the results of the following table, for M1 of 104 um in 20 fingers and C7 as two of 50 by 50 um.
+The block itself is now signed off by `signoff run signoff/lna.toml`, which runs the same checks with wire resistance in the extraction. Its run on the design of commit ffb2ef3 gave the results of the following table, for M1 of 104 um in 20 fingers and C7 as two of 50 by 50 um.
 
 | check | result |
 |-------|--------|
 | drc | pass, no violation in the kit's full deck (main and extra rules); density and antenna rules are not run by sign-off for this cell |
 | lvs | pass, 28 devices and 5 ports match, sizes included |
-| pex | 751.8 fF of wiring in all, with wire resistance |
-| cell size | 390.40 by 116.30 um, 45,404 um2 |
+| pex | 759.5 fF of wiring in all, with wire resistance |
+| cell size | 395.30 by 116.30 um, 45,973 um2 |
 
 The wiring capacitance of each signal node and what it costs in NF and S21 at slow_hot are given in the noise budget of the LNA wiring, section 2. The same note gives the cost of the wiring resistance in its section 1.
 
@@ -112,7 +112,7 @@ The same commands were also run on the three size sets in the test cases of the 
 
 Bent resistors and repeated capacitors other than C7 are not drawn. lna.py stops with a message when the sizes ask for one.
 
-The source bands bring the Metal1 stripes of stage 1 just under the DC average of 1 mA/um in the kit's technology LEF, but not those of stages 2 and 3. The following table gives the peak current density in each row at fast_cold, where the currents are greatest. It is a hand calculation from the drain currents that doc/cases/stage_currents.spice printed on the schematic of commit af8271f (M2 4.82 mA, M4 1.66 mA, M5 1.84 mA, and M1 and M3 carry the current of the NMOS below them). An inner stripe carries the current of two fingers, and the share that reaches its far end is the part of the finger beyond the last Via1 of its own band.
+The source bands bring the Metal1 stripes of stage 1 just under the DC average of 1 mA/um in the kit's technology LEF, but not those of stages 2 and 3. The following table gives the peak current density in each row at fast_cold, where the currents are greatest. It is a hand calculation from the drain currents that doc/cases/stage_currents.spice printed on the schematic of commit ffb2ef3 (M2 4.82 mA, M4 1.66 mA, M5 1.84 mA, and M1 and M3 carry the current of the NMOS below them). An inner stripe carries the current of two fingers, and the share that reaches its far end is the part of the finger beyond the last Via1 of its own band.
 
 | row | current per inner stripe | source stripe, 0.30 um | drain stripe, 0.26 um |
 |-----|--------------------------|------------------------|-----------------------|
