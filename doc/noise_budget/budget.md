@@ -8,12 +8,12 @@ The following table gives the worst in-band noise figure and the least in-band S
 
 | group | wiring removed | resistors removed | NF (dB) | NF change (dB) | S21 (dB) | S21 change (dB) |
 |-------|----------------|-------------------|---------|----------------|----------|-----------------|
-| none | none, as extracted | 0 | 5.357 | reference | 13.450 | reference |
-| input | IN, gn1, gp1 | 16 | 5.292 | -0.064 | 13.458 | +0.008 |
-| stage1 | d1 and the 80 supply terminals of the devices gated by gn1 and gp1 | 71 | 5.307 | -0.050 | 13.530 | +0.080 |
-| supplies | VDD, VSS | 1657 | 5.252 | -0.104 | 13.771 | +0.321 |
-| later | x2, gn2, gp2, d2, g5, d3, OUT, vbn | 60 | 5.347 | -0.010 | 13.672 | +0.222 |
-| all | every net | 1813 | 5.217 | -0.140 | 13.970 | +0.521 |
+| none | none, as extracted | 0 | 5.361 | reference | 13.596 | reference |
+| input | IN, gn1, gp1 | 16 | 5.297 | -0.064 | 13.605 | +0.008 |
+| stage1 | d1 and the 80 supply terminals of the devices gated by gn1 and gp1 | 71 | 5.309 | -0.052 | 13.680 | +0.084 |
+| supplies | VDD, VSS | 1315 | 5.255 | -0.106 | 13.923 | +0.327 |
+| later | x2, gn2, gp2, d2, g5, d3, OUT, vbn | 64 | 5.351 | -0.010 | 13.818 | +0.222 |
+| all | every net | 1475 | 5.218 | -0.143 | 14.123 | +0.527 |
 
 ## 2 Cost of the wiring capacitance
 
@@ -23,16 +23,16 @@ The following table gives the wiring capacitance removed from each net with the 
 
 | net | capacitance removed (fF) | NF (dB) | NF change (dB) | S21 (dB) | S21 change (dB) |
 |-----|--------------------------|---------|----------------|----------|-----------------|
-| d1 | 87.0 | 5.160 | -0.197 | 14.219 | +0.769 |
-| x2 | 23.9 | 5.327 | -0.030 | 13.565 | +0.115 |
-| d2 | 23.3 | 5.323 | -0.034 | 14.656 | +1.206 |
-| g5 | 11.9 | 5.342 | -0.014 | 14.031 | +0.582 |
-| d3 | 67.3 | 5.356 | -0.001 | 13.592 | +0.142 |
-| gn1 | 46.4 | 5.259 | -0.098 | 13.645 | +0.196 |
-| gp1 | 40.3 | 5.270 | -0.086 | 13.617 | +0.167 |
-| gn2 | 20.3 | 5.315 | -0.042 | 13.729 | +0.279 |
-| gp2 | 15.5 | 5.317 | -0.039 | 13.665 | +0.215 |
-| IN | 22.6 | 5.337 | -0.019 | 13.471 | +0.021 |
-| OUT | 19.2 | 5.357 | +0.000 | 13.465 | +0.015 |
+| d1 | 87.0 | 5.166 | -0.196 | 14.355 | +0.759 |
+| x2 | 25.4 | 5.330 | -0.032 | 13.717 | +0.121 |
+| d2 | 23.9 | 5.329 | -0.032 | 14.802 | +1.206 |
+| g5 | 13.0 | 5.347 | -0.014 | 14.204 | +0.608 |
+| d3 | 67.3 | 5.361 | -0.001 | 13.738 | +0.142 |
+| gn1 | 46.4 | 5.263 | -0.098 | 13.792 | +0.195 |
+| gp1 | 40.3 | 5.275 | -0.086 | 13.764 | +0.167 |
+| gn2 | 23.6 | 5.316 | -0.046 | 13.888 | +0.292 |
+| gp2 | 16.7 | 5.325 | -0.037 | 13.801 | +0.204 |
+| IN | 22.6 | 5.342 | -0.019 | 13.618 | +0.022 |
+| OUT | 19.2 | 5.361 | +0.000 | 13.611 | +0.015 |
 
-The figures come from `tclsh doc/noise_budget/noise_budget.tcl build/signoff/lna/spec/rf/slow_hot`, which ran ngspice on the deck of that sign-off folder at ss, 1.2 V, 85 C, res wcs, cap wcs. The library and script were those of commit 11f6257.
+The figures come from `tclsh doc/noise_budget/noise_budget.tcl build/signoff/lna/spec/rf/slow_hot`, which ran ngspice on the deck of that sign-off folder at ss, 1.2 V, 85 C, res wcs, cap wcs. The library and script were those of commit 353a52c, whose work tree held uncommitted changes.
