@@ -398,8 +398,8 @@ s1 = stage(pair1, "C2", "C1", "R1", "RB1", "RB2", "m1", "m2", "GN1", "GP1", "D1"
 y_pin = s1["y_in"]
 draw.rect(top, "TopMetal1", 0.0, y_pin - 1.0, pair1[1]["top"].left + 0.5, y_pin + 1.0)
 
-# C3 from D1 to X2. Its bottom plate is on D1, whose impedance is far
-# lower than that of X2, so the Metal5 plate costs less bandwidth there.
+# C3 from D1 to X2. Its bottom plate is on D1, so X2 runs from the top
+# plate of C3 to C4 and C5 on TopMetal1 alone.
 w3, l3 = cap_size("C3")
 x3 = s1["right"] + GAP
 y3 = max(CORE + MIM_EDGE, y_mid - l3 / 2)

@@ -43,7 +43,7 @@ Each gate of stages 1 and 2 is fed twice. A Metal5 strip of 1.4 um runs from the
 The layout keeps the sensitive nodes as follows.
 
 - IN is only the top plates of C1 and C2, a TopMetal1 tab of 2 um at the edge, a band of 2.4 um into R1 and the via array of 2.4 by 2.4 um at the head of R1. The bottom plates of C1 and C2 lie between IN and the substrate. The VDD rail stands 5 um above the top of the core, which halves the coupling of the C2 plate to it.
-- D1 is on the bottom plate of C3 and X2 on its top plate. D1 is driven by stage 1 with R1 in feedback and has a far lower impedance than X2, so the Metal5 plate costs less bandwidth there. X2 reaches C4 and C5 on TopMetal1 only.
+- D1 is on the bottom plate of C3 and X2 on its top plate, so X2 runs from C3 to C4 and C5 on TopMetal1 alone, with no Metal5 tab and via stack. Its wiring fell from 48.7 fF on the first layout to the figure in the noise budget of the LNA wiring, section 2.
 - D2 is on the top plate of C6. The PMOS gate return of each stage stands beside the drain column with its drain head there, so a long RB2 or RB4 adds wire to the gate net, where the coupling capacitor makes it cheap, and not to the drain.
 - M6 sits between the halves of M5 whenever M5 has an even finger count. The three share one diffusion when every part is even and of one finger width, and stand as three islands in one ring otherwise.
 
@@ -111,6 +111,8 @@ The same commands were also run on the three size sets in the test cases of the 
 ## 6 Open items
 
 Bent resistors and repeated capacitors other than C7 are not drawn. lna.py stops with a message when the sizes ask for one.
+
+The gate fingers are contacted at their upper end only. The fix of finding R13 in the plan's review also names a contact at the lower end, which would have to cross the source stripes on their way to the ring. It is not drawn.
 
 The source bands bring the Metal1 stripes of stage 1 just under the DC average of 1 mA/um in the kit's technology LEF, but not those of stages 2 and 3. The following table gives the peak current density in each row at fast_cold, where the currents are greatest. It is a hand calculation from the drain currents that doc/cases/stage_currents.spice printed on the schematic of commit ffb2ef3 (M2 4.82 mA, M4 1.66 mA, M5 1.84 mA, and M1 and M3 carry the current of the NMOS below them). An inner stripe carries the current of two fingers, and the share that reaches its far end is the part of the finger beyond the last Via1 of its own band.
 
