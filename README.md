@@ -64,7 +64,7 @@ The Makefile has the targets in the following table.
 
 ## 6 Results
 
-The figures below come from `signoff run signoff/lna.toml` on the design of commit ffb2ef3. The benches ran on the netlist that Magic extracted from the layout with wire resistance, and sign-off judged each binding row on 40 mismatch samples at each of the three corners. Every binding row held, as the following table shows with the worst of the 40 samples at each corner.
+The figures below come from `signoff run signoff/lna.toml`, run by `.ci/run` on a clean clone of commit 37a5217 with an empty HOME and two cores (taskset -c 0,1). The benches ran on the netlist that Magic extracted from the layout with wire resistance, and sign-off judged each binding row on 40 mismatch samples at each of the three corners. Every binding row held, as the following table shows with the worst of the 40 samples at each corner.
 
 | row | limit | typical | slow_hot | fast_cold | status |
 |-----|-------|---------|----------|-----------|--------|
@@ -91,7 +91,7 @@ The same run printed the nominal figures of each corner, listed in the following
 | nf_max_db | 4.34 | 5.36 | 3.32 |
 | fom | 50.4 | 27.1 | 95.9 |
 
-The layout is 395.30 by 116.30 um (45,973 um2), clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. The faults m5_quarter_width, mirror_off_power and mirror_off_s21 were each caught. CI_TIMING_PLACEHOLDER
+The layout is 395.30 by 116.30 um (45,973 um2), clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. The faults m5_quarter_width, mirror_off_power and mirror_off_s21 were each caught. The whole `.ci/run` took 9 min 15 s of wall time. Sign-off reported 89 s for the RC extraction, 151 s for the rf bench at three corners with 40 samples each, and 398 s for the faults.
 
 The noise budget of the LNA wiring gives what the wiring resistance and capacitance of the layout cost at slow_hot. The design review findings give the rf bench at the crossings of transistor and passive corners in their section 4.
 
