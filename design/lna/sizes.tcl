@@ -8,15 +8,16 @@
 # fingers, and count repeats a capacitor as separate instances.
 #
 # M3, M4 and M5 were widened by 1.3, 1.3 and 1.2 after the extraction with
-# wire resistance. The factors come from ngspice runs of the rf bench on
-# the RC netlist of commit b283a81 at slow_hot and fast_cold, with the
-# finger widths of the three devices scaled in that netlist. Stage 2 drives
-# the slowest node of the block, D2, and these factors raised S21 at
-# slow_hot from 11.80 to 13.57 dB and lowered NF from 5.62 to 5.36 dB, for
-# 0.90 mW more at fast_cold. C4, C5 and C6 then grew by 1.37, 1.6 and 1.3
-# in area and RB3, RB4 and RB5 shrank by the same factors in length. That
-# keeps the gate dividers of M3, M4 and M5 under 1 dB across the band at
-# typical, as doc/cases/gate_dividers.spice shows, and Rb times Cc as it was.
+# wire resistance, because wiring capacitance costs the most S21 on D2.
+# The factors come from ngspice runs of the rf bench on the RC netlist of
+# commit b283a81 at slow_hot and fast_cold, with the finger widths of the
+# three devices scaled in that netlist. Those runs are not kept in the
+# repository. They raised S21 at slow_hot from 11.80 to 13.57 dB and
+# lowered NF from 5.62 to 5.36 dB, for 0.90 mW more at fast_cold. C4, C5
+# and C6 then grew by 1.37, 1.6 and 1.3 in area and RB3, RB4 and RB5 shrank
+# by the same factors in length. That keeps the gate dividers of M3, M4 and
+# M5 under 1 dB across the band at typical, as doc/cases/gate_dividers.spice
+# shows, and Rb times Cc as it was.
 
 set sizes {
     M1    {model sg13_lv_pmos  w 104.0  l 0.13  ng 20}
