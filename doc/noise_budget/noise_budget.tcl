@@ -260,9 +260,13 @@ proc budget_text {rows capacitance_rows source corner commit} {
     return "[join $lines \n]\n"
 }
 
+# The note that the script rewrites does not count as a change of the tree,
+# so a second run on a clean commit still names that commit alone.
 proc commit_of {folder} {
+    global budget_file
     set commit "commit [exec git -C $folder rev-parse --short HEAD]"
-    if {[string length [exec git -C $folder status --porcelain]]} {
+    set note [string range $budget_file [string length $folder/] end]
+    if {[string length [exec git -C $folder status --porcelain -- . ":(exclude)$note"]]} {
         append commit ", whose work tree held uncommitted changes"
     }
     return $commit
