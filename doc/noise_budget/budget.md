@@ -35,4 +35,4 @@ The following table gives the wiring capacitance removed from each net with the 
 | IN | 22.6 | 5.342 | -0.019 | 13.618 | +0.022 |
 | OUT | 19.2 | 5.361 | +0.000 | 13.611 | +0.015 |
 
-The figures come from `tclsh doc/noise_budget/noise_budget.tcl build/signoff/lna/spec/rf/slow_hot`, which ran ngspice on the deck of that sign-off folder at ss, 1.2 V, 85 C, res wcs, cap wcs. The library and script were those of commit 353a52c, whose work tree held uncommitted changes.
+The figures come from `tclsh doc/noise_budget/noise_budget.tcl build/signoff/lna/spec/rf/slow_hot`, which ran ngspice on the deck of that sign-off folder at ss, 1.2 V, 85 C, res wcs, cap wcs. The library and script were those of commit 477bf4d.
