@@ -12,16 +12,35 @@ TCLSH     := tclsh
 KLAYOUT   := klayout
 
 BLOCKS    := lna
+CORNERS   := typical slow_hot fast_cold
+TABLES    := $(CORNERS:%=build/tables/%.tbl)
 
 # xschem exits without a netlist where HOME has no .xschem folder, and runs
 # that start together need the undo buffer in memory.
 XSCHEM     = mkdir -p "$$HOME/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL = set undo_type memory; source lib/ossa/sizes.tcl
 
-.PHONY: all netlist sizes-json gds test signoff clean
+.PHONY: all netlist sizes-json gds tables table-files bench-tables test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlist gds
+
+# ----------------------------------------------------------------------------
+# gm/ID tables
+# ----------------------------------------------------------------------------
+
+# One ngspice session for each corner, the corners as parallel jobs.
+tables:
+	$(MAKE) --no-print-directory -j$(words $(CORNERS)) table-files
+
+table-files: $(TABLES)
+
+build/tables/%.tbl: lib/ossa/tables.tcl lib/ossa/kit.tcl lib/ossa/ngspice.tcl bin/ossa
+	$(TCLSH) bin/ossa tables --corner $* --run build/runs/tables/$* --output $@
+
+# Both builds run one job at a time, so that the ratio compares like with like.
+bench-tables:
+	$(TCLSH) bin/ossa bench-tables --run build/runs/bench-tables
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -66,7 +85,7 @@ build/gds/lna.gds: layout/lna.py build/sizes/lna.json $(wildcard layout/*.py)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: netlist
+test: netlist tables
 	$(TCLSH) tests/all.tcl
 
 signoff: netlist gds

@@ -4,6 +4,9 @@
 
 package ifneeded ossa 0.1 [list apply {{dir} {
     foreach file {
+        kit.tcl
+        ngspice.tcl
+        tables.tcl
         sizes.tcl
         rf.tcl
         wiring.tcl

@@ -1,0 +1,19 @@
+#!/bin/sh
+# ============================================================================
+# cases.sh    Writes the broken table cases from small.tbl
+# ============================================================================
+set -eu
+cd "$(dirname "$0")"
+
+# Each case changes one thing in the hand-written small.tbl.
+head -n 9 small.tbl                        > truncated.tbl
+head -c 300 small.tbl                      > cut.tbl
+sed 's/^end,8$/end,7/' small.tbl           > count.tbl
+sed '3s/1.2e-14/1.2e-1x/' small.tbl        > field.tbl
+sed '1s/cgd_f/cgd/' small.tbl              > header.tbl
+sed '4s/^sg13_lv_nmos/nodevice/' small.tbl > device.tbl
+sed '5d; s/^end,8$/end,7/' small.tbl       > unequal.tbl
+sed '4s/,0.4,0.5,5e-5/,0.3,0.5,5e-5/' small.tbl > duplicate.tbl
+sed '6s/,4.0e-15$//' small.tbl             > fields.tbl
+sed '7s/,6e9,/,nan,/' small.tbl            > nan.tbl
+: > empty.tbl
