@@ -43,7 +43,7 @@ The repository is laid out as the following table shows.
 |------|----------|
 | design/lna/ | schematic, symbol, sizes file and rf testbench of the LNA |
 | layout/ | KLayout Python layout scripts |
-| lib/ossa/ | the Tcl package: sizes reader, the rf bench figures and the wiring of an extracted netlist |
+| lib/ossa/ | the Tcl package: kit paths and corners, the ngspice runner, the gm/ID tables, the sizes reader, the rf bench figures and the wiring of an extracted netlist |
 | bin/ossa | command line of the package |
 | benches/ | post scripts of the sign-off benches |
 | signoff/ | sign-off configuration, the locked specification and the open items |
@@ -58,7 +58,9 @@ The Makefile has the targets in the following table.
 |--------|--------|
 | make netlist | build/netlist/lna.spice and build/bench/lna_rf.spice from xschem |
 | make gds | build/gds/lna.gds from layout/lna.py |
-| make test | every tcltest suite, ending with a line 'N passed, N failed' |
+| make tables | build/tables/typical.tbl, slow_hot.tbl and fast_cold.tbl, one ngspice session each, the corners as parallel jobs |
+| make bench-tables | the table build timed as one session per corner and as one ngspice run per length |
+| make test | the tables, then every tcltest suite, ending with a line 'N passed, N failed' |
 | make signoff | `signoff run signoff/lna.toml` after the netlists and the layout |
 | make noise-budget | doc/noise_budget/budget.md from the slow_hot folder of the last sign-off, which it does not run |
 
@@ -95,6 +97,60 @@ The layout is 395.30 by 116.30 um (45,973 um2), clean in the kit's full KLayout 
 
 The noise budget of the LNA wiring gives what the wiring resistance and capacitance of the layout cost at slow_hot. The design review findings give the rf bench at the crossings of transistor and passive corners in their section 4.
 
-## 7 Open items
+## 7 gm/ID tables
+
+The sizer takes its device figures from gm/ID tables, one file for each corner of the specification. One ngspice session per corner loads the kit's models once and sweeps every device and length in one deck. Each length is an instance of its own on shared gate, drain and bulk sources, and one nested DC sweep of VGS and VDS covers them all. The corners are given in the following table.
+
+| corner | library section | temperature |
+|--------|-----------------|-------------|
+| typical | mos_tt | 27 C |
+| slow_hot | mos_ss | 85 C |
+| fast_cold | mos_ff | -40 C |
+
+The grid of each device is given in the following table. Every device is 10 um wide in two fingers of 5 um, with VSB = 0. The finger width matters, because the kit's model gives ID/W that depends on it (30.4 uA/um with one 10 um finger and 22.1 uA/um with four 2.5 um fingers, at VGS = VDS = 0.6 V typical). The 5 um fingers are near those of the LNA.
+
+| devices | library | lengths | VGS | VDS |
+|---------|---------|---------|-----|-----|
+| sg13_lv_nmos, sg13_lv_pmos | cornerMOSlv.lib | 0.13, 0.18, 0.26, 0.5, 1.0 and 2.0 um | 0 to 1.2 V in 10 mV | 0.05 to 1.2 V in 50 mV |
+| sg13_hv_nmos, sg13_hv_pmos | cornerMOShv.lib | 0.45, 0.6, 1.0, 2.0 and 5.0 um | 0 to 3.3 V in 27.5 mV | 0.1375 to 3.3 V in 137.5 mV |
+
+A table file is CSV. Voltages are magnitudes from the source, so a PMOS row reads as an NMOS row does. Its columns are listed in the following table.
+
+| column | value |
+|--------|-------|
+| device, length_um, width_um, fingers | the instance |
+| vsb_v, vgs_v, vds_v | the bias |
+| id_a, gm_s, gds_s, vth_v | the model's ids, gm, gds and vth |
+| ft_hz | the model's fug |
+| cgg_f | cgg + cgsol + cgdol, with both overlaps |
+| cgd_f | cgd + cgdol |
+
+The last record is `end` with the count of rows, so a file cut short fails to load. `ossa::tables::lookup device corner length vds gm_id` returns VGS, ID/W, fT, gm/gds, Cgg/W and Cgd/W. It interpolates linearly in gm/ID along each gate sweep, on the branch from the peak of gm/ID towards strong inversion, and then linearly in VDS between the two nearest drain voltages. The length must be one of the table's lengths. A gm/ID above the peak or below the strong-inversion end fails, and so do a VDS outside the sweep and a length the table does not hold. Near VGS = 0 the current and gm of some devices turn to leakage and change sign, so each gate sweep is used from the top down only while ID and gm are positive and gm/ID stays below q/kT. The hv PMOS then peaks near 25 at 27 C. `ossa lookup` and `ossa point` print the figures at a gm/ID and at a grid bias.
+
+One table point was compared with the kit's direct operating point and an .ac run, with doc/cases/table_point.spice run as its header says and `ossa point` on the tables of commit 5fbc893. The .ac run takes Cgg from the gate current with the gate driven, and Cgd from the gate current with the drain driven. The figures of sg13_lv_nmos at 0.13 um, VGS = VDS = 0.6 V and typical are given in the following table.
+
+| figure | table | direct run |
+|--------|-------|------------|
+| ID/W | 25.733 uA/um | 25.733 uA/um |
+| gm/ID | 9.6599 /V | 9.6599 /V |
+| fT | 27.933 GHz | 27.933 GHz |
+| Cgg/W | 1.4163 fF/um | 1.4163 fF/um (.ac) |
+| Cgd/W | 0.50798 fF/um | 0.50798 fF/um (.ac) |
+
+The tests tables-build-1 and tables-build-2 repeat this comparison on every `make test`, within 1e-4 and 2 %.
+
+## 8 Performance
+
+`make bench-tables` builds the grid of section 7 for the three corners twice, one job at a time. The first build is the product, one ngspice session per corner. The second makes one ngspice run per device and length, 66 runs in all, as a per-length sweep tool does. Both write table files, which agreed to within 1e-5 in relative terms. Three runs of `make bench-tables` at commit 5fbc893 on an otherwise idle machine with 8 cores gave the times in the following table.
+
+| run | one session per corner | one run per length | ratio |
+|-----|------------------------|--------------------|-------|
+| 1 | 4.86 s | 13.32 s | 2.74 |
+| 2 | 4.89 s | 12.15 s | 2.49 |
+| 3 | 5.25 s | 13.41 s | 2.55 |
+
+The ratio is near 2.6, short of the aim of 5, because the sweep itself, which both builds must run, takes most of each run. ngspice was timed alone, five times each, on decks that the bench left in build/runs/bench-tables and on copies with the sweep replaced by an operating point. A per-length run of an lv device took 0.18 s, of which 0.12 s was start-up and loading the lv library, and one of an hv device took 0.12 s. The session of one corner took 1.36 s, of which 0.20 s was start-up and loading both libraries, so its sweep cost 1.16 s for 22 curves, or 0.053 s a curve. For the 36 lv runs, the 30 hv runs and the three sessions, the ratio in ngspice alone is therefore about 2.5. The rest of each build reads the raw files and writes the table, which costs about the same per row either way. `make tables` built the three corners from an empty build/tables as parallel jobs in 1.9 s of wall time at the same commit.
+
+## 9 Open items
 
 signoff/pending lists every row, cell and fault of the plan that is not met or not built yet, each with its reason. CI prints it.
