@@ -325,6 +325,38 @@ test tables-fixture-8 {the hv PMOS reaches its weak-inversion peak near 25} -bod
 } -result 1
 
 # ----------------------------------------------------------------------------
+# Agreement of two builds
+# ----------------------------------------------------------------------------
+
+proc case_table {name} {
+    return [ossa::tables::read_table [file join $::cases $name.tbl]]
+}
+
+test tables-agree-1 {the greatest difference is found on the later of two points} -body {
+    near [ossa::tables::agree [case_table small] [case_table apart_late] typical] 5e-5 0.01
+} -result ok
+
+test tables-agree-2 {the greatest difference is found on the earlier of two points} -body {
+    near [ossa::tables::agree [case_table small] [case_table apart_early] typical] 5e-5 0.01
+} -result ok
+
+test tables-agree-3 {the difference does not depend on which build comes first} -body {
+    near [ossa::tables::agree [case_table apart_early] [case_table small] typical] 5e-5 0.01
+} -result ok
+
+test tables-agree-4 {a difference of 9e-5 is inside the agreement} -body {
+    near [ossa::tables::agree [case_table small] [case_table apart_inside] typical] 9e-5 0.01
+} -result ok
+
+test tables-agree-5 {a difference of 1.1e-4 is past the agreement and fails} -body {
+    ossa::tables::agree [case_table small] [case_table apart_past] typical
+} -returnCodes error -result {tables: the two typical tables differ by 0.00011 in relative terms, more than 1e-4}
+
+test tables-agree-6 {builds of different grids fail} -body {
+    ossa::tables::agree [case_table small] [case_table apart_short] typical
+} -returnCodes error -match glob -result {tables: the two typical tables differ in the gate sweep of *}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 

@@ -564,7 +564,6 @@ proc ossa::tables::point {device corner length vgs vds {vsb 0}} {
 # corner, then one ngspice run per device and length. Both write the same
 # table files, which must agree value for value.
 proc ossa::tables::bench {folder} {
-    variable agreement
     set corners [ossa::kit::corners]
     set devices [ossa::kit::devices]
     file delete -force $folder
@@ -597,14 +596,22 @@ proc ossa::tables::bench {folder} {
     foreach corner $corners {
         set first  [read_table [file join $folder session $corner.tbl]]
         set second [read_table [file join $folder per_length $corner.tbl]]
-        set difference [expr {max($difference, [compare $first $second $corner])}]
-    }
-    if {$difference > $agreement} {
-        error "tables: the two builds differ by [format %.2g $difference] in relative terms"
+        set difference [expr {max($difference, [agree $first $second $corner])}]
     }
     return [dict create sessions [llength $corners] session_s [expr {$session_ms / 1000.0}] \
         runs $runs per_length_s [expr {$per_length_ms / 1000.0}] \
         ratio [expr {double($per_length_ms) / $session_ms}] difference $difference]
+}
+
+# The greatest relative difference of two builds, which must stay within the
+# agreement.
+proc ossa::tables::agree {first second where} {
+    variable agreement
+    set difference [compare $first $second $where]
+    if {$difference > $agreement} {
+        error "tables: the two $where tables differ by [format %.3g $difference] in relative terms, more than $agreement"
+    }
+    return $difference
 }
 
 # Greatest relative difference between two tables of the same grid.

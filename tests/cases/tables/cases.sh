@@ -17,3 +17,11 @@ sed '4s/,0.4,0.5,5e-5/,0.3,0.5,5e-5/' small.tbl > duplicate.tbl
 sed '6s/,4.0e-15$//' small.tbl             > fields.tbl
 sed '7s/,6e9,/,nan,/' small.tbl            > nan.tbl
 : > empty.tbl
+
+# Builds that differ from small.tbl in two drain currents, for the bench's
+# agreement of two builds.
+sed '3s/,1e-5,/,1.00002e-5,/; 8s/,6e-5,/,6.0003e-5,/' small.tbl    > apart_late.tbl
+sed '3s/,1e-5,/,1.00005e-5,/; 8s/,6e-5,/,6.00012e-5,/' small.tbl   > apart_early.tbl
+sed '3s/,1e-5,/,1.00009e-5,/' small.tbl                           > apart_inside.tbl
+sed '3s/,1e-5,/,1.00011e-5,/' small.tbl                           > apart_past.tbl
+sed '5d; 9d; s/^end,8$/end,6/' small.tbl                          > apart_short.tbl
