@@ -88,15 +88,17 @@ test tables-small-1 {a grid point of the small table gives its own figures} -bod
          [near [dict get $result gm_gds] 25 1e-9] [near [dict get $result cgg_w] 1.4e-15 1e-9]
 } -result {0.4 ok ok ok}
 
-# At VDS 0.5 V, gm/ID 15 lies halfway between 20 (0.3 V) and 10 (0.4 V), so
-# ID = (10 + 50) / 2 = 30 uA and fT = (5 + 10) / 2 = 7.5 GHz. At 0.6 V they
-# are 36 uA and 9 GHz. Halfway at 0.55 V the look-up gives 33 uA, or
-# 3.3 uA/um over 10 um, and 8.25 GHz.
+# At VDS 0.5 V, gm/ID 15 lies halfway between 20 (0.3 V) and 10 (0.4 V).
+# ID and fT are blended on a log scale, so ID = sqrt(10 * 50) uA and
+# fT = sqrt(5 * 10) GHz. At 0.6 V they are sqrt(12 * 60) uA and
+# sqrt(6 * 12) GHz. Halfway at 0.55 V the look-up gives
+# (10 * 50 * 12 * 60) ^ 0.25 = 24.495 uA, or 2.4495 uA/um over 10 um, and
+# (5 * 10 * 6 * 12) ^ 0.25 = 7.7460 GHz. VGS and Cgd are blended linearly.
 test tables-small-2 {a point between grid points in gm/ID and VDS, against a hand calculation} -body {
     use_case small
     set result [ossa::tables::lookup sg13_lv_nmos typical 0.13 0.55 15]
-    list [near [dict get $result vgs] 0.35 1e-9] [near [dict get $result id_w] 3.3e-6 1e-9] \
-         [near [dict get $result ft] 8.25e9 1e-9] [near [dict get $result cgd_w] 4.5e-16 1e-9]
+    list [near [dict get $result vgs] 0.35 1e-9] [near [dict get $result id_w] 2.44949e-6 1e-5] \
+         [near [dict get $result ft] 7.74597e9 1e-5] [near [dict get $result cgd_w] 4.5e-16 1e-9]
 } -result {ok ok ok ok}
 
 test tables-small-3 {gm/ID just above the greatest value fails} -body {
@@ -262,7 +264,7 @@ test tables-fixture-1 {an exact grid point gives the stored row} -body {
          [near [dict get $result cgg_w] [expr {$cgg / 10.0}] 1e-9] [near [dict get $result cgd_w] [expr {$cgd / 10.0}] 1e-9]
 } -result {ok ok ok ok ok ok}
 
-test tables-fixture-2 {a gm/ID midway between two gate points gives their mean} -body {
+test tables-fixture-2 {a gm/ID midway between two gate points gives the mean VGS and the geometric mean ID} -body {
     use_tables $fixtures
     set rows [fixture_rows $fixture sg13_lv_nmos 0.13 0.6]
     set index [lsearch -real -index 0 $rows 0.5]
@@ -270,17 +272,22 @@ test tables-fixture-2 {a gm/ID midway between two gate points gives their mean} 
     lassign [lindex $rows $index+1] vgs_b vds id_b gm_b
     set middle [expr {($gm_a / $id_a + $gm_b / $id_b) / 2}]
     set result [ossa::tables::lookup sg13_lv_nmos typical 0.13 0.6 $middle]
-    list [near [dict get $result vgs] 0.505 1e-9] [near [dict get $result id_w] [expr {($id_a + $id_b) / 20.0}] 1e-9]
+    list [near [dict get $result vgs] 0.505 1e-9] [near [dict get $result id_w] [expr {sqrt($id_a * $id_b) / 10.0}] 1e-9]
 } -result {ok ok}
 
-test tables-fixture-3 {a VDS midway between two drain voltages gives the mean of both} -body {
+test tables-fixture-3 {a VDS midway between two drain voltages gives the means of both} -body {
     use_tables $fixtures
     set low  [ossa::tables::lookup sg13_lv_nmos typical 0.13 0.55 12]
     set high [ossa::tables::lookup sg13_lv_nmos typical 0.13 0.6 12]
     set middle [ossa::tables::lookup sg13_lv_nmos typical 0.13 0.575 12]
-    lmap name {vgs id_w ft gm_gds cgg_w cgd_w} {
-        near [dict get $middle $name] [expr {([dict get $low $name] + [dict get $high $name]) / 2}] 1e-9
+    set results {}
+    foreach name {id_w ft} {
+        lappend results [near [dict get $middle $name] [expr {sqrt([dict get $low $name] * [dict get $high $name])}] 1e-9]
     }
+    foreach name {vgs gm_gds cgg_w cgd_w} {
+        lappend results [near [dict get $middle $name] [expr {([dict get $low $name] + [dict get $high $name]) / 2}] 1e-9]
+    }
+    set results
 } -result {ok ok ok ok ok ok}
 
 test tables-fixture-4 {gm/ID just above the peak of the real sweep fails} -body {
@@ -487,7 +494,27 @@ test tables-build-2 {Cgg and Cgd of a table point against an .ac run, within 2 %
          [near [dict get $table cgd_w] [expr {[dict get $ac cgd] / $width}] 0.02]
 } -result {ok ok}
 
-test tables-build-3 {a length that ngspice cannot read fails the build, naming the deck} -body {
+# Between two gate points of an hv device in weak inversion ID grows about
+# twofold, which the look-up must follow.
+test tables-build-3 {a look-up in weak inversion against a direct operating point at its VGS, within 1 %} -body {
+    set results {}
+    foreach {device length vds gm_id} {sg13_hv_pmos 5.0 1.65 24  sg13_lv_nmos 0.13 0.6 10} {
+        small_build typical $device $length
+        set table [ossa::tables::lookup $device typical $length $vds $gm_id]
+        set sign [expr {[string match *pmos $device] ? -1 : 1}]
+        set deck [bias_deck "operating point at a look-up" $device $length [list \
+            "alter vg dc = [expr {$sign * [dict get $table vgs]}]" \
+            "alter vd dc = [expr {$sign * $vds}]" \
+            "op" \
+            "let id = abs(i(vd))" \
+            "echo \"ossa results begin\"" "print id" "echo \"ossa results end\""]]
+        set direct [ossa::ngspice::run [file join [new_folder] op] op $deck {id}]
+        lappend results [near [dict get $table id_w] [expr {[dict get $direct id] / $::ossa::tables::width}] 0.01]
+    }
+    set results
+} -result {ok ok}
+
+test tables-build-4 {a length that ngspice cannot read fails the build, naming the deck} -body {
     set folder [new_folder]
     ossa::tables::build typical [file join $folder run] -devices sg13_lv_nmos -lengths {sg13_lv_nmos {0.1x3}}
 } -returnCodes error -match glob -result {ngspice: */tables_typical.sp: *}

@@ -436,8 +436,19 @@ proc ossa::tables::figures {point} {
                 [expr {$cgg / $width}] [expr {$cgd / $width}] [expr {$gm / $id}] $vth]
 }
 
+# ID/W and fT grow exponentially with VGS in weak inversion, where one hv
+# gate step multiplies ID by about two, so they are blended on a log scale.
+# A linear blend gave ID/W of the hv PMOS 5 % high at gm/ID = 24.
 proc ossa::tables::blend {first second fraction} {
-    return [lmap a $first b $second {expr {$a + $fraction * ($b - $a)}}]
+    set result {}
+    foreach a $first b $second index {0 1 2 3 4 5 6 7} {
+        if {$index in {1 2} && $a > 0 && $b > 0} {
+            lappend result [expr {exp(log($a) + $fraction * (log($b) - log($a)))}]
+        } else {
+            lappend result [expr {$a + $fraction * ($b - $a)}]
+        }
+    }
+    return $result
 }
 
 # Invert one gate sweep at a gm/ID, on the branch from the peak of gm/ID

@@ -125,7 +125,7 @@ A table file is CSV. Voltages are magnitudes from the source, so a PMOS row read
 | cgg_f | cgg + cgsol + cgdol, with both overlaps |
 | cgd_f | cgd + cgdol |
 
-The last record is `end` with the count of rows, so a file cut short fails to load. `ossa::tables::lookup device corner length vds gm_id` returns VGS, ID/W, fT, gm/gds, Cgg/W and Cgd/W. It interpolates linearly in gm/ID along each gate sweep, on the branch from the peak of gm/ID towards strong inversion, and then linearly in VDS between the two nearest drain voltages. The length must be one of the table's lengths. A gm/ID above the peak or below the strong-inversion end fails, and so do a VDS outside the sweep and a length the table does not hold. Near VGS = 0 the current and gm of some devices turn to leakage and change sign, so each gate sweep is used from the top down only while ID and gm are positive and gm/ID stays below q/kT. The hv PMOS then peaks near 25 at 27 C. `ossa lookup` and `ossa point` print the figures at a gm/ID and at a grid bias.
+The last record is `end` with the count of rows, so a file cut short fails to load. `ossa::tables::lookup device corner length vds gm_id` returns VGS, ID/W, fT, gm/gds, Cgg/W and Cgd/W. It interpolates in gm/ID along each gate sweep, on the branch from the peak of gm/ID towards strong inversion, and then in VDS between the two nearest drain voltages. ID/W and fT are interpolated on a log scale and the other figures linearly, because one hv gate step in weak inversion doubles ID. In a scratch run that is not kept, a linear blend put ID/W of the 5 um hv PMOS at VDS = 1.65 V and gm/ID = 24 5.2 % above a direct operating point at the VGS that the look-up returned. Test tables-build-3 now holds that look-up within 1 % of the direct run. The length must be one of the table's lengths. A gm/ID above the peak or below the strong-inversion end fails, and so do a VDS outside the sweep and a length the table does not hold. Near VGS = 0 the current and gm of some devices turn to leakage and change sign, so each gate sweep is used from the top down only while ID and gm are positive and gm/ID stays below q/kT. The hv PMOS then peaks near 25 at 27 C. `ossa lookup` and `ossa point` print the figures at a gm/ID and at a grid bias.
 
 One table point was compared with the kit's direct operating point and an .ac run, with doc/cases/table_point.spice run as its header says and `ossa point` on the tables of commit 5fbc893. The .ac run takes Cgg from the gate current with the gate driven, and Cgd from the gate current with the drain driven. The figures of sg13_lv_nmos at 0.13 um, VGS = VDS = 0.6 V and typical are given in the following table.
 
