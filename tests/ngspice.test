@@ -158,6 +158,10 @@ test ngspice-run-7 {an unknown kit fails before ngspice runs} -body {
     ossa::ngspice::run [new_folder] divider [divider_deck] {current} -kit nokit
 } -returnCodes error -result {kit: unknown kit 'nokit', only ihp-sg13g2 is supported}
 
+test ngspice-run-8 {a missing output stream fails} -body {
+    ossa::ngspice::read_text [file join $scratch nothing.stdout]
+} -returnCodes error -match glob -result {ngspice: */nothing.stdout not found}
+
 # ----------------------------------------------------------------------------
 # Raw files
 # ----------------------------------------------------------------------------

@@ -249,7 +249,7 @@ proc ossa::ngspice::run {folder name deck_text names args} {
 
 proc ossa::ngspice::read_text {path} {
     if {![file isfile $path]} {
-        return ""
+        error "ngspice: $path not found"
     }
     set channel [open $path r]
     set text [read $channel]

@@ -204,7 +204,7 @@ proc ossa::tables::build {corner folder args} {
     foreach vsb $vsb_values {
         dict for {device vectors} [dict get $deck files] {
             set path [file join $folder [data_file $device $index]]
-            lappend rows {*}[read_sweep $path $corner $device [dict get $deck lengths $device] $vsb $expected]
+            lappend rows {*}[read_sweep $path $device [dict get $deck lengths $device] $vsb $expected]
         }
         incr index
     }
@@ -212,7 +212,7 @@ proc ossa::tables::build {corner folder args} {
 }
 
 # Rows of one raw file, one row per length and point.
-proc ossa::tables::read_sweep {path corner device device_lengths vsb expected} {
+proc ossa::tables::read_sweep {path device device_lengths vsb expected} {
     variable parameters
     variable width
     variable fingers
@@ -319,11 +319,11 @@ proc ossa::tables::read_table {path} {
 
     set curves [dict create]
     set number 1
-    set width [llength $columns]
+    set field_count [llength $columns]
     foreach line [lrange $lines 1 end-1] {
         incr number
-        if {[catch {csv::split $line} fields] || [llength $fields] != $width} {
-            error "tables: $path line $number does not hold $width fields"
+        if {[catch {csv::split $line} fields] || [llength $fields] != $field_count} {
+            error "tables: $path line $number does not hold $field_count fields"
         }
         set device [lindex $fields 0]
         if {[catch {ossa::kit::device $device}]} {
