@@ -84,7 +84,7 @@ test kit-corner-2 {an unknown corner fails} -body {
 } -returnCodes error -match glob -result {kit: unknown corner 'nocorner'*}
 
 # The limits file is read here with a plain pattern for its corner entries.
-test kit-corner-3 {the corners agree with the locked limits of the LNA} -body {
+test kit-corner-3 {the corners and their resistor and capacitor corners agree with the locked limits of the LNA} -body {
     set channel [open [file join $root signoff lna.limits.toml]]
     set text [read $channel]
     close $channel
@@ -93,11 +93,17 @@ test kit-corner-3 {the corners agree with the locked limits of the LNA} -body {
         regexp {name\s*=\s*"([^"]+)"} $block -> name
         regexp {process\s*=\s*"([^"]+)"} $block -> process
         regexp {temp\s*=\s*(-?[0-9.]+)} $block -> temp
-        lappend locked $name $process $temp
+        set res typ
+        set cap typ
+        regexp {res\s*=\s*"([^"]+)"} $block -> res
+        regexp {cap\s*=\s*"([^"]+)"} $block -> cap
+        lappend locked $name $process $temp res_$res cap_$cap
     }
     set known {}
     foreach corner [ossa::kit::corners] {
-        lappend known $corner [dict get [ossa::kit::corner $corner] process] [dict get [ossa::kit::corner $corner] temp]
+        set entry [ossa::kit::corner $corner]
+        lappend known $corner [dict get $entry process] [dict get $entry temp] \
+            [dict get $entry res] [dict get $entry cap]
     }
     expr {$known eq $locked ? "agree" : "kit $known, limits $locked"}
 } -result agree

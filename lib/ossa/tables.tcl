@@ -517,9 +517,26 @@ proc ossa::tables::lookup {device corner length vds gm_id {vsb 0}} {
         }
     }
     set sweeps [curve $device $corner $length $vsb]
-    set drains [lsort -real [dict keys $sweeps]]
     set where "$device L=$length um at $corner"
+    lassign [bracket $sweeps $vds $where] below above
 
+    set bound [bound $corner]
+    set first [invert [dict get $sweeps $below] $gm_id $bound "$where, VDS $below V"]
+    if {abs($above - $below) < $voltage_tolerance} {
+        set result $first
+    } else {
+        set second [invert [dict get $sweeps $above] $gm_id $bound "$where, VDS $above V"]
+        set result [blend $first $second [expr {($vds - $below) / ($above - $below)}]]
+    }
+    lassign $result vgs id_w ft gm_gds cgg_w cgd_w ratio vth
+    return [dict create vgs $vgs id_w $id_w ft $ft gm_gds $gm_gds cgg_w $cgg_w cgd_w $cgd_w vth $vth]
+}
+
+# The stored figures at one grid bias, which must be a point of the table.
+# The two drain voltages of the sweep nearest to vds, below and above.
+proc ossa::tables::bracket {sweeps vds where} {
+    variable voltage_tolerance
+    set drains [lsort -real [dict keys $sweeps]]
     set lowest [lindex $drains 0]
     set highest [lindex $drains end]
     if {$vds < $lowest - $voltage_tolerance || $vds > $highest + $voltage_tolerance} {
@@ -536,20 +553,55 @@ proc ossa::tables::lookup {device corner length vds gm_id {vsb 0}} {
             break
         }
     }
-
-    set bound [bound $corner]
-    set first [invert [dict get $sweeps $below] $gm_id $bound "$where, VDS $below V"]
-    if {abs($above - $below) < $voltage_tolerance} {
-        set result $first
-    } else {
-        set second [invert [dict get $sweeps $above] $gm_id $bound "$where, VDS $above V"]
-        set result [blend $first $second [expr {($vds - $below) / ($above - $below)}]]
-    }
-    lassign $result vgs id_w ft gm_gds cgg_w cgd_w ratio vth
-    return [dict create vgs $vgs id_w $id_w ft $ft gm_gds $gm_gds cgg_w $cgg_w cgd_w $cgd_w vth $vth]
+    return [list $below $above]
 }
 
-# The stored figures at one grid bias, which must be a point of the table.
+# Figures at a bias, interpolated in VGS along each gate sweep and then in
+# VDS between the two nearest drain voltages.
+proc ossa::tables::bias {device corner length vgs vds {vsb 0}} {
+    variable voltage_tolerance
+    foreach {name value} [list length $length VGS $vgs VDS $vds VSB $vsb] {
+        if {![string is double -strict $value]} {
+            error "tables: $name '$value' is not a number"
+        }
+    }
+    set sweeps [curve $device $corner $length $vsb]
+    set where "$device L=$length um at $corner"
+    lassign [bracket $sweeps $vds $where] below above
+
+    set results {}
+    foreach drain [lsort -unique -real [list $below $above]] {
+        set sweep [dict get $sweeps $drain]
+        set lowest [lindex $sweep 0 0]
+        set highest [lindex $sweep end 0]
+        if {$vgs < $lowest - $voltage_tolerance || $vgs > $highest + $voltage_tolerance} {
+            error "tables: VGS $vgs is outside $lowest to $highest V of $where"
+        }
+        set found 0
+        for {set index 0} {$index < [llength $sweep] - 1} {incr index} {
+            set low [lindex $sweep $index 0]
+            set high [lindex $sweep $index+1 0]
+            if {$vgs <= $high + $voltage_tolerance} {
+                set fraction [expr {max(0.0, min(1.0, ($vgs - $low) / ($high - $low)))}]
+                lappend results [blend [figures [lindex $sweep $index]] \
+                    [figures [lindex $sweep $index+1]] $fraction]
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "tables: VGS $vgs is not inside a gate step of $where"
+        }
+    }
+    if {[llength $results] == 1} {
+        set result [lindex $results 0]
+    } else {
+        set result [blend {*}$results [expr {($vds - $below) / ($above - $below)}]]
+    }
+    lassign $result vgs id_w ft gm_gds cgg_w cgd_w ratio vth
+    return [dict create vgs $vgs id_w $id_w ft $ft gm_gds $gm_gds cgg_w $cgg_w cgd_w $cgd_w gm_id $ratio vth $vth]
+}
+
 proc ossa::tables::point {device corner length vgs vds {vsb 0}} {
     variable voltage_tolerance
     set sweeps [curve $device $corner $length $vsb]
