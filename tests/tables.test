@@ -85,21 +85,26 @@ test tables-small-1 {a grid point of the small table gives its own figures} -bod
     use_case small
     set result [ossa::tables::lookup sg13_lv_nmos typical 0.13 0.5 10]
     list [dict get $result vgs] [near [dict get $result id_w] 5e-6 1e-9] \
-         [near [dict get $result gm_gds] 25 1e-9] [near [dict get $result cgg_w] 1.4e-15 1e-9]
-} -result {0.4 ok ok ok}
+         [near [dict get $result gm_gds] 25 1e-9] [near [dict get $result cgg_w] 1.4e-15 1e-9] \
+         [near [dict get $result cdd_w] 6.4e-16 1e-9] [near [dict get $result cdg_w] 4.0e-16 1e-9]
+} -result {0.4 ok ok ok ok ok}
 
 # At VDS 0.5 V, gm/ID 15 lies halfway between 20 (0.3 V) and 10 (0.4 V).
 # ID and fT are blended on a log scale, so ID = sqrt(10 * 50) uA and
 # fT = sqrt(5 * 10) GHz. At 0.6 V they are sqrt(12 * 60) uA and
 # sqrt(6 * 12) GHz. Halfway at 0.55 V the look-up gives
 # (10 * 50 * 12 * 60) ^ 0.25 = 24.495 uA, or 2.4495 uA/um over 10 um, and
-# (5 * 10 * 6 * 12) ^ 0.25 = 7.7460 GHz. VGS and Cgd are blended linearly.
+# (5 * 10 * 6 * 12) ^ 0.25 = 7.7460 GHz. VGS and the capacitances are
+# blended linearly. Cdd is (6.2 + 6.4) / 2 = 6.3 fF at 0.5 V and
+# (5.8 + 6.0) / 2 = 5.9 fF at 0.6 V, so 6.1 fF or 0.61 fF/um at 0.55 V.
+# Cdg is 3.5 fF and 3.7 fF, so 3.6 fF or 0.36 fF/um.
 test tables-small-2 {a point between grid points in gm/ID and VDS, against a hand calculation} -body {
     use_case small
     set result [ossa::tables::lookup sg13_lv_nmos typical 0.13 0.55 15]
     list [near [dict get $result vgs] 0.35 1e-9] [near [dict get $result id_w] 2.44949e-6 1e-5] \
-         [near [dict get $result ft] 7.74597e9 1e-5] [near [dict get $result cgd_w] 4.5e-16 1e-9]
-} -result {ok ok ok ok}
+         [near [dict get $result ft] 7.74597e9 1e-5] [near [dict get $result cgd_w] 4.5e-16 1e-9] \
+         [near [dict get $result cdd_w] 6.1e-16 1e-9] [near [dict get $result cdg_w] 3.6e-16 1e-9]
+} -result {ok ok ok ok ok ok}
 
 test tables-small-3 {gm/ID just above the greatest value fails} -body {
     use_case small
@@ -150,13 +155,24 @@ test tables-small-11 {a gm/ID that is not a number fails} -body {
 test tables-small-12 {a grid bias gives the stored point} -body {
     use_case small
     set result [ossa::tables::point sg13_lv_nmos typical 0.13 0.3 0.6]
-    list [near [dict get $result gm_id] 20 1e-9] [near [dict get $result id_w] 1.2e-6 1e-9]
-} -result {ok ok}
+    list [near [dict get $result gm_id] 20 1e-9] [near [dict get $result id_w] 1.2e-6 1e-9] \
+         [near [dict get $result cdd_w] 5.8e-16 1e-9] [near [dict get $result cdg_w] 3.2e-16 1e-9]
+} -result {ok ok ok ok}
 
 test tables-small-13 {a bias off the grid is not a point} -body {
     use_case small
     ossa::tables::point sg13_lv_nmos typical 0.13 0.35 0.6
 } -returnCodes error -match glob -result {*VGS 0.35 and VDS 0.6 is not a grid point*}
+
+# VGS 0.32 V is 0.2 of the gate step above 0.3 V, and VDS 0.58 V is 0.8 of
+# the drain step above 0.5 V. Cdd is 6.24 fF at 0.5 V and 5.84 fF at 0.6 V,
+# so 5.92 fF or 0.592 fF/um. Cdg is 3.2 fF and 3.4 fF, so 3.36 fF or
+# 0.336 fF/um.
+test tables-small-14 {the drain capacitances at a bias between grid points, against a hand calculation} -body {
+    use_case small
+    set result [ossa::tables::bias sg13_lv_nmos typical 0.13 0.32 0.58]
+    list [near [dict get $result cdd_w] 5.92e-16 1e-9] [near [dict get $result cdg_w] 3.36e-16 1e-9]
+} -result {ok ok}
 
 # ----------------------------------------------------------------------------
 # Broken table files
@@ -174,11 +190,12 @@ foreach {name pattern} {
     count       {*is truncated: the closing record gives 7 rows, the file holds 8}
     field       {*line 3: '1.2e-1x' is not a number}
     nan         {*line 7: 'nan' is not a number}
+    old         {*line 1 is not the table header}
     header      {*line 1 is not the table header}
     device      {*line 4: unknown device 'nodevice'}
     unequal     {*has gate sweeps of unequal length}
     duplicate   {*at VDS 0.5 holds VGS 0.3 twice}
-    fields      {*line 6 does not hold 14 fields}
+    fields      {*line 6 does not hold 16 fields}
 } {
     test tables-file-$name "a table file that is $name fails" -body {
         use_case $name
@@ -196,7 +213,7 @@ proc sweep {ratios} {
     set vgs 0.0
     set id 1e-7
     foreach ratio $ratios {
-        lappend points [list $vgs $id [expr {$ratio * $id}] 1e-6 0.4 1e9 1e-14 5e-15 10.0]
+        lappend points [list $vgs $id [expr {$ratio * $id}] 1e-6 0.4 1e9 1e-14 5e-15 6e-15 3e-15 10.0]
         set vgs [expr {$vgs + 0.1}]
         set id [expr {$id * 10}]
     }
@@ -257,12 +274,13 @@ test tables-fixture-1 {an exact grid point gives the stored row} -body {
     use_tables $fixtures
     set rows [fixture_rows $fixture sg13_lv_nmos 0.13 0.6]
     set row [lindex $rows [lsearch -real -index 0 $rows 0.6]]
-    lassign $row vgs vds id gm gds vth ft cgg cgd
+    lassign $row vgs vds id gm gds vth ft cgg cgd cdd cdg
     set result [ossa::tables::lookup sg13_lv_nmos typical 0.13 0.6 [expr {$gm / $id}]]
     list [near [dict get $result vgs] 0.6 1e-9] [near [dict get $result id_w] [expr {$id / 10.0}] 1e-9] \
          [near [dict get $result ft] $ft 1e-9] [near [dict get $result gm_gds] [expr {$gm / $gds}] 1e-9] \
-         [near [dict get $result cgg_w] [expr {$cgg / 10.0}] 1e-9] [near [dict get $result cgd_w] [expr {$cgd / 10.0}] 1e-9]
-} -result {ok ok ok ok ok ok}
+         [near [dict get $result cgg_w] [expr {$cgg / 10.0}] 1e-9] [near [dict get $result cgd_w] [expr {$cgd / 10.0}] 1e-9] \
+         [near [dict get $result cdd_w] [expr {$cdd / 10.0}] 1e-9] [near [dict get $result cdg_w] [expr {$cdg / 10.0}] 1e-9]
+} -result {ok ok ok ok ok ok ok ok}
 
 test tables-fixture-2 {a gm/ID midway between two gate points gives the mean VGS and the geometric mean ID} -body {
     use_tables $fixtures
@@ -284,11 +302,11 @@ test tables-fixture-3 {a VDS midway between two drain voltages gives the means o
     foreach name {id_w ft} {
         lappend results [near [dict get $middle $name] [expr {sqrt([dict get $low $name] * [dict get $high $name])}] 1e-9]
     }
-    foreach name {vgs gm_gds cgg_w cgd_w} {
+    foreach name {vgs gm_gds cgg_w cgd_w cdd_w cdg_w} {
         lappend results [near [dict get $middle $name] [expr {([dict get $low $name] + [dict get $high $name]) / 2}] 1e-9]
     }
     set results
-} -result {ok ok ok ok ok ok}
+} -result {ok ok ok ok ok ok ok ok}
 
 test tables-fixture-4 {gm/ID just above the peak of the real sweep fails} -body {
     use_tables $fixtures
@@ -493,6 +511,36 @@ test tables-build-2 {Cgg and Cgd of a table point against an .ac run, within 2 %
     list [near [dict get $table cgg_w] [expr {[dict get $ac cgg] / $width}] 0.02] \
          [near [dict get $table cgd_w] [expr {[dict get $ac cgd] / $width}] 0.02]
 } -result {ok ok}
+
+# Cdd is the drain current with the drain driven. It holds the junction and
+# the gate-drain overlap, as cdd_f does.
+test tables-build-5 {Cdd of a table point against an .ac run, within 2 %} -body {
+    small_build typical sg13_lv_nmos 0.13
+    set table [ossa::tables::point sg13_lv_nmos typical 0.13 $bias_vgs $bias_vds]
+    set deck [bias_deck "drain capacitance" sg13_lv_nmos 0.13 [list \
+        "alter vd ac = 1" \
+        "ac lin 1 1e6 1e6" \
+        "let cdd = -imag(i(vd)) / (2 * pi * 1e6)" \
+        "echo \"ossa results begin\"" "print cdd" "echo \"ossa results end\""]]
+    set ac [ossa::ngspice::run [file join [new_folder] ac] ac $deck {cdd}]
+    near [dict get $table cdd_w] [expr {[dict get $ac cdd] / $::ossa::tables::width}] 0.02
+} -result ok
+
+# Cdg is the drain current with the gate driven. The kit's model puts a gate
+# contact resistance of rint / (W L), 10 ohm here, in series with the gate,
+# so the .ac drain current also carries gm Rg Cgg in quadrature, 0.35 fF or
+# 5.5 % of Cdg. The test is listed in misses.txt.
+test tables-build-6 {Cdg of a table point against an .ac run, within 2 %} -body {
+    small_build typical sg13_lv_nmos 0.13
+    set table [ossa::tables::point sg13_lv_nmos typical 0.13 $bias_vgs $bias_vds]
+    set deck [bias_deck "drain-gate transcapacitance" sg13_lv_nmos 0.13 [list \
+        "alter vg ac = 1" \
+        "ac lin 1 1e6 1e6" \
+        "let cdg = imag(i(vd)) / (2 * pi * 1e6)" \
+        "echo \"ossa results begin\"" "print cdg" "echo \"ossa results end\""]]
+    set ac [ossa::ngspice::run [file join [new_folder] ac] ac $deck {cdg}]
+    near [dict get $table cdg_w] [expr {[dict get $ac cdg] / $::ossa::tables::width}] 0.02
+} -result ok
 
 # Between two gate points of an hv device in weak inversion ID grows about
 # twofold, which the look-up must follow.

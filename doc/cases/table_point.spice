@@ -26,17 +26,36 @@ let gm_id = @n.xm.nsg13_lv_nmos[gm] / id
 let ft    = @n.xm.nsg13_lv_nmos[fug]
 print id gm_id ft
 
-* Cgg from the gate current with the gate driven
+* Cgg and Cdg from the gate and drain currents with the gate driven
 alter vg ac = 1
 ac lin 1 1e6 1e6
 let cgg = -imag(i(vg)) / (2 * pi * 1e6)
-print cgg
+let cdg = imag(i(vd)) / (2 * pi * 1e6)
+print cgg cdg
 
-* Cgd from the gate current with the drain driven
+* Cgd and Cdd from the gate and drain currents with the drain driven
 alter vg ac = 0
 alter vd ac = 1
 ac lin 1 1e6 1e6
 let cgd = imag(i(vg)) / (2 * pi * 1e6)
-print cgd
+let cdd = -imag(i(vd)) / (2 * pi * 1e6)
+print cgd cdd
+
+* Cdg and Cdd again without the gate contact resistance
+* Set rint to zero so that the .ac run reads the drain charge alone. The
+* 10 ohm that rint puts in series with the gate add gm Rg Cgg to the drain
+* current in quadrature, and the bias does not depend on them.
+altermod @xm:sg13g2_lv_nmos_psp[rint] = 0
+alter vd ac = 0
+alter vg ac = 1
+ac lin 1 1e6 1e6
+let cdg_without_rint = imag(i(vd)) / (2 * pi * 1e6)
+print cdg_without_rint
+
+alter vg ac = 0
+alter vd ac = 1
+ac lin 1 1e6 1e6
+let cdd_without_rint = -imag(i(vd)) / (2 * pi * 1e6)
+print cdd_without_rint
 .endc
 .end

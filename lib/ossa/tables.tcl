@@ -25,14 +25,15 @@ namespace eval ossa::tables {
     variable fingers 2
 
     # Operating-point values read from each PSP instance.
-    variable parameters {ids gm gds vth fug cgg cgd cgsol cgdol}
+    variable parameters {ids gm gds vth fug cgg cgd cgsol cgdol cdd cdg cjd}
 
     # Columns of a table file. Voltages are magnitudes from the source, and
     # the kit's model gives the PMOS drain current and threshold as positive
-    # values, so a PMOS row reads as an NMOS row does.
+    # values and its capacitances with the NMOS sign, so a PMOS row reads as
+    # an NMOS row does.
     variable columns {
         device length_um width_um fingers vsb_v vgs_v vds_v
-        id_a gm_s gds_s vth_v ft_hz cgg_f cgd_f
+        id_a gm_s gds_s vth_v ft_hz cgg_f cgd_f cdd_f cdg_f
     }
 
     # Two grid values closer than this are the same point.
@@ -251,10 +252,12 @@ proc ossa::tables::read_sweep {path device device_lengths vsb expected} {
         set vgs [expr {abs([lindex $fields $gate_column])}]
         set vds [expr {abs([lindex $fields $drain_column])}]
         foreach {length list} $parameter_columns {
-            lassign [lmap position $list {lindex $fields $position}] ids gm gds vth fug cgg cgd cgsol cgdol
-            lappend rows [format "%s,%s,%s,%s,%s,%.6g,%.6g,%.7g,%.7g,%.7g,%.7g,%.7g,%.7g,%.7g" \
+            lassign [lmap position $list {lindex $fields $position}] \
+                ids gm gds vth fug cgg cgd cgsol cgdol cdd cdg cjd
+            lappend rows [format "%s,%s,%s,%s,%s,%.6g,%.6g,%.7g,%.7g,%.7g,%.7g,%.7g,%.7g,%.7g,%.7g,%.7g" \
                 $device $length $width $fingers $vsb $vgs $vds $ids $gm $gds $vth $fug \
-                [expr {$cgg + $cgsol + $cgdol}] [expr {$cgd + $cgdol}]]
+                [expr {$cgg + $cgsol + $cgdol}] [expr {$cgd + $cgdol}] \
+                [expr {$cdd + $cjd + $cgdol}] [expr {$cdg + $cgdol}]]
         }
     }
     return $rows
@@ -335,12 +338,12 @@ proc ossa::tables::read_table {path} {
                 error "tables: $path line $number: '$value' is not a number"
             }
         }
-        lassign $values length width_um finger_count vsb vgs vds id gm gds vth ft cgg cgd
+        lassign $values length width_um finger_count vsb vgs vds id gm gds vth ft cgg cgd cdd cdg
         if {$width_um <= 0 || $length <= 0} {
             error "tables: $path line $number: width $width_um or length $length is not positive"
         }
         set key [list $device [format %.6g $length] [format %.6g $vsb]]
-        dict lappend curves $key [list $vds $vgs $id $gm $gds $vth $ft $cgg $cgd $width_um]
+        dict lappend curves $key [list $vds $vgs $id $gm $gds $vth $ft $cgg $cgd $cdd $cdg $width_um]
     }
 
     # Each curve becomes a dictionary of drain voltages, each with its gate
@@ -428,12 +431,13 @@ proc ossa::tables::curve {device corner length vsb} {
 
 # The figures of one gate-sweep point, and their blend with the next.
 proc ossa::tables::figures {point} {
-    lassign $point vgs id gm gds vth ft cgg cgd width
+    lassign $point vgs id gm gds vth ft cgg cgd cdd cdg width
     if {$id <= 0 || $gds <= 0} {
         error "tables: the point at VGS $vgs has a drain current of $id and gds of $gds"
     }
     return [list $vgs [expr {$id / $width}] $ft [expr {$gm / $gds}] \
-                [expr {$cgg / $width}] [expr {$cgd / $width}] [expr {$gm / $id}] $vth]
+                [expr {$cgg / $width}] [expr {$cgd / $width}] \
+                [expr {$cdd / $width}] [expr {$cdg / $width}] [expr {$gm / $id}] $vth]
 }
 
 # ID/W and fT grow exponentially with VGS in weak inversion, where one hv
@@ -441,7 +445,7 @@ proc ossa::tables::figures {point} {
 # A linear blend gave ID/W of the hv PMOS 5 % high at gm/ID = 24.
 proc ossa::tables::blend {first second fraction} {
     set result {}
-    foreach a $first b $second index {0 1 2 3 4 5 6 7} {
+    foreach a $first b $second index {0 1 2 3 4 5 6 7 8 9} {
         if {$index in {1 2} && $a > 0 && $b > 0} {
             lappend result [expr {exp(log($a) + $fraction * (log($b) - log($a)))}]
         } else {
@@ -528,8 +532,9 @@ proc ossa::tables::lookup {device corner length vds gm_id {vsb 0}} {
         set second [invert [dict get $sweeps $above] $gm_id $bound "$where, VDS $above V"]
         set result [blend $first $second [expr {($vds - $below) / ($above - $below)}]]
     }
-    lassign $result vgs id_w ft gm_gds cgg_w cgd_w ratio vth
-    return [dict create vgs $vgs id_w $id_w ft $ft gm_gds $gm_gds cgg_w $cgg_w cgd_w $cgd_w vth $vth]
+    lassign $result vgs id_w ft gm_gds cgg_w cgd_w cdd_w cdg_w ratio vth
+    return [dict create vgs $vgs id_w $id_w ft $ft gm_gds $gm_gds cgg_w $cgg_w cgd_w $cgd_w \
+        cdd_w $cdd_w cdg_w $cdg_w vth $vth]
 }
 
 # The stored figures at one grid bias, which must be a point of the table.
@@ -598,8 +603,9 @@ proc ossa::tables::bias {device corner length vgs vds {vsb 0}} {
     } else {
         set result [blend {*}$results [expr {($vds - $below) / ($above - $below)}]]
     }
-    lassign $result vgs id_w ft gm_gds cgg_w cgd_w ratio vth
-    return [dict create vgs $vgs id_w $id_w ft $ft gm_gds $gm_gds cgg_w $cgg_w cgd_w $cgd_w gm_id $ratio vth $vth]
+    lassign $result vgs id_w ft gm_gds cgg_w cgd_w cdd_w cdg_w ratio vth
+    return [dict create vgs $vgs id_w $id_w ft $ft gm_gds $gm_gds cgg_w $cgg_w cgd_w $cgd_w \
+        cdd_w $cdd_w cdg_w $cdg_w gm_id $ratio vth $vth]
 }
 
 proc ossa::tables::point {device corner length vgs vds {vsb 0}} {
@@ -611,8 +617,9 @@ proc ossa::tables::point {device corner length vgs vds {vsb 0}} {
         }
         foreach entry [dict get $sweeps $drain] {
             if {abs([lindex $entry 0] - $vgs) < $voltage_tolerance} {
-                lassign [figures $entry] vgs id_w ft gm_gds cgg_w cgd_w ratio vth
-                return [dict create vgs $vgs id_w $id_w ft $ft gm_gds $gm_gds cgg_w $cgg_w cgd_w $cgd_w gm_id $ratio vth $vth]
+                lassign [figures $entry] vgs id_w ft gm_gds cgg_w cgd_w cdd_w cdg_w ratio vth
+                return [dict create vgs $vgs id_w $id_w ft $ft gm_gds $gm_gds cgg_w $cgg_w cgd_w $cgd_w \
+                    cdd_w $cdd_w cdg_w $cdg_w gm_id $ratio vth $vth]
             }
         }
     }

@@ -14,8 +14,9 @@ sed '1s/cgd_f/cgd/' small.tbl              > header.tbl
 sed '4s/^sg13_lv_nmos/nodevice/' small.tbl > device.tbl
 sed '5d; s/^end,8$/end,7/' small.tbl       > unequal.tbl
 sed '4s/,0.4,0.5,5e-5/,0.3,0.5,5e-5/' small.tbl > duplicate.tbl
-sed '6s/,4.0e-15$//' small.tbl             > fields.tbl
+sed '6s/,2.2e-15$//' small.tbl             > fields.tbl
 sed '7s/,6e9,/,nan,/' small.tbl            > nan.tbl
+sed '/^end,/!s/,[^,]*,[^,]*$//' small.tbl  > old.tbl
 : > empty.tbl
 
 # Builds that differ from small.tbl in two drain currents, for the bench's

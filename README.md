@@ -114,7 +114,7 @@ The grid of each device is given in the following table. Every device is 10 um w
 | sg13_lv_nmos, sg13_lv_pmos | cornerMOSlv.lib | 0.13, 0.18, 0.26, 0.5, 1.0 and 2.0 um | 0 to 1.2 V in 10 mV | 0.05 to 1.2 V in 50 mV |
 | sg13_hv_nmos, sg13_hv_pmos | cornerMOShv.lib | 0.45, 0.6, 1.0, 2.0 and 5.0 um | 0 to 3.3 V in 27.5 mV | 0.1375 to 3.3 V in 137.5 mV |
 
-A table file is CSV. Voltages are magnitudes from the source, so a PMOS row reads as an NMOS row does. Its columns are listed in the following table.
+A table file is CSV. Voltages are magnitudes from the source, and the kit's model gives the capacitances of both polarities with the same sign, so a PMOS row reads as an NMOS row does. Its columns are listed in the following table.
 
 | column | value |
 |--------|-------|
@@ -124,10 +124,12 @@ A table file is CSV. Voltages are magnitudes from the source, so a PMOS row read
 | ft_hz | the model's fug |
 | cgg_f | cgg + cgsol + cgdol, with both overlaps |
 | cgd_f | cgd + cgdol |
+| cdd_f | cdd + cjd + cgdol, the drain to AC ground with gate, source and bulk held, where cjd = cjdbot + cjdsti + cjdgat |
+| cdg_f | cdg + cgdol, the transcapacitance -dQd/dVg |
 
-The last record is `end` with the count of rows, so a file cut short fails to load. `ossa::tables::lookup device corner length vds gm_id` returns VGS, ID/W, fT, gm/gds, Cgg/W and Cgd/W. It interpolates in gm/ID along each gate sweep, on the branch from the peak of gm/ID towards strong inversion, and then in VDS between the two nearest drain voltages. ID/W and fT are interpolated on a log scale and the other figures linearly, because one hv gate step in weak inversion doubles ID. In a scratch run that is not kept, a linear blend put ID/W of the 5 um hv PMOS at VDS = 1.65 V and gm/ID = 24 5.2 % above a direct operating point at the VGS that the look-up returned. Test tables-build-3 now holds that look-up within 1 % of the direct run. The length must be one of the table's lengths. A gm/ID above the peak or below the strong-inversion end fails, and so do a VDS outside the sweep and a length the table does not hold. Near VGS = 0 the current and gm of some devices turn to leakage and change sign, so each gate sweep is used from the top down only while ID and gm are positive and gm/ID stays below q/kT. The hv PMOS then peaks near 25 at 27 C. `ossa lookup` and `ossa point` print the figures at a gm/ID and at a grid bias.
+The last record is `end` with the count of rows, so a file cut short fails to load. `ossa::tables::lookup device corner length vds gm_id` returns VGS, ID/W, fT, gm/gds, Cgg/W, Cgd/W, Cdd/W and Cdg/W. It interpolates in gm/ID along each gate sweep, on the branch from the peak of gm/ID towards strong inversion, and then in VDS between the two nearest drain voltages. ID/W and fT are interpolated on a log scale and the other figures linearly, because one hv gate step in weak inversion doubles ID. In a scratch run that is not kept, a linear blend put ID/W of the 5 um hv PMOS at VDS = 1.65 V and gm/ID = 24 5.2 % above a direct operating point at the VGS that the look-up returned. Test tables-build-3 now holds that look-up within 1 % of the direct run. The length must be one of the table's lengths. A gm/ID above the peak or below the strong-inversion end fails, and so do a VDS outside the sweep and a length the table does not hold. Near VGS = 0 the current and gm of some devices turn to leakage and change sign, so each gate sweep is used from the top down only while ID and gm are positive and gm/ID stays below q/kT. The hv PMOS then peaks near 25 at 27 C. `ossa lookup` and `ossa point` print the figures at a gm/ID and at a grid bias.
 
-One table point was compared with the kit's direct operating point and an .ac run, with doc/cases/table_point.spice run as its header says and `ossa point` on the tables of commit 5fbc893. The .ac run takes Cgg from the gate current with the gate driven, and Cgd from the gate current with the drain driven. The figures of sg13_lv_nmos at 0.13 um, VGS = VDS = 0.6 V and typical are given in the following table.
+One table point was compared with the kit's direct operating point and an .ac run, with doc/cases/table_point.spice run as its header says and `ossa point` on the tables of commit 5fbc893. The rows of Cdd/W and Cdg/W come from tables built at commit 3fa09dd with the change of the commit that adds their columns, which give the other figures unchanged. The .ac run takes Cgg from the gate current with the gate driven, and Cgd from the gate current with the drain driven. It takes Cdg from the drain current with the gate driven, and Cdd from the drain current with the drain driven, which holds the drain junction and the gate-drain overlap as cdd_f does. The figures of sg13_lv_nmos at 0.13 um, VGS = VDS = 0.6 V and typical are given in the following table.
 
 | figure | table | direct run |
 |--------|-------|------------|
@@ -136,8 +138,10 @@ One table point was compared with the kit's direct operating point and an .ac ru
 | fT | 27.933 GHz | 27.933 GHz |
 | Cgg/W | 1.4163 fF/um | 1.4163 fF/um (.ac) |
 | Cgd/W | 0.50798 fF/um | 0.50798 fF/um (.ac) |
+| Cdd/W | 0.69023 fF/um | 0.70288 fF/um (.ac) |
+| Cdg/W | 0.63691 fF/um | 0.67218 fF/um (.ac) |
 
-The tests tables-build-1 and tables-build-2 repeat this comparison on every `make test`, within 1e-4 and 2 %.
+The .ac Cdd/W is 1.8 % and Cdg/W 5.5 % above the table. The kit's model puts a gate contact resistance of rint / (W L), 10 ohm here, in series with the gate. With the gate driven, the drain current of the .ac run then also carries gm Rg Cgg in quadrature, 0.35 fF on the 10 um device, and with the drain driven gm Rg Cgd, 0.13 fF. The last two runs of the deck set rint to zero and give Cdg/W = 0.63691 fF/um and Cdd/W = 0.69023 fF/um, the table's values. The tests tables-build-1, tables-build-2, tables-build-5 and tables-build-6 repeat this comparison on every `make test`, within 1e-4 and 2 %. Test tables-build-6 compares Cdg with the kit's model as it is, fails by the 5.5 %, and is listed in tests/misses.txt.
 
 ## 8 Performance
 

@@ -1,6 +1,6 @@
 # Table cases
 
-The file small.tbl is hand-written. It holds one sg13_lv_nmos curve of 0.13 um at two drain voltages, with round values, so that each look-up can be worked out as a hand calculation. At VDS = 0.5 V its gm/ID falls from 25 to 20, 10 and 5 as VGS rises from 0.2 to 0.5 V, and at VDS = 0.6 V every current and gm is 1.2 times larger.
+The file small.tbl is hand-written. It holds one sg13_lv_nmos curve of 0.13 um at two drain voltages, with round values, so that each look-up can be worked out as a hand calculation. At VDS = 0.5 V its gm/ID falls from 25 to 20, 10 and 5 as VGS rises from 0.2 to 0.5 V, and at VDS = 0.6 V every current and gm is 1.2 times larger. Along each gate sweep cdd_f rises by 0.2 fF and cdg_f by 1 fF at each step of 0.1 V, and at VDS = 0.6 V cdd_f is 0.4 fF lower and cdg_f 0.2 fF higher.
 
 The broken cases are written from small.tbl by cases.sh, each with one change, as the following table shows.
 
@@ -16,6 +16,7 @@ The broken cases are written from small.tbl by cases.sh, each with one change, a
 | duplicate.tbl | one gate voltage appears twice in a sweep |
 | fields.tbl | one record lacks its last field |
 | nan.tbl | one value is nan |
+| old.tbl | the columns cdd_f and cdg_f are missing, as in a table built before them |
 | empty.tbl | the file is empty |
 
 The cases of the bench's agreement between two builds change drain currents of small.tbl, as the following table shows.
