@@ -542,6 +542,21 @@ test tables-build-6 {Cdg of a table point against an .ac run, within 2 %} -body 
     near [dict get $table cdg_w] [expr {[dict get $ac cdg] / $::ossa::tables::width}] 0.02
 } -result ok
 
+# The same Cdg with rint set to zero, which leaves the bias alone, reads
+# the drain charge that the table stores.
+test tables-build-7 {Cdg of a table point against an .ac run without the gate contact resistance, within 2 %} -body {
+    small_build typical sg13_lv_nmos 0.13
+    set table [ossa::tables::point sg13_lv_nmos typical 0.13 $bias_vgs $bias_vds]
+    set deck [bias_deck "drain-gate transcapacitance without rint" sg13_lv_nmos 0.13 [list \
+        "altermod @xm:sg13g2_lv_nmos_psp\[rint\] = 0" \
+        "alter vg ac = 1" \
+        "ac lin 1 1e6 1e6" \
+        "let cdg = imag(i(vd)) / (2 * pi * 1e6)" \
+        "echo \"ossa results begin\"" "print cdg" "echo \"ossa results end\""]]
+    set ac [ossa::ngspice::run [file join [new_folder] ac] ac $deck {cdg}]
+    near [dict get $table cdg_w] [expr {[dict get $ac cdg] / $::ossa::tables::width}] 0.02
+} -result ok
+
 # Between two gate points of an hv device in weak inversion ID grows about
 # twofold, which the look-up must follow.
 test tables-build-3 {a look-up in weak inversion against a direct operating point at its VGS, within 1 %} -body {
