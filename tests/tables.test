@@ -61,7 +61,7 @@ proc near {value expected tolerance} {
 }
 
 # Rows of a table file that match a device, length and VDS, read with csv
-# apart from the look-up.
+# apart from the look-up. Each row is the bias and figures, then the width.
 proc fixture_rows {path device length vds} {
     set channel [open $path r]
     set lines [split [string trimright [read $channel] \n] \n]
@@ -71,7 +71,7 @@ proc fixture_rows {path device length vds} {
         set fields [csv::split $line]
         if {[lindex $fields 0] eq $device && abs([lindex $fields 1] - $length) < 1e-9
             && abs([lindex $fields 6] - $vds) < 1e-6} {
-            lappend rows [lrange $fields 5 end]
+            lappend rows [concat [lrange $fields 5 end] [lindex $fields 2]]
         }
     }
     return [lsort -real -index 0 $rows]
@@ -274,12 +274,12 @@ test tables-fixture-1 {an exact grid point gives the stored row} -body {
     use_tables $fixtures
     set rows [fixture_rows $fixture sg13_lv_nmos 0.13 0.6]
     set row [lindex $rows [lsearch -real -index 0 $rows 0.6]]
-    lassign $row vgs vds id gm gds vth ft cgg cgd cdd cdg
+    lassign $row vgs vds id gm gds vth ft cgg cgd cdd cdg width
     set result [ossa::tables::lookup sg13_lv_nmos typical 0.13 0.6 [expr {$gm / $id}]]
-    list [near [dict get $result vgs] 0.6 1e-9] [near [dict get $result id_w] [expr {$id / 10.0}] 1e-9] \
+    list [near [dict get $result vgs] 0.6 1e-9] [near [dict get $result id_w] [expr {$id / $width}] 1e-9] \
          [near [dict get $result ft] $ft 1e-9] [near [dict get $result gm_gds] [expr {$gm / $gds}] 1e-9] \
-         [near [dict get $result cgg_w] [expr {$cgg / 10.0}] 1e-9] [near [dict get $result cgd_w] [expr {$cgd / 10.0}] 1e-9] \
-         [near [dict get $result cdd_w] [expr {$cdd / 10.0}] 1e-9] [near [dict get $result cdg_w] [expr {$cdg / 10.0}] 1e-9]
+         [near [dict get $result cgg_w] [expr {$cgg / $width}] 1e-9] [near [dict get $result cgd_w] [expr {$cgd / $width}] 1e-9] \
+         [near [dict get $result cdd_w] [expr {$cdd / $width}] 1e-9] [near [dict get $result cdg_w] [expr {$cdg / $width}] 1e-9]
 } -result {ok ok ok ok ok ok ok ok}
 
 test tables-fixture-2 {a gm/ID midway between two gate points gives the mean VGS and the geometric mean ID} -body {
@@ -288,9 +288,10 @@ test tables-fixture-2 {a gm/ID midway between two gate points gives the mean VGS
     set index [lsearch -real -index 0 $rows 0.5]
     lassign [lindex $rows $index] vgs_a vds id_a gm_a
     lassign [lindex $rows $index+1] vgs_b vds id_b gm_b
+    set width [lindex $rows $index end]
     set middle [expr {($gm_a / $id_a + $gm_b / $id_b) / 2}]
     set result [ossa::tables::lookup sg13_lv_nmos typical 0.13 0.6 $middle]
-    list [near [dict get $result vgs] 0.505 1e-9] [near [dict get $result id_w] [expr {sqrt($id_a * $id_b) / 10.0}] 1e-9]
+    list [near [dict get $result vgs] 0.505 1e-9] [near [dict get $result id_w] [expr {sqrt($id_a * $id_b) / $width}] 1e-9]
 } -result {ok ok}
 
 test tables-fixture-3 {a VDS midway between two drain voltages gives the means of both} -body {
@@ -527,9 +528,9 @@ test tables-build-5 {Cdd of a table point against an .ac run, within 2 %} -body 
 } -result ok
 
 # Cdg is the drain current with the gate driven. The kit's model puts a gate
-# contact resistance of rint / (W L), 10 ohm here, in series with the gate,
-# so the .ac drain current also carries gm Rg Cgg in quadrature, 0.35 fF or
-# 5.5 % of Cdg. The test is listed in misses.txt.
+# contact resistance of rint / (W L), 1 ohm here, in series with the gate,
+# so the .ac drain current also carries gm Rg Cgg in quadrature, 3.1 fF or
+# 5.6 % of Cdg. The test is listed in misses.txt.
 test tables-build-6 {Cdg of a table point against an .ac run, within 2 %} -body {
     small_build typical sg13_lv_nmos 0.13
     set table [ossa::tables::point sg13_lv_nmos typical 0.13 $bias_vgs $bias_vds]

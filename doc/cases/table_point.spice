@@ -14,7 +14,7 @@
 
 vg  g  0  dc 0.6  ac 0
 vd  d  0  dc 0.6  ac 0
-xm  d  g  0  0  sg13_lv_nmos  w=10u  l=0.13u  ng=2
+xm  d  g  0  0  sg13_lv_nmos  w=100u  l=0.13u  ng=20
 
 .control
 set num_threads=1
@@ -43,8 +43,8 @@ print cgd cdd
 
 * Cdg and Cdd again without the gate contact resistance
 * Set rint to zero so that the .ac run reads the drain charge alone. The
-* 10 ohm that rint puts in series with the gate add gm Rg Cgg to the drain
-* current in quadrature, and the bias does not depend on them.
+* 1 ohm that rint puts in series with the gate adds gm Rg Cgg to the drain
+* current in quadrature, and the bias does not depend on it.
 altermod @xm:sg13g2_lv_nmos_psp[rint] = 0
 alter vd ac = 0
 alter vg ac = 1

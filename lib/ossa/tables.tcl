@@ -21,8 +21,12 @@ namespace eval ossa::tables {
     # The kit's model gives ID/W that depends on the finger width (30.4 uA/um
     # with one 10 um finger and 22.1 with four 2.5 um fingers, at VGS = VDS =
     # 0.6 V typical). The tables use 5 um fingers, near those of the LNA.
-    variable width   10.0
-    variable fingers 2
+    # The model's overlaps also hold a part per device that does not scale
+    # with W, 1 fF in each overlap of the lv NMOS, or 20 % of its Cgd at
+    # 10 um and 2.4 % at 100 um. The tables use 100 um, near the widths of
+    # the LNA's devices.
+    variable width   100.0
+    variable fingers 20
 
     # Operating-point values read from each PSP instance.
     variable parameters {ids gm gds vth fug cgg cgd cgsol cgdol cdd cdg cjd}
@@ -41,7 +45,7 @@ namespace eval ossa::tables {
     variable length_tolerance  1e-6
 
     # The internal nodes of the hv models settle only to the solver's
-    # tolerance, so the two builds of the bench differ by up to 1e-5.
+    # tolerance, so the two builds of the bench differ by up to 3.5e-5.
     variable agreement 1e-4
 
     # Tables are read from build/tables unless a test points elsewhere.

@@ -107,12 +107,24 @@ The sizer takes its device figures from gm/ID tables, one file for each corner o
 | slow_hot | mos_ss | 85 C |
 | fast_cold | mos_ff | -40 C |
 
-The grid of each device is given in the following table. Every device is 10 um wide in two fingers of 5 um, with VSB = 0. The finger width matters, because the kit's model gives ID/W that depends on it (30.4 uA/um with one 10 um finger and 22.1 uA/um with four 2.5 um fingers, at VGS = VDS = 0.6 V typical). The 5 um fingers are near those of the LNA.
+The grid of each device is given in the following table. Every device is 100 um wide in 20 fingers of 5 um, with VSB = 0. The finger width matters, because the kit's model gives ID/W that depends on it (30.4 uA/um with one 10 um finger and 22.1 uA/um with four 2.5 um fingers, at VGS = VDS = 0.6 V typical). The 5 um fingers are near those of the LNA.
 
 | devices | library | lengths | VGS | VDS |
 |---------|---------|---------|-----|-----|
 | sg13_lv_nmos, sg13_lv_pmos | cornerMOSlv.lib | 0.13, 0.18, 0.26, 0.5, 1.0 and 2.0 um | 0 to 1.2 V in 10 mV | 0.05 to 1.2 V in 50 mV |
 | sg13_hv_nmos, sg13_hv_pmos | cornerMOShv.lib | 0.45, 0.6, 1.0, 2.0 and 5.0 um | 0 to 3.3 V in 27.5 mV | 0.1375 to 3.3 V in 137.5 mV |
+
+The width matters as well. The model's overlap capacitances hold a part per device that does not scale with W, about 1 fF in each overlap of sg13_lv_nmos and 0.5 fF in each of sg13_lv_pmos, so a narrow table device overstates the capacitance per um of a wide one. The signal devices M1 to M5 of the LNA are 24 to 104 um wide. A scratch run that is not kept gave the figures per um of sg13_lv_nmos at L = 0.13 um, VGS = VDS = 0.6 V and typical that the following table lists. ID/W was 25.733 uA/um at every width.
+
+| W | fingers | Cgg/W | Cgd/W | Cdd/W | Cdg/W |
+|---|---------|-------|-------|-------|-------|
+| 10 um | 2 | 1.4163 fF/um | 0.5080 fF/um | 0.6902 fF/um | 0.6369 fF/um |
+| 25 um | 5 | 1.2965 fF/um | 0.4481 fF/um | 0.6594 fF/um | 0.5770 fF/um |
+| 50 um | 10 | 1.2566 fF/um | 0.4281 fF/um | 0.6104 fF/um | 0.5571 fF/um |
+| 100 um | 20 | 1.2367 fF/um | 0.4182 fF/um | 0.6004 fF/um | 0.5471 fF/um |
+| 200 um | 40 | 1.2267 fF/um | 0.4132 fF/um | 0.5954 fF/um | 0.5421 fF/um |
+
+Against the 100 um device, Cgd/W is 7.2 % higher at 25 um and 1.2 % lower at 200 um. With an odd count of fingers the kit's subcircuit gives the drain an outer diffusion, which raises Cdd/W of the 25 um device above the trend. The hv NMOS has a bulk and a well resistance, rbulko and rwello of 0.002 ng/w, which come to 400 ohm per device at 5 um fingers whatever the width. The impact-ionization current of a wider device raises its inner bulk more through them, so at L = 0.45 um and VDS = 3.3 V the ID/W of the 100 um tables is up to 2.8 % above that of the former 10 um tables at typical and 3.8 % at fast_cold. The difference falls with length and drain voltage. A scratch run with both resistances set to zero gave the same ID/W at 10 and 100 um.
 
 A table file is CSV. Voltages are magnitudes from the source, and the kit's model gives the capacitances of both polarities with the same sign, so a PMOS row reads as an NMOS row does. Its columns are listed in the following table.
 
@@ -129,23 +141,23 @@ A table file is CSV. Voltages are magnitudes from the source, and the kit's mode
 
 The last record is `end` with the count of rows, so a file cut short fails to load. `ossa::tables::lookup device corner length vds gm_id` returns VGS, ID/W, fT, gm/gds, Cgg/W, Cgd/W, Cdd/W and Cdg/W. It interpolates in gm/ID along each gate sweep, on the branch from the peak of gm/ID towards strong inversion, and then in VDS between the two nearest drain voltages. ID/W and fT are interpolated on a log scale and the other figures linearly, because one hv gate step in weak inversion doubles ID. In a scratch run that is not kept, a linear blend put ID/W of the 5 um hv PMOS at VDS = 1.65 V and gm/ID = 24 5.2 % above a direct operating point at the VGS that the look-up returned. Test tables-build-3 now holds that look-up within 1 % of the direct run. The length must be one of the table's lengths. A gm/ID above the peak or below the strong-inversion end fails, and so do a VDS outside the sweep and a length the table does not hold. Near VGS = 0 the current and gm of some devices turn to leakage and change sign, so each gate sweep is used from the top down only while ID and gm are positive and gm/ID stays below q/kT. The hv PMOS then peaks near 25 at 27 C. `ossa lookup` and `ossa point` print the figures at a gm/ID and at a grid bias.
 
-One table point was compared with the kit's direct operating point and an .ac run, with doc/cases/table_point.spice run as its header says and `ossa point` on the tables of commit 5fbc893. The rows of Cdd/W and Cdg/W come from tables built at commit 3fa09dd with the change of the commit that adds their columns, which give the other figures unchanged. The .ac run takes Cgg from the gate current with the gate driven, and Cgd from the gate current with the drain driven. It takes Cdg from the drain current with the gate driven, and Cdd from the drain current with the drain driven, which holds the drain junction and the gate-drain overlap as cdd_f does. The figures of sg13_lv_nmos at 0.13 um, VGS = VDS = 0.6 V and typical are given in the following table.
+One table point was compared with the kit's direct operating point and an .ac run, with doc/cases/table_point.spice run as its header says and `ossa point` on tables built at commit 1b95703 with the change of the commit that sets the table device to 100 um in 20 fingers. The .ac run takes Cgg from the gate current with the gate driven, and Cgd from the gate current with the drain driven. It takes Cdg from the drain current with the gate driven, and Cdd from the drain current with the drain driven, which holds the drain junction and the gate-drain overlap as cdd_f does. The figures of sg13_lv_nmos at 0.13 um, VGS = VDS = 0.6 V and typical are given in the following table.
 
 | figure | table | direct run |
 |--------|-------|------------|
 | ID/W | 25.733 uA/um | 25.733 uA/um |
 | gm/ID | 9.6599 /V | 9.6599 /V |
-| fT | 27.933 GHz | 27.933 GHz |
-| Cgg/W | 1.4163 fF/um | 1.4163 fF/um (.ac) |
-| Cgd/W | 0.50798 fF/um | 0.50798 fF/um (.ac) |
-| Cdd/W | 0.69023 fF/um | 0.70288 fF/um (.ac) |
-| Cdg/W | 0.63691 fF/um | 0.67218 fF/um (.ac) |
+| fT | 31.991 GHz | 31.991 GHz |
+| Cgg/W | 1.2367 fF/um | 1.2367 fF/um (.ac) |
+| Cgd/W | 0.41816 fF/um | 0.41816 fF/um (.ac) |
+| Cdd/W | 0.60041 fF/um | 0.61082 fF/um (.ac) |
+| Cdg/W | 0.54709 fF/um | 0.57789 fF/um (.ac) |
 
-The .ac Cdd/W is 1.8 % and Cdg/W 5.5 % above the table. The kit's model puts a gate contact resistance of rint / (W L), 10 ohm here, in series with the gate. With the gate driven, the drain current of the .ac run then also carries gm Rg Cgg in quadrature, 0.35 fF on the 10 um device, and with the drain driven gm Rg Cgd, 0.13 fF. The last two runs of the deck set rint to zero and give Cdg/W = 0.63691 fF/um and Cdd/W = 0.69023 fF/um, the table's values. The tests tables-build-1, tables-build-2, tables-build-5 and tables-build-6 repeat this comparison on every `make test`, within 1e-4 and 2 %. Test tables-build-6 compares Cdg with the kit's model as it is, fails by the 5.5 %, and is listed in tests/misses.txt.
+The .ac Cdd/W is 1.7 % and Cdg/W 5.6 % above the table. The kit's model puts a gate contact resistance of rint / (W L), 1 ohm here, in series with the gate. With the gate driven, the drain current of the .ac run then also carries gm Rg Cgg in quadrature, 3.1 fF on the 100 um device, and with the drain driven gm Rg Cgd, 1.0 fF. The last two runs of the deck set rint to zero and give Cdg/W = 0.54709 fF/um and Cdd/W = 0.60041 fF/um, the table's values. The tests tables-build-1, tables-build-2, tables-build-5 and tables-build-6 repeat this comparison on every `make test`, within 1e-4 and 2 %. Test tables-build-6 compares Cdg with the kit's model as it is, fails by the 5.6 %, and is listed in tests/misses.txt.
 
 ## 8 Performance
 
-`make bench-tables` builds the grid of section 7 for the three corners twice, one job at a time. The first build is the product, one ngspice session per corner. The second makes one ngspice run per device and length, 66 runs in all, as a per-length sweep tool does. Both write table files, which agreed to within 1e-5 in relative terms. Three runs of `make bench-tables` at commit 5fbc893 on an otherwise idle machine with 8 cores gave the times in the following table.
+`make bench-tables` builds the grid of section 7 for the three corners twice, one job at a time. The first build is the product, one ngspice session per corner. The second makes one ngspice run per device and length, 66 runs in all, as a per-length sweep tool does. Both write table files, which agreed to within 1e-5 in relative terms at commit 5fbc893. With the device of 100 um in 20 fingers they agree to within 3.5e-5, in ID and Vth of the 0.45 um hv NMOS at VDS = 3.3 V, inside the bench's limit of 1e-4. Three runs of `make bench-tables` at commit 5fbc893 on an otherwise idle machine with 8 cores gave the times in the following table.
 
 | run | one session per corner | one run per length | ratio |
 |-----|------------------------|--------------------|-------|
