@@ -20,7 +20,7 @@ TABLES    := $(CORNERS:%=build/tables/%.tbl)
 XSCHEM     = mkdir -p "$$HOME/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL = set undo_type memory; source lib/ossa/sizes.tcl
 
-.PHONY: all netlist sizes-json gds tables table-files bench-tables test signoff clean
+.PHONY: all netlist sizes-json gds tables table-files bench-tables size test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlist gds
@@ -41,6 +41,23 @@ build/tables/%.tbl: lib/ossa/tables.tcl lib/ossa/kit.tcl lib/ossa/ngspice.tcl bi
 # Both builds run one job at a time, so that the ratio compares like with like.
 bench-tables:
 	$(TCLSH) bin/ossa bench-tables --run build/runs/bench-tables
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+# The sizes file is committed. The check writes it anew and fails when the
+# committed one differs, which it then replaces.
+size: tables
+	$(TCLSH) bin/ossa size lna --output build/size/lna_sizes.tcl --report build/size/lna_report.txt \
+	    --run build/runs/size
+	@if cmp -s build/size/lna_sizes.tcl design/lna/sizes.tcl; then \
+	    echo "design/lna/sizes.tcl agrees with the sizer"; \
+	else \
+	    cp build/size/lna_sizes.tcl design/lna/sizes.tcl; \
+	    echo "design/lna/sizes.tcl differed from the sizer and is rewritten"; \
+	    exit 1; \
+	fi
 
 # ----------------------------------------------------------------------------
 # Netlists

@@ -270,7 +270,7 @@ N 1780 -650 1780 -670 {lab=VDD}
 C {devices/lab_pin.sym} 1780 -670 0 0 {name=l47 sig_type=std_logic lab=VDD}
 N 1780 -590 1780 -570 {lab=D3}
 C {devices/lab_pin.sym} 1780 -570 0 0 {name=l48 sig_type=std_logic lab=D3}
-C {sg13g2_pr/cap_cmim.sym} 1960 -500 0 0 {name=C7_1
+C {sg13g2_pr/cap_cmim.sym} 1960 -500 0 0 {name=C7
 model=cap_cmim
 w="tcleval([device_size C7 w]u)"
 l="tcleval([device_size C7 l]u)"
@@ -281,17 +281,6 @@ N 1960 -530 1960 -550 {lab=OUT}
 C {devices/lab_pin.sym} 1960 -550 0 0 {name=l49 sig_type=std_logic lab=OUT}
 N 1960 -470 1960 -450 {lab=D3}
 C {devices/lab_pin.sym} 1960 -450 0 0 {name=l50 sig_type=std_logic lab=D3}
-C {sg13g2_pr/cap_cmim.sym} 2080 -500 0 0 {name=C7_2
-model=cap_cmim
-w="tcleval([device_size C7 w]u)"
-l="tcleval([device_size C7 l]u)"
-m=1
-spiceprefix=X
-}
-N 2080 -530 2080 -550 {lab=OUT}
-C {devices/lab_pin.sym} 2080 -550 0 0 {name=l51 sig_type=std_logic lab=OUT}
-N 2080 -470 2080 -450 {lab=D3}
-C {devices/lab_pin.sym} 2080 -450 0 0 {name=l52 sig_type=std_logic lab=D3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M7
 l="tcleval([device_size M7 l]u)"
 w="tcleval([device_size M7 w]u)"

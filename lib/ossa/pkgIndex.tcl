@@ -10,6 +10,10 @@ package ifneeded ossa 0.1 [list apply {{dir} {
         sizes.tcl
         rf.tcl
         wiring.tcl
+        passives.tcl
+        squarelaw.tcl
+        fom.tcl
+        lna.tcl
     } {
         uplevel #0 [list source [file join $dir $file]]
     }

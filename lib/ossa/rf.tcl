@@ -398,19 +398,10 @@ proc ossa::rf::crossing {frequency gain_db first second level} {
 # Figure of merit
 # ----------------------------------------------------------------------------
 
-# Equation 13 of the reference paper: the linear power gain at the peak
-# times the 3 dB bandwidth in GHz, over the power in mW times the least
-# excess noise factor inside the 3 dB band.
+# Equation 13 of the reference paper, with the linear power gain at the
+# peak and the least noise figure inside the 3 dB band.
 proc ossa::rf::fom {gain_db bandwidth_ghz power_mw nf_db} {
-    if {$power_mw <= 0.0} {
-        error "the supply power of $power_mw mW is not positive, so the figure of merit is undefined"
-    }
-    if {$nf_db <= 0.0} {
-        error "the least noise figure of $nf_db dB is not positive, so the figure of merit is undefined"
-    }
-    set gain [expr {10.0 ** ($gain_db / 10.0)}]
-    set excess [expr {10.0 ** ($nf_db / 10.0) - 1.0}]
-    return [expr {$gain * $bandwidth_ghz / ($power_mw * $excess)}]
+    return [ossa::fom::figure $gain_db $bandwidth_ghz $power_mw $nf_db]
 }
 
 # ----------------------------------------------------------------------------
