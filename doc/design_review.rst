@@ -27,10 +27,11 @@ says so.
      - The kit reports cgg and cgd without overlap, so a table of cgg alone
        puts a 770 fF input at 140 fF and S11 first fails in sign-off.
      - high
-     - Tables store Cgg = cgg + cgsol + cgdol and Cgd = cgd + cgdol. The
-       first sizes were chosen from operating points that add both overlaps.
-     - Not built yet. The comparison of one table point with an .ac run
-       comes with the tables.
+     - Tables store Cgg = cgg + cgsol + cgdol and Cgd = cgd + cgdol, and
+       the drain side as Cdd = cdd + cjd + cgdol and Cdg = cdg + cgdol.
+     - tests/tables.test, tables-build-1, -2, -5 and -7, which compare one
+       table point with an .ac run that reads each capacitance from an
+       imaginary terminal current.
    * - R2
      - Stage 1 at 3 mA and 300 fF cannot meet S11 and NF together.
      - high
@@ -38,8 +39,10 @@ says so.
        about 3.5 kohm so that the input resistance of stage 2 lifts the
        stage-1 loop gain, and the input budget counts gate, overlap, Miller
        and plate capacitance.
-     - The s11 and nf rows of sign-off on the schematic. The sizer's
-       printed operating point at slow_hot is not built yet.
+     - The s11 and nf rows of sign-off at every corner, and section 5 of
+       the report of ``make size``, which prints the sizer's point at
+       slow_hot with its S11 and NF margins after the wiring and sample
+       allowances.
    * - R3
      - The 50 ohm source of .noise sits at the corner temperature, so NF
        reads low at 85 C and high at -40 C.
@@ -53,8 +56,9 @@ says so.
        meets a lone max only by being negative fails.
      - high
      - The rf bench lists s11_max_db and s12_max_db in as_printed.
-     - The s11 and s12 rows of sign-off. The R1 fault that must fail s11 is
-       not built yet.
+     - The s11 and s12 rows of sign-off, and the fault r1_past_break, which
+       sets R1 to 1.5 times the value at which the sizer predicts that S11
+       reaches -10 dB and must fail spec:s11.
    * - R5
      - An input capacitor of 15 pF is over the MIM.g limit, and 25 pF would
        put about 150 fF of plate on IN.
@@ -62,9 +66,10 @@ says so.
      - IN is DC-coupled and the board holds the DC block, which lives only in
        the testbenches. A capacitor above 5625 um2 is repeated instances
        (C7 is two).
-     - The kit's full DRC deck in sign-off, and the MIM.g check of the sizes
-       reader (tests/sizes.test). The sizer's per-node capacitance report is
-       not built yet.
+     - The kit's full DRC deck in sign-off, the MIM.g check of the sizes
+       reader (tests/sizes.test), the split of the sizer (tests/lna.test,
+       lna-mim-area and lna-mim-farad) and section 2 of the report of
+       ``make size``, which gives the parts of each gate node.
    * - R6
      - A gate coupling capacitor of 21 fF passes only 6 to 17 % of the
        signal into a gate of 100 to 300 fF.
@@ -72,25 +77,28 @@ says so.
      - Each gate coupling capacitor is sized so that its divider with the
        gate, Miller part included, loses at most 1 dB at typical, and Rb is
        kept in the simulated input resistance and noise.
-     - The first sizes were chosen with an .ac run of each divider. After
-       M3, M4 and M5 were widened, C4, C5 and C6 grew with them, and
-       doc/cases/gate_dividers.spice gives the dividers of M3, M4 and M5 at
-       0.92 dB or less from 0.7 to 4.6 GHz at typical. The sizer test of
-       the divider against a hand calculation is not built yet.
+     - The sizer sets each gate capacitor to eight times its gate, Miller
+       part at 0.7 GHz and plate included, at cap bcs. tests/lna.test,
+       lna-stage-divider, checks the divider of the model against a hand
+       calculation, and the lna-agreement tests compare the predicted gain
+       with ngspice on the sized schematic at every band point.
    * - R7
      - In sleep the signal nodes sit near VDD, so each wake steps them by
        0.6 V, and at Rb Cc of 20 ns a gate is still 40 mV low after 100 ns.
      - medium
-     - Rb Cc is 5 ns on NMOS gates and 6 ns on PMOS gates, inside the 7 ns
-       of the wake rule.
+     - The sizer sets each Rb so that Rb Cc is 7.0 ns at slow_hot, the corner
+       of the largest product, which is 5.7 to 5.8 ns at typical.
      - Not built yet. The wake bench stands in signoff/pending.
    * - R8
      - The PMOS gate resistor returns to its own drain, so its high-pass
        corner is (1 + A) times higher.
      - medium
-     - Rb Cc is 6 ns on both PMOS gates.
-     - The s21 row at the 0.7 GHz band edge. The sizer test of the corner
-       against a small-signal run is not built yet.
+     - The wake rule caps Rb Cc, so the sizer cannot meet both rules on a
+       PMOS gate. It reports the corner (1 + A) / (2 pi Rb Cc) at fast_cold,
+       0.20 GHz for C2 and 0.34 GHz for C5, against 0.15 GHz.
+     - The s21 row at the 0.7 GHz band edge, and section 3 of the report of
+       ``make size``. The sizer test of the corner against a small-signal
+       run is not built yet.
    * - R9
      - An oscillator sized at 5 times gm_crit reaches a margin near 4.1 at
        85 C and fails half the mismatch samples.
@@ -183,8 +191,9 @@ not built yet.
        noise budget of the LNA wiring, run on that sign-off's slow_hot
        folder, puts the wiring resistance of IN and the stage-1 gates at
        0.06 dB of NF, where the same script gave 0.38 dB on the landed
-       layout. The sizer's slow_hot point with the extracted wiring is not
-       built yet.
+       layout. The sizer's slow_hot point counts the wiring capacitance of
+       each node from that noise budget, and takes the cost of the wiring
+       resistance and of the samples off its margins (design/lna/targets.tcl).
    * - R14
      - A sampled row without a corner list is judged on its typical
        samples only, so an NF of 6.01 dB at slow_hot passed.

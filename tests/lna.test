@@ -313,6 +313,20 @@ test lna-stage-drain-return {an Rb returned to the drain acts as feedback} -body
          [near_complex [dict get $stage input] {5.454545e-3 0.0} 1e-6]
 } -result {ok ok}
 
+# Without feedback, at 1e9 rad/s, cgd = 0 and cdd = 10 pF:
+#   YD = 0.01 + 0.01j S, so A = -0.05 / (0.01 + 0.01j) = -2.5 + 2.5j
+test lna-stage-drain-capacitance {the drain capacitance loads the drain} -body {
+    set stage [ossa::lna::stage 1e9 [list [gate cdd 10e-12]] "" 0.0 {0.01 0.0}]
+    near_complex [dict get $stage gain] {-2.5 2.5} 1e-6
+} -result ok
+
+# Without feedback, at 1e9 rad/s, cgd = 0 and cdg = 20 pF:
+#   the drain takes gm - j w Cdg = 0.05 - 0.02j, so A = -(0.05 - 0.02j) / 0.01 = -5 + 2j
+test lna-stage-transcapacitance {the drain-gate transcapacitance lowers the forward transadmittance} -body {
+    set stage [ossa::lna::stage 1e9 [list [gate cdg 20e-12]] "" 0.0 {0.01 0.0}]
+    near_complex [dict get $stage gain] {-5.0 2.0} 1e-6
+} -result ok
+
 test lna-stage-missing {a gate branch without rb fails} -body {
     ossa::lna::stage $omega [list [dict remove [gate] rb]] 300.0 0.002 {0.008 0.0}
 } -returnCodes error -match glob -result {*rb*}

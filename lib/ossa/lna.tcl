@@ -767,6 +767,10 @@ namespace eval ossa::lna {
 
     # Layout grid of a finger width and of a resistor length.
     variable grid               0.01
+
+    # Trims of each width to the kit's current, and how near it must come.
+    variable trim_passes        3
+    variable trim_settled       0.005
 }
 
 # Fingers near the table's finger width, each on the layout grid.
@@ -864,6 +868,36 @@ proc ossa::lna::size {targets limits} {
     dict set sizes RREF [rppd $targets [dict get $widths RREF] \
         [expr {($supply - $vbn) / [dict get $mirror current] - $on}]]
 
+    # Trim each width to the kit's current at its bias, because the kit's
+    # ID/W moves with the finger width and the tables hold 5 um fingers.
+    variable folder
+    variable trim_passes
+    variable trim_settled
+    set currents [dict create M1 [dict get $targets stage1 current] M2 [dict get $targets stage1 current] \
+        M3 [dict get $targets stage2 current] M4 [dict get $targets stage2 current] \
+        M5 [dict get $targets stage3 current] M6 [dict get $mirror current]]
+    for {set pass 0} {$pass <= $trim_passes} {incr pass} {
+        set direct [direct $sizes $bias $corner [file join $folder direct]]
+        set apart 0
+        dict for {name wanted} $currents {
+            set drawn [dict get $direct $name id]
+            if {abs($drawn - $wanted) > $trim_settled * $wanted} {
+                set apart 1
+                if {$pass < $trim_passes} {
+                    set device [dict get $sizes $name]
+                    dict set sizes $name [mos [dict get $device model] \
+                        [expr {[dict get $device w] * $wanted / $drawn}] [dict get $device l] $finger]
+                }
+            }
+        }
+        if {!$apart} {
+            break
+        }
+    }
+    if {$apart} {
+        error "lna: the device currents did not reach their targets within $trim_passes trims"
+    }
+
     # First passives, then the rules and the feedback search in turn
     lassign [dict get $targets feedback_range] - range1 - range2
     dict set sizes R1 [rppd $targets [dict get $widths R1] [expr {sqrt([::tcl::mathop::* {*}$range1])}]]
@@ -883,8 +917,6 @@ proc ossa::lna::size {targets limits} {
     set rules [coupling_rules $sizes $targets]
     set sizes [dict get $rules sizes]
 
-    variable folder
-    set direct [direct $sizes $bias $corner [file join $folder direct]]
     return [dict create sizes [order $sizes] vbn $vbn drains $drains bias $bias direct $direct \
         switch_ohm $on rules [dict get $rules report] search [dict get $search report]]
 }
