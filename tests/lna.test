@@ -623,21 +623,28 @@ proc row {gain gain_ngspice rin rin_ngspice nf nf_ngspice} {
         nf_db $nf nf_db_ngspice $nf_ngspice]
 }
 
-test lna-agreement-gain {gain just inside and just past 1 dB, both signs} -body {
-    lmap gain {12.99 13.01 11.01 10.99} {
+# Each tolerance of ossa::lna::agreement, with 0.01 on either side of it.
+set tolerance [dict get $::ossa::lna::agreement gain_db]
+test lna-agreement-gain {gain just inside and just past its tolerance, both signs} -body {
+    lmap gain [list [expr {12.0 + $tolerance - 0.01}] [expr {12.0 + $tolerance + 0.01}] \
+                    [expr {12.0 - $tolerance + 0.01}] [expr {12.0 - $tolerance - 0.01}]] {
         ossa::lna::agreement_misses [row $gain 12.0  50.0 50.0  4.0 4.0]
     }
 } -result {{} gain {} gain}
 
-# 55.1 is 5.1 ohm from 50, past 10 % of the ngspice 50 but inside 10 % of 55.1.
-test lna-agreement-rin {input resistance just inside and just past 10 %, both signs} -body {
-    lmap rin {54.9 55.1 45.1 44.9} {
+# A fraction of 50 ohm, so 0.01 of it is 0.5 ohm.
+set tolerance [dict get $::ossa::lna::agreement rin_fraction]
+test lna-agreement-rin {input resistance just inside and just past its tolerance, both signs} -body {
+    lmap rin [list [expr {50.0 * (1.0 + $tolerance - 0.01)}] [expr {50.0 * (1.0 + $tolerance + 0.01)}] \
+                   [expr {50.0 * (1.0 - $tolerance + 0.01)}] [expr {50.0 * (1.0 - $tolerance - 0.01)}]] {
         ossa::lna::agreement_misses [row 12.0 12.0  $rin 50.0  4.0 4.0]
     }
 } -result {{} rin {} rin}
 
-test lna-agreement-nf {NF just inside and just past 0.5 dB, both signs} -body {
-    lmap nf {4.49 4.51 3.51 3.49} {
+set tolerance [dict get $::ossa::lna::agreement nf_db]
+test lna-agreement-nf {NF just inside and just past its tolerance, both signs} -body {
+    lmap nf [list [expr {4.0 + $tolerance - 0.01}] [expr {4.0 + $tolerance + 0.01}] \
+                  [expr {4.0 - $tolerance + 0.01}] [expr {4.0 - $tolerance - 0.01}]] {
         ossa::lna::agreement_misses [row 12.0 12.0  50.0 50.0  $nf 4.0]
     }
 } -result {{} nf {} nf}
@@ -777,19 +784,19 @@ proc agreement_of {figure} {
     return $misses
 }
 
-test lna-agreement-gain {the predicted gain agrees with ngspice at every band point at typical} -body {
+test lna-ngspice-gain {the predicted gain agrees with ngspice at every band point at typical} -body {
     agreement_of gain
 } -result {}
 
-test lna-agreement-rin {the predicted input resistance agrees with ngspice at every band point at typical} -body {
+test lna-ngspice-rin {the predicted input resistance agrees with ngspice at every band point at typical} -body {
     agreement_of rin
 } -result {}
 
-test lna-agreement-nf {the predicted NF agrees with ngspice at every band point at typical} -body {
+test lna-ngspice-nf {the predicted NF agrees with ngspice at every band point at typical} -body {
     agreement_of nf
 } -result {}
 
-test lna-agreement-points {ngspice gives a figure at each of the band points} -body {
+test lna-ngspice-points {ngspice gives a figure at each of the band points} -body {
     llength [agreement_rows]
 } -result [dict get $committed_targets band_points]
 

@@ -12,7 +12,7 @@ set sizes {
     M3    {model sg13_lv_pmos  w  23.80  l 0.13  ng  5}
     M4    {model sg13_lv_nmos  w  39.44  l 0.13  ng  8}
     M5    {model sg13_lv_nmos  w  43.56  l 0.13  ng  9}
-    M6    {model sg13_lv_nmos  w   4.74  l 0.13  ng  1}
+    M6    {model sg13_lv_nmos  w   5.75  l 0.13  ng  1}
     M7    {model sg13_lv_pmos  w  10.00  l 0.13  ng  2}
     M8    {model sg13_lv_nmos  w   1.00  l 0.13  ng  1}
     M9    {model sg13_lv_pmos  w   1.00  l 0.13  ng  1}
@@ -21,7 +21,7 @@ set sizes {
     R1    {model rppd          w   1.00  l   1.25  b 0}
     R2    {model rppd          w   0.50  l  15.48  b 0}
     RD    {model rppd          w   1.00  l   0.96  b 0}
-    RREF  {model rppd          w   0.50  l   5.03  b 0}
+    RREF  {model rppd          w   0.50  l   3.84  b 0}
     RB1   {model rppd          w   0.50  l   2.77  b 0}
     RB2   {model rppd          w   0.50  l   3.24  b 0}
     RB3   {model rppd          w   0.50  l   5.29  b 0}

@@ -554,9 +554,9 @@ proc ossa::lna::current {device corner length width vgs vds} {
 }
 
 # Small-signal figures of a device of width um at a bias and current.
-proc ossa::lna::device_figures {device corner length width vgs vds gamma} {
+proc ossa::lna::device_figures {device corner length width vgs vds gamma {factor 1.0}} {
     set point [ossa::tables::bias $device $corner $length $vgs $vds]
-    set id [expr {$width * [dict get $point id_w]}]
+    set id [expr {$factor * $width * [dict get $point id_w]}]
     set gm [expr {[dict get $point gm_id] * $id}]
     return [dict create id $id gm $gm gds [expr {$gm / [dict get $point gm_gds]}] \
         cgg [expr {$width * [dict get $point cgg_w]}] cgd [expr {$width * [dict get $point cgd_w]}] \
@@ -572,7 +572,10 @@ proc ossa::lna::device_figures {device corner length width vgs vds gamma} {
 # DC solution of the sized amplifier from the tables at one corner. The
 # mirror sets VBN, each stack settles where its NMOS and its diode PMOS
 # carry the same current, and stage 3 where M5 meets Rd.
-proc ossa::lna::operating_point {sizes targets corner} {
+proc ossa::lna::operating_point {sizes targets corner {factors ""}} {
+    if {$factors eq ""} {
+        set factors [finger_factors $sizes $targets]
+    }
     set entry [ossa::kit::corner $corner]
     set temperature [dict get $entry temp]
     set res [dict get $entry res]
@@ -594,6 +597,7 @@ proc ossa::lna::operating_point {sizes targets corner} {
     set near 0.05
     set on [expr {$near / [current [dict get $switch model] $corner [dict get $switch l] \
         [dict get $switch w] $supply $near]}]
+    dict set reference factor [dict get $factors M6]
     set vbn [bisect [list ossa::lna::mirror_error $reference $corner $supply \
         [expr {[dict get $resistors RREF] + $on}]] 0.3 [expr {$supply - 0.2}] "the mirror at $corner"]
     set iref [expr {($supply - $vbn) / ([dict get $resistors RREF] + $on)}]
@@ -601,11 +605,13 @@ proc ossa::lna::operating_point {sizes targets corner} {
     # Stacks and stage 3
     set points [dict create VBN $vbn]
     foreach {pmos nmos drain} {M1 M2 D1 M3 M4 D2} {
-        dict set points $drain [bisect [list ossa::lna::stack_error [dict get $sizes $pmos] \
-            [dict get $sizes $nmos] $corner $supply $vbn] 0.1 [expr {$supply - 0.1}] \
-            "the stack $pmos $nmos at $corner"]
+        dict set points $drain [bisect [list ossa::lna::stack_error \
+            [dict replace [dict get $sizes $pmos] factor [dict get $factors $pmos]] \
+            [dict replace [dict get $sizes $nmos] factor [dict get $factors $nmos]] $corner $supply $vbn] \
+            0.1 [expr {$supply - 0.1}] "the stack $pmos $nmos at $corner"]
     }
-    dict set points D3 [bisect [list ossa::lna::load_error [dict get $sizes M5] $corner $supply $vbn \
+    dict set points D3 [bisect [list ossa::lna::load_error \
+        [dict replace [dict get $sizes M5] factor [dict get $factors M5]] $corner $supply $vbn \
         [dict get $resistors RD]] 0.06 [expr {$supply - 0.01}] "stage 3 at $corner"]
 
     # Device figures
@@ -620,7 +626,7 @@ proc ossa::lna::operating_point {sizes targets corner} {
         set device [dict get $sizes $name]
         set model [dict get $device model]
         dict set devices $name [device_figures $model $corner [dict get $device l] \
-            [dict get $device w] $vgs $vds [dict get $gamma $model]]
+            [dict get $device w] $vgs $vds [dict get $gamma $model] [dict get $factors $name]]
     }
     set total [expr {$iref + [dict get $devices M2 id] + [dict get $devices M4 id] + [dict get $devices M5 id]}]
     return [dict create corner $corner points $points devices $devices resistors $resistors \
@@ -628,20 +634,54 @@ proc ossa::lna::operating_point {sizes targets corner} {
         kelvin [expr {$temperature + 273.15}]]
 }
 
+# The kit's drain current over the tables' for each sized device, at the
+# bias that the tables give it at the sizing corner. The tables hold 5 um
+# fingers, and the kit's ID/W moves with the finger width, so every corner
+# scales each device's table current by this factor.
+proc ossa::lna::finger_factors {sizes targets} {
+    variable factor_cache
+    variable folder
+    set key {}
+    foreach name {M1 M2 M3 M4 M5 M6 M7} {
+        lappend key [dict get $sizes $name]
+    }
+    if {[info exists factor_cache($key)]} {
+        return $factor_cache($key)
+    }
+    set unity [dict create M1 1.0 M2 1.0 M3 1.0 M4 1.0 M5 1.0 M6 1.0]
+    set corner [dict get $targets sizing_corner]
+    set point [operating_point $sizes $targets $corner $unity]
+    set bias {}
+    dict for {name figures} [dict get $point devices] {
+        dict set bias $name [dict create vgs [dict get $figures vgs] vds [dict get $figures vds]]
+    }
+    set direct [direct $sizes $bias $corner [file join $folder factors]]
+    set factors {}
+    dict for {name figures} [dict get $point devices] {
+        dict set factors $name [expr {[dict get $direct $name id] / [dict get $figures id]}]
+    }
+    set factor_cache($key) $factors
+    return $factors
+}
+
 proc ossa::lna::mirror_error {reference corner supply resistance vbn} {
-    set id [current [dict get $reference model] $corner [dict get $reference l] [dict get $reference w] $vbn $vbn]
+    set id [expr {[dict get $reference factor] * \
+        [current [dict get $reference model] $corner [dict get $reference l] [dict get $reference w] $vbn $vbn]}]
     return [expr {$id - ($supply - $vbn) / $resistance}]
 }
 
 proc ossa::lna::stack_error {pmos nmos corner supply vbn drain} {
     set up [expr {$supply - $drain}]
-    set down [current [dict get $nmos model] $corner [dict get $nmos l] [dict get $nmos w] $vbn $drain]
-    set diode [current [dict get $pmos model] $corner [dict get $pmos l] [dict get $pmos w] $up $up]
+    set down [expr {[dict get $nmos factor] * \
+        [current [dict get $nmos model] $corner [dict get $nmos l] [dict get $nmos w] $vbn $drain]}]
+    set diode [expr {[dict get $pmos factor] * \
+        [current [dict get $pmos model] $corner [dict get $pmos l] [dict get $pmos w] $up $up]}]
     return [expr {$down - $diode}]
 }
 
 proc ossa::lna::load_error {device corner supply vbn resistance drain} {
-    set id [current [dict get $device model] $corner [dict get $device l] [dict get $device w] $vbn $drain]
+    set id [expr {[dict get $device factor] * \
+        [current [dict get $device model] $corner [dict get $device l] [dict get $device w] $vbn $drain]}]
     return [expr {$id - ($supply - $drain) / $resistance}]
 }
 
@@ -1267,17 +1307,17 @@ because Rb Cc of a PMOS gate cannot meet both its (1 + A) corner and the wake ru
 
     # Check corner
     set check [dict get $targets check_corner]
-    set margins [dict get $search margins]
+    set figures [dict get $result corners [list $check layout]]
+    set margins [margins $figures $limits $targets]
     lappend lines ""
     lappend lines "5 Operating point at $check, layout view with allowances"
-    set figures [dict get $margins figures]
     lappend lines [format "  S11 %.2f dB, S21 %.2f dB, NF %.2f dB, power %.2f mW" \
         [dict get $figures s11_max_db] [dict get $figures s21_min_db] [dict get $figures nf_max_db] \
         [expr {[dict get $result powers $check] * 1e3}]]
     lappend lines [format "  margins after allowances: S11 %.2f dB, NF %.2f dB, S21 %.2f dB" \
         [dict get $margins s11] [dict get $margins nf] [dict get $margins s21]]
     set power_limit [dict get $limits power max]
-    if {[dict get $search score] > 0.0} {
+    if {[feedback_score $margins] > 0.0} {
         lappend lines "  This point meets S11 and NF together with margin within $power_limit mW."
     } else {
         lappend lines "  No point of the search meets S11 and NF together with margin within $power_limit mW."
@@ -1366,7 +1406,7 @@ proc ossa::lna::safe_sizes {text} {
 namespace eval ossa::lna {
     # Largest differences between the expressions and ngspice on the sized
     # schematic at typical, at every band point.
-    variable agreement {gain_db 1.0  rin_fraction 0.10  nf_db 0.5}
+    variable agreement {gain_db 0.5  rin_fraction 0.05  nf_db 0.25}
 }
 
 # Band frequencies of the targets, edges included.

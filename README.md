@@ -6,7 +6,7 @@ ossa-sizer sizes the front end of a duty-cycled wideband receiver on IHP SG13G2 
 
 The first block is an inductorless current-reuse low-noise amplifier for 0.7 to 4.6 GHz at 1.2 V, after the paper "Ultra-wideband low-noise amplifier using resistive feedback and a current-reuse structure" with its inductors removed. Stages 1 and 2 are current-reuse inverters with resistive shunt feedback, stage 3 is a common-source stage with a resistive load that drives 50 ohm, and a resistor-set mirror biases all three. IN is DC-coupled, so the board holds the DC block. A 32.768 kHz Pierce oscillator core follows in a later release.
 
-Every device value of the LNA lives in design/lna/sizes.tcl. The xschem schematic and the KLayout script both read it, so a change of one size reaches every view through `make`.
+Every device value of the LNA lives in design/lna/sizes.tcl, which the sizer writes from the targets in design/lna/targets.tcl and the gm/ID tables (section 9). The xschem schematic and the KLayout script both read it, so a change of one size reaches every view through `make`.
 
 ## 2 Set-up on a fresh machine
 
@@ -41,9 +41,9 @@ The repository is laid out as the following table shows.
 
 | path | contents |
 |------|----------|
-| design/lna/ | schematic, symbol, sizes file and rf testbench of the LNA |
+| design/lna/ | schematic, symbol, sizing targets, generated sizes file and rf testbench of the LNA |
 | layout/ | KLayout Python layout scripts |
-| lib/ossa/ | the Tcl package: kit paths and corners, the ngspice runner, the gm/ID tables, the sizes reader, the rf bench figures and the wiring of an extracted netlist |
+| lib/ossa/ | the Tcl package: kit paths and corners, the ngspice runner, the gm/ID tables, the kit's passives, the LNA expressions and sizer, the square-law cross-check, the figure of merit, the sizes reader, the rf bench figures and the wiring of an extracted netlist |
 | bin/ossa | command line of the package |
 | benches/ | post scripts of the sign-off benches |
 | signoff/ | sign-off configuration, the locked specification and the open items |
@@ -59,6 +59,7 @@ The Makefile has the targets in the following table.
 | make netlist | build/netlist/lna.spice and build/bench/lna_rf.spice from xschem |
 | make gds | build/gds/lna.gds from layout/lna.py |
 | make tables | build/tables/typical.tbl, slow_hot.tbl and fast_cold.tbl, one ngspice session each, the corners as parallel jobs |
+| make size | design/lna/sizes.tcl from the targets and the tables, failing when the committed file differs |
 | make bench-tables | the table build timed as one session per corner and as one ngspice run per length |
 | make test | the tables, then every tcltest suite, ending with a line 'N passed, N failed' |
 | make signoff | `signoff run signoff/lna.toml` after the netlists and the layout |
@@ -167,6 +168,108 @@ The .ac Cdd/W is 1.7 % and Cdg/W 5.6 % above the table. The kit's model puts a g
 
 The ratio is near 2.6, short of the aim of 5, because the sweep itself, which both builds must run, takes most of each run. ngspice was timed alone, five times each, on decks that the bench left in build/runs/bench-tables and on copies with the sweep replaced by an operating point. A per-length run of an lv device took 0.18 s, of which 0.12 s was start-up and loading the lv library, and one of an hv device took 0.12 s. The session of one corner took 1.36 s, of which 0.20 s was start-up and loading both libraries, so its sweep cost 1.16 s for 22 curves, or 0.053 s a curve. For the 36 lv runs, the 30 hv runs and the three sessions, the ratio in ngspice alone is therefore about 2.5. The rest of each build reads the raw files and writes the table, which costs about the same per row either way. `make tables` built the three corners from an empty build/tables as parallel jobs in 1.9 s of wall time at the same commit.
 
-## 9 Open items
+## 9 LNA sizing
+
+### 9.1 Flow
+
+`tclsh bin/ossa size lna` sizes the LNA from the hand-written targets in design/lna/targets.tcl, the gm/ID tables and the locked limits, and writes design/lna/sizes.tcl with a header that says so. `make size` writes the file anew under build/size, prints the report and fails when the committed file differs, which it then replaces. CI runs it after the tables.
+
+The sizer works in the following steps.
+
+1. Bias. The mirror's gm/ID sets VBN from the diode-connected M6, so every NMOS gate sits at VBN. Each stack PMOS is diode-connected at DC, and its gm/ID sets the drain level of its stage. Each width is the stage current over ID/W from the tables, in fingers near the tables' 5 um. The kit's ID/W moves with the finger width, so each width is then trimmed until the device alone, run by ngspice at the bias that the tables gave it, draws its target current within 0.5 %. Rd and the reference resistor follow from the drain level of stage 3 and from VBN, less the on-resistance of the switch M7.
+2. Gate capacitors and Rb. Each gate capacitor is eight times its gate at cap bcs, with the Miller part at 0.7 GHz and the bottom plate and wiring of the gate node (architecture, section 2.3). Each Rb makes Rb Cc 7 ns at the corner of the largest product, which is the wake rule of section 2.2 of the architecture.
+3. Interstage and output capacitors. C3 and C7 set a high-pass corner of 0.15 GHz at cap bcs with the resistance that each drives, which the model gives at that frequency.
+4. Feedback resistors. R1 and R2 are searched on a log grid and then a finer one, at slow_hot in the layout view, for the greatest of the smaller of the S11 and NF margins while S21 keeps its own. Each margin is taken after the allowances of the targets, which hold what the wiring resistance and the 40 mismatch samples cost the landed design in sign-off. Steps 2 to 4 run three times in turn.
+5. Split. A capacitor above 5625 um2 or 8 pF is split into repeated instances (design review R5). No capacitor needs it at the committed targets.
+
+Resistor lengths and capacitor sides come from the kit's rppd and cap_cmim models, fitted by ngspice at each corner (lib/ossa/passives.tcl). The Metal5 bottom plate of each capacitor is counted on its MINUS node with the area and perimeter capacitance of the kit's Magic extraction rules. The layout view of the model adds those plates and the wiring capacitance of each node, taken from the noise budget of the landed layout less its plates. The schematic view has neither, as the netlist that xschem writes. Both views hold the board's smallest DC block of 25 pF from the targets.
+
+### 9.2 Expressions
+
+lib/ossa/lna.tcl evaluates the expressions of section 2 of the reference paper with every inductor set to zero, in complex arithmetic at each frequency. The text layer of the paper garbles the equations, so each form below was rebuilt from the circuit and is written beside its procedure with its equation number.
+
+| equation | form used | procedure |
+|----------|-----------|-----------|
+| 1 and 2 | Zin = Rf \|\| 1 / Ygates, where Ygates is both gate branches through their coupling capacitors | input_impedance |
+| 3 | Rf = (Zf + ZD) / (1 + gm ZD), with the drain load ZD holding the input of stage 2 | feedback_resistance |
+| 4 | ZL = 1 / (s Cc) + (Rb \|\| 1 / (s (Cgs5 + Cplate)) \|\| 1 / (s Cgd5 (1 - A3))) | load_impedance |
+| 5 | A = (Yf - gm) / (Yf + YD) for each stage, and S21 = 2 Zin / (Rs + Zin) A1 A2 A3 times the output divider | stage_gain |
+| 6 | F = 1 + sum of \|Hi\|^2 Si / (\|Hs\|^2 4 k T0 Rs), with T0 = 290 K | noise_factor |
+
+The model goes beyond the paper in four ways. Rb stays in the input resistance and the noise (design review R6). The drain conductance of every device stays in its drain load, because gm/gds at 0.13 um is near 15. Each gate node is solved out exactly with its coupling capacitor, Cgs, plate, Cgd and Rb, so that the Miller part follows the stage gain at each frequency. The drain takes Cdd and the transcapacitance Cdg from the tables beside Cgd. The channel noise is 4 k T gamma gm with gamma = 0.84 for the NMOS and 1.58 for the PMOS, from doc/cases/channel_noise.spice at the stage-1 bias.
+
+### 9.3 Committed sizes
+
+`make size` at commit COMMIT printed the figures below. The committed sizes meet S11 and NF together at slow_hot in the layout view, with 0.46 dB of S11 margin and 0.40 dB of NF margin after the allowances, at 7.60 mW. The value of R1 at which the worst in-band S11 reaches -10 dB at typical is 525.2 ohm, against the 391.1 ohm that the sizer chose. The fault r1_past_break sets R1 to 1.5 times that value, 787 ohm.
+
+The predicted band figures at each corner are given in the following table.
+
+| corner | view | power | S11 max | S21 min | NF max |
+|--------|------|-------|---------|---------|--------|
+| typical | schematic | 8.86 mW | -12.05 dB | 20.43 dB | 3.90 dB |
+| typical | layout | 8.86 mW | -11.72 dB | 17.42 dB | 4.26 dB |
+| slow_hot | schematic | 7.60 mW | -11.79 dB | 18.13 dB | 4.75 dB |
+| slow_hot | layout | 7.60 mW | -10.72 dB | 14.76 dB | 5.22 dB |
+| fast_cold | schematic | 10.32 mW | -11.82 dB | 22.55 dB | 3.02 dB |
+| fast_cold | layout | 10.32 mW | -12.08 dB | 19.85 dB | 3.29 dB |
+
+The gate nodes carry the capacitances of the following table at typical, in fF. The overlap is the kit's cgsol + cgdol of the device at its bias, and the gate is the table's Cgg less the overlap. Seen from IN through both gate branches and R1, the input holds 306.9 fF at 4.6 GHz, within the 460 fF of the match budget (architecture, section 2.3).
+
+| node | device | gate | overlap | Miller at 0.7 GHz | plate | wiring | total |
+|------|--------|------|---------|-------------------|-------|--------|-------|
+| GN1 | M2 | 46.5 | 96.0 | 231.1 | 23.3 | 22.6 | 419.5 |
+| GP1 | M1 | 44.2 | 84.3 | 189.3 | 20.5 | 24.3 | 362.6 |
+| GN2 | M4 | 15.6 | 35.6 | 152.6 | 13.7 | 11.6 | 229.1 |
+| GP2 | M3 | 9.7 | 20.2 | 79.8 | 8.5 | 11.4 | 129.6 |
+| G5 | M5 | 16.7 | 38.5 | 14.4 | 6.0 | 8.3 | 83.9 |
+
+The high-pass corners at cap bcs are given in the following table, each with the resistance it uses. Rb Cc is given at typical, slow_hot and fast_cold. A PMOS gate returns its Rb to its own drain, so its corner is (1 + A) / (2 pi Rb Cc). With Rb Cc held to 7 ns by the wake rule, C2 and C5 stand above 0.15 GHz. That conflict is the one that section 2.2 of the architecture resolves with an Rb bypass switch, which is not built yet.
+
+| capacitor | drives | Rb Cc | corner |
+|-----------|--------|-------|--------|
+| C1 | RB1 to VBN | 5.79, 6.99, 4.73 ns | 0.034 GHz |
+| C2 | RB2 to D1, 1 + A = 5.82 | 5.78, 6.99, 4.71 ns | 0.197 GHz |
+| C4 | RB3 to VBN | 5.76, 6.99, 4.66 ns | 0.034 GHz |
+| C5 | RB4 to D2, 1 + A = 9.77 | 5.75, 7.00, 4.64 ns | 0.335 GHz |
+| C6 | RB5 to VBN | 5.74, 7.00, 4.62 ns | 0.034 GHz |
+| C3 | 318.0 ohm, stage-1 output and stage-2 input | | 0.150 GHz |
+| C7 | 287.9 ohm, stage-3 output and the 50 ohm load | | 0.150 GHz |
+
+The report also prints the square-law W/L of equations 7 to 12 beside each table width, with mu Cox from the kit's PSP cards (lib/ossa/squarelaw.tcl). The square law asks for 0.29 to 0.33 of the table width, so it serves as a cross-check only.
+
+### 9.4 Agreement with ngspice
+
+The predicted gain, input resistance and NF were compared with ngspice on the sized schematic at typical, with the same 25 pF DC block, at the nine band points. The tolerances are those of `ossa::lna::agreement`, and the tests lna-ngspice-gain, lna-ngspice-rin and lna-ngspice-nf repeat the comparison on every `make test`. The figures of the committed sizes at commit COMMIT are given in the following table.
+
+| frequency | gain, model | gain, ngspice | Rin, model | Rin, ngspice | NF, model | NF, ngspice |
+|-----------|-------------|---------------|------------|--------------|-----------|-------------|
+| 0.70 GHz | 26.88 dB | 26.82 dB | 52.8 ohm | 53.8 ohm | 3.74 dB | 3.80 dB |
+| 1.19 GHz | 26.69 dB | 26.57 dB | 53.8 ohm | 53.7 ohm | 3.65 dB | 3.65 dB |
+| 1.68 GHz | 26.03 dB | 25.87 dB | 53.7 ohm | 53.4 ohm | 3.64 dB | 3.63 dB |
+| 2.16 GHz | 25.19 dB | 24.99 dB | 52.9 ohm | 52.6 ohm | 3.66 dB | 3.63 dB |
+| 2.65 GHz | 24.27 dB | 24.03 dB | 51.5 ohm | 51.3 ohm | 3.69 dB | 3.65 dB |
+| 3.14 GHz | 23.31 dB | 23.04 dB | 49.7 ohm | 49.6 ohm | 3.73 dB | 3.69 dB |
+| 3.62 GHz | 22.34 dB | 22.04 dB | 47.6 ohm | 47.6 ohm | 3.78 dB | 3.73 dB |
+| 4.11 GHz | 21.38 dB | 21.05 dB | 45.4 ohm | 45.5 ohm | 3.84 dB | 3.79 dB |
+| 4.60 GHz | 20.43 dB | 20.09 dB | 43.2 ohm | 43.4 ohm | 3.90 dB | 3.85 dB |
+
+The layout view is not compared here. Sign-off on the extraction of the layout gave the figures of section 6.
+
+### 9.5 Figure of merit
+
+lib/ossa/fom.tcl evaluates equation 13 of the reference paper, FOM = S21 BW / (Pdc (NFmin - 1)), with S21 and the noise factor as linear power ratios and BW in GHz. It gives 9.67 from the paper's own figures (15.3 dB, 9.18 GHz, 11.7 mW, 5.74 dB). `ossa fom` recomputes each row of the paper's comparison table (Table 1) from its band, gain, power and least NF. A row within 3.5 % of its published figure reproduces, which allows for the table's rounding of its inputs. The other rows are printed as compared only. The comparison is given in the following table.
+
+| reference | band | gain | power | NF min | published | recomputed | status |
+|-----------|------|------|-------|--------|-----------|------------|--------|
+| This work | 1.16 to 10.34 GHz | 15.3 dB | 11.7 mW | 5.7 dB | 9.67 | 9.79 | reproduces |
+| [4] | 0.4 to 2.9 GHz | 20 dB | 29 mW | 2 dB | 8.16 | 14.74 | compared only |
+| [5] | 1 to 20 GHz | 12.8 dB | 20.3 mW | 3.3 dB | 22.7 | 15.67 | compared only |
+| [1] | 0.7 to 4.6 GHz | 10.8 dB | 6.16 mW | 3.5 dB | 0.74 | 6.14 | compared only |
+| [10] | 0.1 to 7 GHz | 12.6 dB | 0.75 mW | 5.5 dB | 20.89 | 65.70 | compared only |
+| [2] | 3.1 to 10.6 GHz | 15.02 dB | 18.9 mW | 3.1 dB | 6.65 | 12.10 | compared only |
+
+The table rounds the paper's own NF to 5.7 dB, so its row recomputes to 9.79. Five of the six rows do not reproduce with the least NF, nor with the greatest.
+
+## 10 Open items
 
 signoff/pending lists every row, cell and fault of the plan that is not met or not built yet, each with its reason. CI prints it.
