@@ -756,6 +756,22 @@ test lna-time-constant-missing {a capacitor without a count fails} -body {
     ossa::lna::time_constants 1.0 10.0 {model cap_cmim  w 30.0  l 30.0}
 } -returnCodes error -match glob -result {*count*}
 
+test lna-cases-current {the targets and limits cases are those that cases.tcl writes from the current sources} -body {
+    set folder [file join $scratch cases]
+    exec [info nameofexecutable] [file join $cases cases.tcl] $folder
+    set stale {}
+    foreach path [lsort [glob -directory $folder *]] {
+        set written [open $path r]
+        set committed [open [file join $cases [file tail $path]] r]
+        if {[read $written] ne [read $committed]} {
+            lappend stale [file tail $path]
+        }
+        close $written
+        close $committed
+    }
+    set stale
+} -result {}
+
 # ----------------------------------------------------------------------------
 # Committed sizes against ngspice
 # ----------------------------------------------------------------------------

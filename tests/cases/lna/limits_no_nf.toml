@@ -60,6 +60,11 @@ samples = 40
 corners = ["typical", "slow_hot", "fast_cold"]
 reason  = "40 mismatch samples at each corner"
 about   = "forward gain, lowest point across the band"
+unit    = "dB"
+samples = 40
+corners = ["typical", "slow_hot", "fast_cold"]
+reason  = "40 mismatch samples at each corner"
+about   = "noise figure with a 50 ohm source, worst point across the band"
 
 [[spec]]
 name    = "power"

@@ -1,6 +1,9 @@
 # ============================================================================
 # targets_garbled_band.tcl    Targets case with a band edge that is no number
 # ============================================================================
+# Hand-written. `ossa size lna` reads this file and writes sizes.tcl.
+# Currents are in A, voltages in V, lengths in um, capacitances in F and
+# frequencies in Hz.
 
 set targets {}
 
@@ -23,7 +26,7 @@ dict set targets band_points     9
 dict set targets mirror          {current 0.24e-3  gm_id 8.2}
 dict set targets stage1          {current 4.1e-3   pmos_gm_id 5.5}
 dict set targets stage2          {current 1.4e-3   pmos_gm_id 4.5}
-dict set targets stage3          {current 1.6e-3   drain 0.645}
+dict set targets stage3          {current 1.75e-3  drain 0.645}
 dict set targets length          0.13
 dict set targets finger          5.0
 
@@ -38,6 +41,9 @@ dict set targets resistor_width  {R1 1.0  R2 0.5  RD 1.0  RREF 0.5  RB 0.5}
 dict set targets corner_hz       0.15e9
 dict set targets divider         8.0
 dict set targets wake_ns         7.0
+# The search stops R2 at 8 kohm. The margins gain about 0.05 dB from 8 to
+# 50 kohm, while R2 times the capacitance of X2 sets how fast X2 settles
+# after a wake.
 dict set targets feedback_range  {R1 {200 800}  R2 {1000 8000}}
 
 # The board's smallest DC block, which the rf bench holds.

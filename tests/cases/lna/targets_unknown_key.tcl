@@ -1,6 +1,9 @@
 # ============================================================================
 # targets_unknown_key.tcl    Targets case with a key the sizer does not know
 # ============================================================================
+# Hand-written. `ossa size lna` reads this file and writes sizes.tcl.
+# Currents are in A, voltages in V, lengths in um, capacitances in F and
+# frequencies in Hz.
 
 set targets {}
 
@@ -9,6 +12,7 @@ set targets {}
 # ----------------------------------------------------------------------------
 
 dict set targets supply          1.2
+dict set targets temperature     27
 dict set targets sizing_corner   typical
 dict set targets check_corner    slow_hot
 dict set targets band            {0.7e9 4.6e9}
@@ -23,7 +27,7 @@ dict set targets band_points     9
 dict set targets mirror          {current 0.24e-3  gm_id 8.2}
 dict set targets stage1          {current 4.1e-3   pmos_gm_id 5.5}
 dict set targets stage2          {current 1.4e-3   pmos_gm_id 4.5}
-dict set targets stage3          {current 1.6e-3   drain 0.645}
+dict set targets stage3          {current 1.75e-3  drain 0.645}
 dict set targets length          0.13
 dict set targets finger          5.0
 
@@ -38,6 +42,9 @@ dict set targets resistor_width  {R1 1.0  R2 0.5  RD 1.0  RREF 0.5  RB 0.5}
 dict set targets corner_hz       0.15e9
 dict set targets divider         8.0
 dict set targets wake_ns         7.0
+# The search stops R2 at 8 kohm. The margins gain about 0.05 dB from 8 to
+# 50 kohm, while R2 times the capacitance of X2 sets how fast X2 settles
+# after a wake.
 dict set targets feedback_range  {R1 {200 800}  R2 {1000 8000}}
 
 # The board's smallest DC block, which the rf bench holds.
@@ -76,5 +83,3 @@ dict set targets wiring {
 # What the wiring resistance and the 40 mismatch samples cost at slow_hot
 # in the landed design's sign-off, taken off each margin.
 dict set targets allowance       {s11_db 0.26  s21_db 1.12  nf_db 0.26}
-
-dict set targets temperature     27

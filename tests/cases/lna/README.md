@@ -1,6 +1,6 @@
 # LNA cases
 
-Each targets file is a copy of design/lna/targets.tcl, and each limits file a copy of signoff/lna.limits.toml, with one change and its own banner.
+Each targets file is a copy of design/lna/targets.tcl, and each limits file a copy of signoff/lna.limits.toml, with one change and its own banner. cases.tcl writes them all, and the test lna-cases-current fails when they differ from what it writes from the current sources.
 
 | case | change |
 |------|--------|
