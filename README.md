@@ -166,7 +166,7 @@ The .ac Cdd/W is 1.7 % and Cdg/W 5.6 % above the table. The kit's model puts a g
 | 2 | 4.89 s | 12.15 s | 2.49 |
 | 3 | 5.25 s | 13.41 s | 2.55 |
 
-The ratio is near 2.6, short of the aim of 5, because the sweep itself, which both builds must run, takes most of each run. ngspice was timed alone, five times each, on decks that the bench left in build/runs/bench-tables and on copies with the sweep replaced by an operating point. A per-length run of an lv device took 0.18 s, of which 0.12 s was start-up and loading the lv library, and one of an hv device took 0.12 s. The session of one corner took 1.36 s, of which 0.20 s was start-up and loading both libraries, so its sweep cost 1.16 s for 22 curves, or 0.053 s a curve. For the 36 lv runs, the 30 hv runs and the three sessions, the ratio in ngspice alone is therefore about 2.5. The rest of each build reads the raw files and writes the table, which costs about the same per row either way. `make tables` built the three corners from an empty build/tables as parallel jobs in 1.9 s of wall time at the same commit.
+The ratio is near 2.6, short of the aim of 5, because the sweep itself, which both builds must run, takes most of each run. ngspice was timed alone, five times each, on decks that the bench left in build/runs/bench-tables and on copies with the sweep replaced by an operating point. A per-length run of an lv device took 0.18 s, of which 0.12 s was start-up and loading the lv library, and one of an hv device took 0.12 s. The session of one corner took 1.36 s, of which 0.20 s was start-up and loading both libraries, so its sweep cost 1.16 s for 22 curves, or 0.053 s a curve. For the 36 lv runs, the 30 hv runs and the three sessions, the ratio in ngspice alone is therefore about 2.5. The rest of each build reads the raw files and writes the table, which costs about the same per row either way. `make tables` built the three corners from an empty build/tables as parallel jobs in 1.9 s of wall time at the same commit. With the device of 100 um in 20 fingers, three runs of `make bench-tables` at commit aa85e9f gave 8.38, 10.47 and 7.53 s for one session per corner against 20.96, 20.92 and 16.57 s for one run per length, ratios of 2.50, 2.00 and 2.20, on the same machine with no other job of this project running.
 
 ## 9 LNA sizing
 
@@ -200,58 +200,58 @@ The model goes beyond the paper in four ways. Rb stays in the input resistance a
 
 ### 9.3 Committed sizes
 
-`make size` at commit COMMIT printed the figures below. The committed sizes meet S11 and NF together at slow_hot in the layout view, with 0.46 dB of S11 margin and 0.40 dB of NF margin after the allowances, at 7.60 mW. The value of R1 at which the worst in-band S11 reaches -10 dB at typical is 525.2 ohm, against the 391.1 ohm that the sizer chose. The fault r1_past_break sets R1 to 1.5 times that value, 787 ohm.
+`make size` at commit 1c79d85 printed the figures below. The committed sizes meet S11 and NF together at slow_hot in the layout view, with 0.48 dB of S11 margin and 0.42 dB of NF margin after the allowances, at 7.71 mW. The value of R1 at which the worst in-band S11 reaches -10 dB at typical is 526.2 ohm, against the 391.1 ohm that the sizer chose. The fault r1_past_break sets R1 to 1.5 times that value, 789 ohm. Both fault patches of the sizes file are written by tests/faults/sizes_patches.tcl after `make size`.
 
 The predicted band figures at each corner are given in the following table.
 
 | corner | view | power | S11 max | S21 min | NF max |
 |--------|------|-------|---------|---------|--------|
-| typical | schematic | 8.86 mW | -12.05 dB | 20.43 dB | 3.90 dB |
-| typical | layout | 8.86 mW | -11.72 dB | 17.42 dB | 4.26 dB |
-| slow_hot | schematic | 7.60 mW | -11.79 dB | 18.13 dB | 4.75 dB |
-| slow_hot | layout | 7.60 mW | -10.72 dB | 14.76 dB | 5.22 dB |
-| fast_cold | schematic | 10.32 mW | -11.82 dB | 22.55 dB | 3.02 dB |
-| fast_cold | layout | 10.32 mW | -12.08 dB | 19.85 dB | 3.29 dB |
+| typical | schematic | 8.98 mW | -12.05 dB | 20.45 dB | 3.89 dB |
+| typical | layout | 8.98 mW | -11.73 dB | 17.45 dB | 4.24 dB |
+| slow_hot | schematic | 7.71 mW | -11.80 dB | 18.14 dB | 4.74 dB |
+| slow_hot | layout | 7.71 mW | -10.74 dB | 14.79 dB | 5.20 dB |
+| fast_cold | schematic | 10.47 mW | -11.81 dB | 22.57 dB | 3.01 dB |
+| fast_cold | layout | 10.47 mW | -12.07 dB | 19.88 dB | 3.27 dB |
 
-The gate nodes carry the capacitances of the following table at typical, in fF. The overlap is the kit's cgsol + cgdol of the device at its bias, and the gate is the table's Cgg less the overlap. Seen from IN through both gate branches and R1, the input holds 306.9 fF at 4.6 GHz, within the 460 fF of the match budget (architecture, section 2.3).
+The gate nodes carry the capacitances of the following table at typical, in fF. The overlap is the kit's cgsol + cgdol of the device at its bias, and the gate is the table's Cgg less the overlap. Seen from IN through both gate branches and R1, the input holds 307.7 fF at 4.6 GHz, within the 460 fF of the match budget (architecture, section 2.3).
 
 | node | device | gate | overlap | Miller at 0.7 GHz | plate | wiring | total |
 |------|--------|------|---------|-------------------|-------|--------|-------|
-| GN1 | M2 | 46.5 | 96.0 | 231.1 | 23.3 | 22.6 | 419.5 |
-| GP1 | M1 | 44.2 | 84.3 | 189.3 | 20.5 | 24.3 | 362.6 |
-| GN2 | M4 | 15.6 | 35.6 | 152.6 | 13.7 | 11.6 | 229.1 |
-| GP2 | M3 | 9.7 | 20.2 | 79.8 | 8.5 | 11.4 | 129.6 |
-| G5 | M5 | 16.7 | 38.5 | 14.4 | 6.0 | 8.3 | 83.9 |
+| GN1 | M2 | 46.6 | 96.0 | 232.0 | 23.3 | 22.6 | 420.5 |
+| GP1 | M1 | 44.2 | 84.3 | 190.0 | 20.5 | 24.3 | 363.3 |
+| GN2 | M4 | 15.7 | 35.6 | 152.6 | 13.7 | 11.6 | 229.2 |
+| GP2 | M3 | 9.7 | 20.2 | 79.7 | 8.5 | 11.4 | 129.5 |
+| G5 | M5 | 16.8 | 38.5 | 14.4 | 6.0 | 8.3 | 84.0 |
 
 The high-pass corners at cap bcs are given in the following table, each with the resistance it uses. Rb Cc is given at typical, slow_hot and fast_cold. A PMOS gate returns its Rb to its own drain, so its corner is (1 + A) / (2 pi Rb Cc). With Rb Cc held to 7 ns by the wake rule, C2 and C5 stand above 0.15 GHz. That conflict is the one that section 2.2 of the architecture resolves with an Rb bypass switch, which is not built yet.
 
 | capacitor | drives | Rb Cc | corner |
 |-----------|--------|-------|--------|
 | C1 | RB1 to VBN | 5.79, 6.99, 4.73 ns | 0.034 GHz |
-| C2 | RB2 to D1, 1 + A = 5.82 | 5.78, 6.99, 4.71 ns | 0.197 GHz |
+| C2 | RB2 to D1, 1 + A = 5.83 | 5.78, 6.99, 4.71 ns | 0.197 GHz |
 | C4 | RB3 to VBN | 5.76, 6.99, 4.66 ns | 0.034 GHz |
 | C5 | RB4 to D2, 1 + A = 9.77 | 5.75, 7.00, 4.64 ns | 0.335 GHz |
 | C6 | RB5 to VBN | 5.74, 7.00, 4.62 ns | 0.034 GHz |
-| C3 | 318.0 ohm, stage-1 output and stage-2 input | | 0.150 GHz |
+| C3 | 317.9 ohm, stage-1 output and stage-2 input | | 0.150 GHz |
 | C7 | 287.9 ohm, stage-3 output and the 50 ohm load | | 0.150 GHz |
 
-The report also prints the square-law W/L of equations 7 to 12 beside each table width, with mu Cox from the kit's PSP cards (lib/ossa/squarelaw.tcl). The square law asks for 0.29 to 0.33 of the table width, so it serves as a cross-check only.
+The report also prints the square-law W/L of equations 7 to 12 beside each table width, with mu Cox from the kit's PSP cards (lib/ossa/squarelaw.tcl). The square law asks for 0.29 to 0.34 of the table width, so it serves as a cross-check only.
 
 ### 9.4 Agreement with ngspice
 
-The predicted gain, input resistance and NF were compared with ngspice on the sized schematic at typical, with the same 25 pF DC block, at the nine band points. The tolerances are those of `ossa::lna::agreement`, and the tests lna-ngspice-gain, lna-ngspice-rin and lna-ngspice-nf repeat the comparison on every `make test`. The figures of the committed sizes at commit COMMIT are given in the following table.
+The predicted gain, input resistance and NF were compared with ngspice on the sized schematic at typical, with the same 25 pF DC block, at the nine band points. The tolerances are those of `ossa::lna::agreement`, and the tests lna-ngspice-gain, lna-ngspice-rin and lna-ngspice-nf repeat the comparison on every `make test`. The figures of the committed sizes at commit 1c79d85, from `ossa::lna::compare`, are given in the following table. The gain of the model is at most 0.36 dB above ngspice, the input resistance within 2.0 % and the NF within 0.07 dB.
 
 | frequency | gain, model | gain, ngspice | Rin, model | Rin, ngspice | NF, model | NF, ngspice |
 |-----------|-------------|---------------|------------|--------------|-----------|-------------|
-| 0.70 GHz | 26.88 dB | 26.82 dB | 52.8 ohm | 53.8 ohm | 3.74 dB | 3.80 dB |
-| 1.19 GHz | 26.69 dB | 26.57 dB | 53.8 ohm | 53.7 ohm | 3.65 dB | 3.65 dB |
-| 1.68 GHz | 26.03 dB | 25.87 dB | 53.7 ohm | 53.4 ohm | 3.64 dB | 3.63 dB |
-| 2.16 GHz | 25.19 dB | 24.99 dB | 52.9 ohm | 52.6 ohm | 3.66 dB | 3.63 dB |
-| 2.65 GHz | 24.27 dB | 24.03 dB | 51.5 ohm | 51.3 ohm | 3.69 dB | 3.65 dB |
-| 3.14 GHz | 23.31 dB | 23.04 dB | 49.7 ohm | 49.6 ohm | 3.73 dB | 3.69 dB |
-| 3.62 GHz | 22.34 dB | 22.04 dB | 47.6 ohm | 47.6 ohm | 3.78 dB | 3.73 dB |
-| 4.11 GHz | 21.38 dB | 21.05 dB | 45.4 ohm | 45.5 ohm | 3.84 dB | 3.79 dB |
-| 4.60 GHz | 20.43 dB | 20.09 dB | 43.2 ohm | 43.4 ohm | 3.90 dB | 3.85 dB |
+| 0.70 GHz | 26.88 dB | 26.83 dB | 52.7 ohm | 53.8 ohm | 3.73 dB | 3.80 dB |
+| 1.19 GHz | 26.69 dB | 26.57 dB | 53.6 ohm | 53.7 ohm | 3.63 dB | 3.65 dB |
+| 1.68 GHz | 26.04 dB | 25.87 dB | 53.5 ohm | 53.4 ohm | 3.62 dB | 3.63 dB |
+| 2.16 GHz | 25.20 dB | 24.99 dB | 52.8 ohm | 52.6 ohm | 3.64 dB | 3.63 dB |
+| 2.65 GHz | 24.28 dB | 24.03 dB | 51.4 ohm | 51.3 ohm | 3.67 dB | 3.66 dB |
+| 3.14 GHz | 23.32 dB | 23.04 dB | 49.6 ohm | 49.6 ohm | 3.71 dB | 3.69 dB |
+| 3.62 GHz | 22.35 dB | 22.04 dB | 47.5 ohm | 47.6 ohm | 3.76 dB | 3.73 dB |
+| 4.11 GHz | 21.39 dB | 21.05 dB | 45.3 ohm | 45.5 ohm | 3.82 dB | 3.79 dB |
+| 4.60 GHz | 20.45 dB | 20.09 dB | 43.1 ohm | 43.4 ohm | 3.89 dB | 3.85 dB |
 
 The layout view is not compared here. Sign-off on the extraction of the layout gave the figures of section 6.
 
