@@ -96,9 +96,9 @@ says so.
      - The wake rule caps Rb Cc, so the sizer cannot meet both rules on a
        PMOS gate. It reports the corner (1 + A) / (2 pi Rb Cc) at fast_cold,
        0.20 GHz for C2 and 0.34 GHz for C5, against 0.15 GHz.
-     - The s21 row at the 0.7 GHz band edge, and section 3 of the report of
-       ``make size``. The sizer test of the corner against a small-signal
-       run is not built yet.
+     - The s21 row at the 0.7 GHz band edge, section 3 of the report of
+       ``make size``, and tests/lna.test, lna-pmos-corner, which compares
+       the corner of the sizer with an .ac run of the gate network.
    * - R9
      - An oscillator sized at 5 times gm_crit reaches a margin near 4.1 at
        85 C and fails half the mismatch samples.

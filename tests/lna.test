@@ -756,6 +756,24 @@ test lna-time-constant-missing {a capacitor without a count fails} -body {
     ossa::lna::time_constants 1.0 10.0 {model cap_cmim  w 30.0  l 30.0}
 } -returnCodes error -match glob -result {*count*}
 
+# A PMOS gate: Cc from the input, Rb to a drain that a noiseless source
+# holds at -A times the gate. With Rb = 2 kohm, Cc = 1 pF and A = 4 the
+# corner is (1 + 4) / (2 pi 2e-9 s) = 397.9 MHz, where the gate is 3 dB
+# below the input.
+test lna-pmos-corner {the PMOS gate corner against a small-signal run} -body {
+    set corner [ossa::lna::high_pass_corner 5.0 2e-9]
+    set deck [join [list "* PMOS gate high-pass" \
+        "vin in 0 dc 0 ac 1" "cc in g 1p" "rb g d 2k" "ed d 0 g 0 -4" \
+        ".control" "ac lin 1 $corner $corner" "let loss = db(v(g))" \
+        "echo \"ossa results begin\"" "print loss" "echo \"ossa results end\"" ".endc" ".end"] \n]
+    set values [ossa::ngspice::run [file join $scratch corner] corner $deck {loss} -seed 1]
+    list [format %.1f [expr {$corner * 1e-6}]] [format %.2f [dict get $values loss]]
+} -result {397.9 -3.01}
+
+test lna-pmos-corner-garbled {a Miller factor below 1 gives no corner} -body {
+    ossa::lna::high_pass_corner 0.5 2e-9
+} -returnCodes error -match glob -result {*no corner*}
+
 test lna-cases-current {the targets and limits cases are those that cases.tcl writes from the current sources} -body {
     set folder [file join $scratch cases]
     exec [info nameofexecutable] [file join $cases cases.tcl] $folder

@@ -363,7 +363,7 @@ proc ossa::lna::network {design frequency} {
     set kelvin [dict get $design kelvin]
     set thermal [expr {4.0 * $boltzmann * $kelvin}]
     set contributions {}
-    set transfer [lambda_transfer $stage1 $source_admittance $from_drain1]
+    set transfer [transfer_prefix $stage1 $source_admittance $from_drain1]
     lappend contributions [{*}$transfer {1.0 0.0} {-1.0 0.0}] [expr {$thermal / [dict get $resistors R1]}]
     lappend contributions [{*}$transfer {*}[gate_current $stage1 1]] [expr {$thermal / [dict get $resistors RB1]}]
     lappend contributions [{*}$transfer {*}[gate_current $stage1 0 drain]] [expr {$thermal / [dict get $resistors RB2]}]
@@ -371,16 +371,16 @@ proc ossa::lna::network {design frequency} {
 
     set source2 [add [inverse [add $coupling3 [output_impedance $stage1 $source_admittance]]] \
         [node $design $omega X2]]
-    set transfer [lambda_transfer $stage2 $source2 $from_drain2]
+    set transfer [transfer_prefix $stage2 $source2 $from_drain2]
     lappend contributions [{*}$transfer {1.0 0.0} {-1.0 0.0}] [expr {$thermal / [dict get $resistors R2]}]
     lappend contributions [{*}$transfer {*}[gate_current $stage2 1]] [expr {$thermal / [dict get $resistors RB3]}]
     lappend contributions [{*}$transfer {*}[gate_current $stage2 0 drain]] [expr {$thermal / [dict get $resistors RB4]}]
     lappend contributions [{*}$transfer {0.0 0.0} {1.0 0.0}] [channel $design $thermal M3 M4]
 
-    # Stage 3 sees stage 2 through C6 as its source.
-    set coupling6 [capacitor $omega [dict get $design capacitors C6]]
-    set source3 [inverse [add $coupling6 [output_impedance $stage2 $source2]]]
-    set transfer [lambda_transfer $stage3 $source3 $from_drain3]
+    # Stage 3 takes D2 as its input, so stage 2 and the node of D2 are its
+    # source, and C6 stays inside its gate branch.
+    set source3 [add [inverse [output_impedance $stage2 $source2]] [node $design $omega D2]]
+    set transfer [transfer_prefix $stage3 $source3 $from_drain3]
     lappend contributions [{*}$transfer {*}[gate_current $stage3 0]] [expr {$thermal / [dict get $resistors RB5]}]
     lappend contributions [{*}$transfer {0.0 0.0} {1.0 0.0}] \
         [expr {[channel $design $thermal M5] + $thermal / [dict get $resistors RD]}]
@@ -396,7 +396,7 @@ proc ossa::lna::network {design frequency} {
 
 # Transfer from a pair of injected currents at a stage's input and drain to
 # the output, as a command prefix.
-proc ossa::lna::lambda_transfer {stage source_admittance drain_to_output} {
+proc ossa::lna::transfer_prefix {stage source_admittance drain_to_output} {
     return [list ossa::lna::transfer $stage $source_admittance $drain_to_output]
 }
 
@@ -1042,7 +1042,7 @@ proc ossa::lna::coupling_rules {sizes targets} {
         dict set report $capacitor [dict create rule divider device $device gate $gate \
             gate_f [dict get $figures cgg] miller_f $miller node_f $plate load_f $load swing $swing \
             resistor $rb constants $constants factor $factor \
-            corner_hz [expr {$factor / (2.0 * $pi * $least)}]]
+            corner_hz [high_pass_corner $factor $least]]
     }
 
     # Interstage C3, with the stage-1 output and the stage-2 input in series
@@ -1072,6 +1072,16 @@ proc ossa::lna::coupling_rules {sizes targets} {
             [dict get $report $capacitor resistance])}]
     }
     return [dict create sizes $sizes report $report]
+}
+
+# Corner of a gate coupling capacitor whose Rb returns to a node that
+# swings by -A against the gate: (1 + A) / (2 pi Rb Cc), with a factor of 1
+# for an Rb to AC ground.
+proc ossa::lna::high_pass_corner {factor time_constant} {
+    if {$factor < 1.0 || $time_constant <= 0.0} {
+        error "lna: a Miller factor of $factor and Rb Cc of $time_constant s give no corner"
+    }
+    return [expr {$factor / (2.0 * acos(-1.0) * $time_constant)}]
 }
 
 proc ossa::lna::wake_error {width capacitor wake length} {
