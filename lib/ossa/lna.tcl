@@ -1010,15 +1010,16 @@ proc ossa::lna::largest_time_constant {width capacitor length} {
 proc ossa::lna::coupling_rules {sizes targets} {
     variable gate_branches
     variable load_ohm
+    variable source_ohm
     set corner [dict get $targets sizing_corner]
     set point [operating_point $sizes $targets $corner]
     set design [design $sizes $targets $point layout]
-    lassign [dict get $targets band] low high
+    set low [lindex [dict get $targets band] 0]
     set cutoff [dict get $targets corner_hz]
     set wake [expr {[dict get $targets wake_ns] * 1e-9}]
     set divider [dict get $targets divider]
     set width [dict get $targets resistor_width RB]
-    set fastest [dict get [ossa::kit::corner fast_cold] cap]
+    set fastest cap_bcs
     set pi [expr {acos(-1.0)}]
     set report {}
 
@@ -1048,7 +1049,7 @@ proc ossa::lna::coupling_rules {sizes targets} {
     # Interstage C3, with the stage-1 output and the stage-2 input in series
     set at_corner [network $design $cutoff]
     set omega [expr {2.0 * $pi * $cutoff}]
-    set source [inverse [add [capacitor $omega [dict get $design dc_block]] [complex 50.0]]]
+    set source [inverse [add [capacitor $omega [dict get $design dc_block]] [complex $source_ohm]]]
     set out1 [lindex [output_impedance [dict get $at_corner stage1] $source] 0]
     set in2 [lindex [inverse [add [dict get $at_corner stage2 input] [node $design $omega X2]]] 0]
     set resistance [expr {$out1 + $in2}]
