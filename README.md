@@ -67,36 +67,48 @@ The Makefile has the targets in the following table.
 
 ## 6 Results
 
-The figures below come from `signoff run signoff/lna.toml`, run by `.ci/run` on a clean clone of commit 37a5217 with an empty HOME and two cores (taskset -c 0,1). The benches ran on the netlist that Magic extracted from the layout with wire resistance, and sign-off judged each binding row on 40 mismatch samples at each of the three corners. Every binding row held, as the following table shows with the worst of the 40 samples at each corner.
+The figures below come from `signoff run signoff/lna.toml`, run by `.ci/run` on a clean clone of commit e0c6e0b with an empty HOME and two cores (taskset -c 0,1). The sizes are those that the sizer wrote (section 9). The benches ran on the netlist that Magic extracted from the layout with wire resistance, and sign-off judged each binding row on 40 mismatch samples at each of the three corners. Every binding row held, as the following table shows with the worst of the 40 samples at each corner.
 
 | row | limit | typical | slow_hot | fast_cold | status |
 |-----|-------|---------|----------|-----------|--------|
-| s11 | at most -10 dB | -12.42 dB | -11.59 dB | -12.63 dB | met |
-| s21 | at least 10.8 dB | 15.65 dB | 13.01 dB | 18.05 dB | met |
-| nf | at most 5.88 dB | 4.45 dB | 5.48 dB | 3.42 dB | met |
-| power | 2 to 11.7 mW | 8.24 to 9.33 mW | 7.10 to 8.00 mW | 9.56 to 10.87 mW | met |
-| k | at least 1 | 34.4 | 38.5 | 30.9 | met |
-| delta | at most 1 | 0.158 | 0.181 | 0.144 | met |
-| s12 | at most -30 dB | -58.04 dB | -57.29 dB | -58.85 dB | met |
+| s11 | at most -10 dB | -12.35 dB | -11.46 dB | -12.59 dB | met |
+| s21 | at least 10.8 dB | 15.93 dB | 13.26 dB | 18.43 dB | met |
+| nf | at most 5.88 dB | 4.35 dB | 5.36 dB | 3.32 dB | met |
+| power | 2 to 11.7 mW | 8.39 to 9.60 mW | 7.20 to 8.20 mW | 9.79 to 11.26 mW | met |
+| k | at least 1 | 30.7 | 34.3 | 27.5 | met |
+| delta | at most 1 | 0.152 | 0.176 | 0.138 | met |
+| s12 | at most -30 dB | -56.94 dB | -56.13 dB | -57.82 dB | met |
 | sleep | at most 2 uW | not measured | not measured | not measured | open, the wake bench is not written yet |
 
 The same run printed the nominal figures of each corner, listed in the following table.
 
 | figure | typical | slow_hot | fast_cold |
 |--------|---------|----------|-----------|
-| power_mw | 8.86 | 7.60 | 10.32 |
-| s11_max_db | -12.67 | -11.85 | -12.88 |
-| s21_min_db | 16.30 | 13.60 | 18.74 |
-| s21_peak_db | 24.71 | 23.09 | 26.17 |
-| s12_max_db | -58.46 | -57.66 | -59.32 |
-| k_min | 35.3 | 39.6 | 31.6 |
-| delta_max | 0.152 | 0.174 | 0.140 |
-| nf_max_db | 4.34 | 5.36 | 3.32 |
-| fom | 50.4 | 27.1 | 95.9 |
+| power_mw | 9.08 | 7.77 | 10.63 |
+| s11_max_db | -12.60 | -11.77 | -12.78 |
+| s21_min_db | 16.67 | 13.97 | 19.16 |
+| s21_peak_db | 26.09 | 24.56 | 27.54 |
+| s12_max_db | -57.29 | -56.43 | -58.21 |
+| k_min | 31.4 | 35.1 | 28.1 |
+| delta_max | 0.145 | 0.167 | 0.133 |
+| nf_max_db | 4.24 | 5.24 | 3.23 |
+| fom | 63.1 | 34.6 | 119.1 |
 
-The layout is 395.30 by 116.30 um (45,973 um2), clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. The faults m5_quarter_width, mirror_off_power and mirror_off_s21 were each caught. The whole `.ci/run` took 9 min 15 s of wall time. Sign-off reported 89 s for the RC extraction, 151 s for the rf bench at three corners with 40 samples each, and 398 s for the faults.
+The layout is 348.12 by 121.70 um (42,366 um2), clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. The faults r1_past_break, m5_quarter_width, mirror_off_power and mirror_off_s21 were each caught. r1_past_break put S11 between -9.64 and -8.64 dB on all 120 samples. The whole `.ci/run` took 13 min of wall time. Sign-off reported 90 s for the RC extraction, 177 s for the rf bench at three corners with 40 samples each, and 555 s for the faults.
 
-The noise budget of the LNA wiring gives what the wiring resistance and capacitance of the layout cost at slow_hot. The design review findings give the rf bench at the crossings of transistor and passive corners in their section 4.
+The first sizes, chosen before the sizer, gave the worst samples of the following table in the same sign-off run by `.ci/run` on commit 37a5217. Against them the sized design gains 0.25 to 0.38 dB of S21 and 0.10 to 0.12 dB of NF at every corner, and loses 0.04 to 0.13 dB of S11. Its stage 3 carries about 8 % more current, so the greatest power rises by 0.39 mW, and k and S12 follow the higher gain.
+
+| row | typical | slow_hot | fast_cold |
+|-----|---------|----------|-----------|
+| s11 | -12.42 dB | -11.59 dB | -12.63 dB |
+| s21 | 15.65 dB | 13.01 dB | 18.05 dB |
+| nf | 4.45 dB | 5.48 dB | 3.42 dB |
+| power | 8.24 to 9.33 mW | 7.10 to 8.00 mW | 9.56 to 10.87 mW |
+| k | 34.4 | 38.5 | 30.9 |
+| delta | 0.158 | 0.181 | 0.144 |
+| s12 | -58.04 dB | -57.29 dB | -58.85 dB |
+
+The noise budget of the LNA wiring gives what the wiring resistance and capacitance of the layout before the sizer cost at slow_hot. The design review findings give the rf bench at the crossings of transistor and passive corners in their section 4.
 
 ## 7 gm/ID tables
 
