@@ -124,12 +124,12 @@ test lna-complex-subtract {the second value is taken from the first} -body {
 } -result {{-2 7} {2 -7}}
 
 # (1 + 2j)(3 - 5j) = 3 - 5j + 6j + 10 = 13 + j
-test lna-complex-multiply {one product by hand} -body {
+test lna-complex-multiply {one product against a hand calculation} -body {
     ossa::lna::multiply {1 2} {3 -5}
 } -result {13.0 1.0}
 
 # (13 + j)(3 + 5j) / 34 = (39 - 5 + j(65 + 3)) / 34 = 1 + 2j
-test lna-complex-divide {one quotient by hand} -body {
+test lna-complex-divide {one quotient against a hand calculation} -body {
     near_complex [ossa::lna::divide {13.0 1.0} {3.0 -5.0}] {1.0 2.0} 1e-12
 } -result ok
 
@@ -142,7 +142,7 @@ test lna-complex-divide-zero {division by a complex zero fails} -body {
 } -returnCodes error -result {lna: division by a complex zero}
 
 # 1 / (3 + 4j) = (3 - 4j) / 25
-test lna-complex-inverse {one inverse by hand} -body {
+test lna-complex-inverse {one inverse against a hand calculation} -body {
     ossa::lna::inverse {3 4}
 } -result {0.12 -0.16}
 
@@ -503,7 +503,7 @@ test lna-limits-garbled {an nf max of 5.8.8 fails} -body {
 
 # S11 -10 - (-12) - 0.26 = 1.74, NF 5.88 - 4 - 0.26 = 1.62,
 # S21 14 - 1.12 - 10.8 = 2.08
-test lna-margins {margins after the allowances by hand} -body {
+test lna-margins {margins after the allowances against a hand calculation} -body {
     set margins [ossa::lna::margins {s11_max_db -12.0  s21_min_db 14.0  nf_max_db 4.0} \
         {s11 {max -10}  s21 {min 10.8}  nf {max 5.88}} \
         {allowance {s11_db 0.26  s21_db 1.12  nf_db 0.26}}]
@@ -707,7 +707,7 @@ set coupling {model cap_cmim  w 30.0  l 30.0  count 2}
 # rppd 1 um wide at res_typ: 70 + 260 x 10 / 1.012 = 2639.17 ohm.
 # Two 30 um squares at cap_typ: 2 x (1.5e-15 x 900 + 40e-18 x 120) = 2.7096 pF.
 # Rb Cc = 2639.17 x 2.7096e-12 = 7.1511 ns
-test lna-time-constant-typical {Rb Cc at typical by hand} -body {
+test lna-time-constant-typical {Rb Cc at typical against a hand calculation} -body {
     near [dict get [ossa::lna::time_constants 1.0 10.0 $coupling] typical] 7.1511e-9 1e-3
 } -result ok
 

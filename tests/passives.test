@@ -41,13 +41,13 @@ proc read_file {path} {
     return $text
 }
 
-# Capacitance of a square cap_cmim at cap_typ by hand, 1.5 fF/um2 of area
+# Capacitance of a square cap_cmim at cap_typ, a hand calculation: 1.5 fF/um2 of area
 # and 40 aF/um of perimeter from the model card cmim_core.
 proc typical_mim {side} {
     return [expr {1.5e-15 * $side * $side + 40e-18 * 4 * $side}]
 }
 
-# Resistance of rppd 1 um wide at res_typ and 27 C by hand. The subcircuit
+# Resistance of rppd 1 um wide at res_typ and 27 C, a hand calculation. The subcircuit
 # widens w by 0.006 um and the model card's xw adds 0.006 um again, so weff
 # is 1.012 um. Each end adds rz = 35e-6/w = 35 ohm.
 proc typical_rppd {length} {
@@ -192,7 +192,7 @@ test passives-resistor-1 {rppd 1 um wide at res_typ and 27 C against the model c
 } -result {ok ok}
 
 # 70 + 260 x 10 / 1.012 = 70 + 2569.17 = 2639.17 ohm
-test passives-resistor-2 {R of rppd 1 by 10 um at res_typ and 27 C by hand} -body {
+test passives-resistor-2 {R of rppd 1 by 10 um at res_typ and 27 C against a hand calculation} -body {
     near [ossa::passives::resistance res_typ 27 1.0 10] 2639.17 1e-3
 } -result ok
 
@@ -304,7 +304,7 @@ test passives-capacitor-1 {cap_cmim at cap_typ against the model card} -body {
 } -result {ok ok}
 
 # 1.5e-15 x 900 + 40e-18 x 120 = 1.35e-12 + 4.8e-15 = 1.3548e-12 F
-test passives-capacitor-2 {C of a 30 um square at cap_typ by hand} -body {
+test passives-capacitor-2 {C of a 30 um square at cap_typ against a hand calculation} -body {
     near [ossa::passives::capacitance cap_typ 30 30] 1.3548e-12 1e-3
 } -result ok
 

@@ -103,7 +103,7 @@ test squarelaw-card-3 {an unknown device fails} -body {
 
 # Cox = 3.9 x 8.854e-12 / 2.2404e-9 = 3.45306e-11 / 2.2404e-9 = 1.54127e-2 F/m2
 # mu Cox = 0.045582 x 1.54127e-2 = 7.0254e-4 A/V2
-test squarelaw-constant-1 {mu Cox of sg13_lv_nmos by hand} -body {
+test squarelaw-constant-1 {mu Cox of sg13_lv_nmos against a hand calculation} -body {
     near [ossa::squarelaw::process_transconductance sg13_lv_nmos] 7.0254e-4 1e-4
 } -result ok
 
@@ -112,7 +112,7 @@ test squarelaw-constant-1 {mu Cox of sg13_lv_nmos by hand} -body {
 # ----------------------------------------------------------------------------
 
 # W/L = 2 x 1e-3 / (7.0254e-4 x 0.2^2) = 2e-3 / 2.81016e-5 = 71.170
-test squarelaw-aspect-1 {W/L of sg13_lv_nmos at 1 mA and 0.2 V overdrive by hand} -body {
+test squarelaw-aspect-1 {W/L of sg13_lv_nmos at 1 mA and 0.2 V overdrive against a hand calculation} -body {
     near [ossa::squarelaw::aspect sg13_lv_nmos 1e-3 0.2] 71.170 1e-4
 } -result ok
 
@@ -171,7 +171,7 @@ test squarelaw-aspect-13 {an unknown device fails} -body {
 # ----------------------------------------------------------------------------
 
 # W = 71.170 x 0.13 um = 9.2521 um
-test squarelaw-width-1 {width of sg13_lv_nmos at 1 mA, 0.2 V and L = 0.13 um by hand} -body {
+test squarelaw-width-1 {width of sg13_lv_nmos at 1 mA, 0.2 V and L = 0.13 um against a hand calculation} -body {
     near [ossa::squarelaw::width sg13_lv_nmos 1e-3 0.2 0.13] 9.2521 1e-4
 } -result ok
 
@@ -195,7 +195,7 @@ test squarelaw-width-4 {a length with a unit suffix fails} -body {
 # Overdrive = 0.8 - 0.45 = 0.35 V, 0.35^2 = 0.1225
 # W/L = 2e-3 / (7.0254e-4 x 0.1225) = 2e-3 / 8.6061e-5 = 23.239
 # W = 23.239 x 0.13 = 3.0211 um, ratio = 3.0211 / 6 = 0.50352
-test squarelaw-crosscheck-1 {cross-check of sg13_lv_nmos at 1 mA against a 6 um table width by hand} -body {
+test squarelaw-crosscheck-1 {cross-check of sg13_lv_nmos at 1 mA against a 6 um table width against a hand calculation} -body {
     set result [ossa::squarelaw::crosscheck sg13_lv_nmos 1e-3 0.8 0.45 0.13 6]
     list [lsort [dict keys $result]] \
          [near [dict get $result aspect] 23.239 1e-4] \
