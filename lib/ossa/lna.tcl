@@ -444,17 +444,8 @@ proc ossa::lna::targets {path} {
     set text [read $channel]
     close $channel
 
-    set child [interp create -safe]
-    try {
-        $child eval $text
-        if {![$child eval {info exists targets}]} {
-            error "$path sets no variable 'targets'"
-        }
-        set targets [$child eval {set targets}]
-    } on error {message} {
-        error "lna: targets $message"
-    } finally {
-        interp delete $child
+    if {[catch {ossa::sizes::safe_value $text targets $path} targets]} {
+        error "lna: targets $targets"
     }
     if {[catch {dict size $targets}]} {
         error "lna: targets in $path are not a dictionary"
@@ -1401,13 +1392,7 @@ proc ossa::lna::sizes_text {sizes command} {
 
 # The sizes dict of a sizes text, read as the sizes reader reads a file.
 proc ossa::lna::safe_sizes {text} {
-    set child [interp create -safe]
-    try {
-        $child eval $text
-        return [$child eval {set sizes}]
-    } finally {
-        interp delete $child
-    }
+    return [ossa::sizes::safe_value $text sizes "the sizer's text"]
 }
 
 # ----------------------------------------------------------------------------

@@ -39,20 +39,25 @@ proc ossa::sizes::load {path} {
     set text [read $channel]
     close $channel
 
-    set child [interp create -safe]
-    try {
-        $child eval $text
-        if {![$child eval {info exists sizes}]} {
-            error "sizes: $path sets no variable 'sizes'"
-        }
-        set sizes [$child eval {set sizes}]
-    } on error {message} {
-        error "sizes: $path: $message"
-    } finally {
-        interp delete $child
+    if {[catch {safe_value $text sizes "sizes: $path"} sizes]} {
+        error "sizes: $path: $sizes"
     }
     check $sizes $path
     return $sizes
+}
+
+# Value of one variable that a script sets in a safe interpreter.
+proc ossa::sizes::safe_value {text name where} {
+    set child [interp create -safe]
+    try {
+        $child eval $text
+        if {![$child eval [list info exists $name]]} {
+            error "$where sets no variable '$name'"
+        }
+        return [$child eval [list set $name]]
+    } finally {
+        interp delete $child
+    }
 }
 
 # ----------------------------------------------------------------------------
