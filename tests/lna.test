@@ -734,6 +734,40 @@ test lna-time-constant-parts {slow_hot holds the largest rppd and the largest ca
 
 # A stand-in for time_constants hands its capacitor argument back as the
 # constants, so that the largest can stand first, in the middle or last.
+# A stand-in for network gives S11, S21 and NF that rise or fall with the
+# frequency, so that the worst of each stands at either band edge. Rising,
+# step = 4.6 at the top: 20 log10 0.046 = -26.745, 20 log10 5.4 = 14.648,
+# NF 7.6. Falling, step = 4.3 at the bottom: 20 log10 0.043 = -27.331,
+# 20 log10 5.7 = 15.117, NF 7.3.
+test lna-band-worst {the worst S11 and NF and the least S21 are picked at either edge} -setup {
+    rename ::ossa::lna::network ::ossa::lna::kit_network
+    proc ::ossa::lna::network {design frequency} {
+        set step [expr {$design eq "rising" ? $frequency / 1e9 : 5.0 - $frequency / 1e9}]
+        return [dict create s11 [list [expr {0.01 * $step}] 0.0] s21 [list [expr {10.0 - $step}] 0.0] \
+            nf [expr {3.0 + $step}]]
+    }
+} -body {
+    lmap design {rising falling} {
+        set figures [ossa::lna::band $design {band {0.7e9 4.6e9} band_points 9}]
+        lmap key {s11_max_db s21_min_db nf_max_db} {format %.3f [dict get $figures $key]}
+    }
+} -cleanup {
+    rename ::ossa::lna::network {}
+    rename ::ossa::lna::kit_network ::ossa::lna::network
+} -result {{-26.745 14.648 7.600} {-27.331 15.117 7.300}}
+
+test lna-tables-missing {an operating point without tables fails} -setup {
+    set saved $::ossa::tables::folder
+    set ::ossa::tables::folder [file join $scratch no_tables]
+    ossa::tables::forget
+} -body {
+    ossa::lna::operating_point [ossa::sizes::load [file join $root design lna sizes.tcl]] \
+        [ossa::lna::targets [file join $root design lna targets.tcl]] typical {M1 1 M2 1 M3 1 M4 1 M5 1 M6 1}
+} -cleanup {
+    set ::ossa::tables::folder $saved
+    ossa::tables::forget
+} -returnCodes error -match glob -result {tables: *}
+
 test lna-time-constant-largest {the largest is picked wherever it stands} -setup {
     rename ::ossa::lna::time_constants ::ossa::lna::kit_time_constants
     proc ::ossa::lna::time_constants {width length capacitor} {

@@ -724,13 +724,10 @@ proc ossa::lna::design {sizes targets point view} {
 # Band figures of a design: the worst S11 and NF and the least S21 over
 # evenly spaced points of the band, edges included.
 proc ossa::lna::band {design targets} {
-    lassign [dict get $targets band] low high
-    set count [dict get $targets band_points]
     set s11 -1e9
     set nf -1e9
     set s21 1e9
-    for {set index 0} {$index < $count} {incr index} {
-        set frequency [expr {$low + ($high - $low) * $index / double($count - 1)}]
+    foreach frequency [band_frequencies $targets] {
         set result [network $design $frequency]
         set s11 [expr {max($s11, [decibels [dict get $result s11]])}]
         set s21 [expr {min($s21, [decibels [dict get $result s21]])}]
