@@ -194,7 +194,7 @@ The sizer works in the following steps.
 4. Feedback resistors. R1 and R2 are searched on a log grid and then a finer one, at slow_hot in the layout view, for the greatest of the smaller of the S11 and NF margins while S21 keeps its own. Each margin is taken after the allowances of the targets, which hold what the wiring resistance and the 40 mismatch samples cost the landed design in sign-off. Steps 2 to 4 run three times in turn.
 5. Split. A capacitor above 5625 um2 or 8 pF is split into repeated instances (design review R5). No capacitor needs it at the committed targets.
 
-Resistor lengths and capacitor sides come from the kit's rppd and cap_cmim models, fitted by ngspice at each corner (lib/ossa/passives.tcl). The Metal5 bottom plate of each capacitor is counted on its MINUS node with the area and perimeter capacitance of the kit's Magic extraction rules. The layout view of the model adds those plates and the wiring capacitance of each node, taken from the noise budget of the landed layout less its plates. The schematic view has neither, as the netlist that xschem writes. Both views hold the board's smallest DC block of 25 pF from the targets.
+Resistor lengths and capacitor sides come from the kit's rppd and cap_cmim models, fitted by ngspice at each corner (lib/ossa/passives.tcl). The Metal5 bottom plate of each capacitor is counted on its MINUS node with the area and perimeter capacitance of the kit's Magic extraction rules. The layout view of the model adds those plates and the wiring capacitance of each node, taken from the noise budget of the layout before the sizer less its plates. At every corner the model scales each device's table current by the ratio of the kit's current to the table's at the sizing bias, which carries the finger-width effect of step 1. The schematic view has neither, as the netlist that xschem writes. Both views hold the board's smallest DC block of 25 pF from the targets.
 
 ### 9.2 Expressions
 
@@ -265,7 +265,7 @@ The predicted gain, input resistance and NF were compared with ngspice on the si
 | 4.11 GHz | 21.39 dB | 21.05 dB | 45.3 ohm | 45.5 ohm | 3.82 dB | 3.79 dB |
 | 4.60 GHz | 20.45 dB | 20.09 dB | 43.1 ohm | 43.4 ohm | 3.89 dB | 3.85 dB |
 
-The layout view is not compared here. Sign-off on the extraction of the layout gave the figures of section 6.
+The layout view is not compared here. Sign-off on the extraction of the layout gave the figures of section 6. In a scratch run that is not kept, the layout view of the committed sizes with a 1 nF DC block gave S11 -11.10 dB, S21 14.82 dB and NF 5.17 dB at slow_hot, against the nominal -11.77 dB, 13.97 dB and 5.24 dB of that sign-off. The layout view is therefore 0.67 dB pessimistic in S11 and 0.85 dB optimistic in S21 before its allowances.
 
 ### 9.5 Figure of merit
 
