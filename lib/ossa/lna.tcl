@@ -433,16 +433,22 @@ namespace eval ossa::lna {
     }
 }
 
-# Evaluate a targets file in a safe interpreter, so that it can only set
-# variables, and check that every key is there and no other.
-proc ossa::lna::targets {path} {
-    variable target_keys
+# Text of an input file, failing with what the file was meant to hold.
+proc ossa::lna::read_file {path what} {
     if {![file readable $path]} {
-        error "lna: cannot read targets $path"
+        error "lna: cannot read $what $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Evaluate a targets file in a safe interpreter, so that it can only set
+# variables, and check that every key is there and no other.
+proc ossa::lna::targets {path} {
+    variable target_keys
+    set text [read_file $path targets]
 
     if {[catch {ossa::sizes::safe_value $text targets $path} targets]} {
         error "lna: targets $targets"
@@ -544,6 +550,22 @@ proc ossa::lna::current {device corner length width vgs vds} {
     return [expr {$width * [dict get [ossa::tables::bias $device $corner $length $vgs $vds] id_w]}]
 }
 
+# On-resistance of the switch M7 with its gate at VSS, from its current at
+# the lowest drain voltage of the tables, where it is in its linear region.
+proc ossa::lna::switch_ohm {switch corner supply} {
+    set near 0.05
+    return [expr {$near / [current [dict get $switch model] $corner [dict get $switch l] \
+        [dict get $switch w] $supply $near]}]
+}
+
+# Target drain current of each sized device.
+proc ossa::lna::device_currents {targets} {
+    return [dict create \
+        M1 [dict get $targets stage1 current]  M2 [dict get $targets stage1 current] \
+        M3 [dict get $targets stage2 current]  M4 [dict get $targets stage2 current] \
+        M5 [dict get $targets stage3 current]  M6 [dict get $targets mirror current]]
+}
+
 # Small-signal figures of a device of width um at a bias and current.
 proc ossa::lna::device_figures {device corner length width vgs vds gamma {factor 1.0}} {
     set point [ossa::tables::bias $device $corner $length $vgs $vds]
@@ -583,11 +605,8 @@ proc ossa::lna::operating_point {sizes targets corner {factors ""}} {
     }
 
     # Mirror, with the switch M7 in its linear region
-    set switch [dict get $sizes M7]
     set reference [dict get $sizes M6]
-    set near 0.05
-    set on [expr {$near / [current [dict get $switch model] $corner [dict get $switch l] \
-        [dict get $switch w] $supply $near]}]
+    set on [switch_ohm [dict get $sizes M7] $corner $supply]
     dict set reference factor [dict get $factors M6]
     set vbn [bisect [list ossa::lna::mirror_error $reference $corner $supply \
         [expr {[dict get $resistors RREF] + $on}]] 0.3 [expr {$supply - 0.2}] "the mirror at $corner"]
@@ -743,12 +762,7 @@ proc ossa::lna::band {design targets} {
 # The binding limits that the sizer aims at, read from the [[spec]] entries
 # of the locked limits file.
 proc ossa::lna::limits {path} {
-    if {![file readable $path]} {
-        error "lna: cannot read limits $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path limits]
     set found {}
     foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
         if {![regexp {name\s*=\s*"([^"]+)"} $block -> name]} {
@@ -889,10 +903,7 @@ proc ossa::lna::size {targets limits} {
     dict for {name device} [dict get $targets fixed] {
         dict set sizes $name $device
     }
-    set switch [dict get $sizes M7]
-    set near 0.05
-    set on [expr {$near / [current [dict get $switch model] $corner [dict get $switch l] \
-        [dict get $switch w] $supply $near]}]
+    set on [switch_ohm [dict get $sizes M7] $corner $supply]
     dict set sizes RREF [rppd $targets [dict get $widths RREF] \
         [expr {($supply - $vbn) / [dict get $mirror current] - $on}]]
 
@@ -901,9 +912,7 @@ proc ossa::lna::size {targets limits} {
     variable folder
     variable trim_passes
     variable trim_settled
-    set currents [dict create M1 [dict get $targets stage1 current] M2 [dict get $targets stage1 current] \
-        M3 [dict get $targets stage2 current] M4 [dict get $targets stage2 current] \
-        M5 [dict get $targets stage3 current] M6 [dict get $mirror current]]
+    set currents [device_currents $targets]
     for {set pass 0} {$pass <= $trim_passes} {incr pass} {
         set direct [direct $sizes $bias $corner [file join $folder direct]]
         set apart 0
@@ -1209,9 +1218,7 @@ proc ossa::lna::report {result targets limits} {
     lappend lines "  The direct current is the kit's, with the device alone at the bias that the tables gave it."
     lappend lines [format "  %-4s %-13s %6s %8s %5s %8s %6s %7s %7s %9s %9s %6s" \
         device model current direct vgs gm/ID fT_GHz width fingers W/L_law W_law ratio]
-    set currents [dict create M1 [dict get $targets stage1 current] M2 [dict get $targets stage1 current] \
-        M3 [dict get $targets stage2 current] M4 [dict get $targets stage2 current] \
-        M5 [dict get $targets stage3 current] M6 [dict get $targets mirror current]]
+    set currents [device_currents $targets]
     dict for {name bias} [dict get $result bias] {
         set device [dict get $sizes $name]
         set current [dict get $currents $name]
