@@ -63,7 +63,7 @@ size: tables
 # Netlists
 # ----------------------------------------------------------------------------
 
-netlist: build/netlist/lna.spice build/bench/lna_rf.spice
+netlist: build/netlist/lna.spice build/bench/lna_rf.spice build/bench/lna_wake.spice
 
 build/netlist/lna.spice: design/lna/lna.sch design/lna/sizes.tcl lib/ossa/sizes.tcl
 	mkdir -p $(@D)

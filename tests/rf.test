@@ -10,6 +10,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root lib]
 package require ossa 0.1
+source [file join $here bench.tcl]
 
 # ----------------------------------------------------------------------------
 # Scratch folders
@@ -141,19 +142,6 @@ proc figure {figures name {digits 4}} {
 }
 
 # Text edits of one file of a case.
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc edit_line {path number script} {
     set lines [split [read_text $path] \n]
     set index [expr {$number - 1}]
@@ -223,69 +211,8 @@ test rf-pad-synthetic-bandwidth {a flat S21 has no 3 dB edge inside the sweep, s
 # Matched 6 dB pad through the netlisted testbench and ngspice
 # ----------------------------------------------------------------------------
 
-proc kit_folder {} {
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    return [file join $env(PDK_ROOT) ihp-sg13g2]
-}
-
-# An empty home keeps the user's xschem settings out of the netlist.
-proc netlist_bench {folder} {
-    global root
-    set home [file join $folder home]
-    file mkdir [file join $home .xschem]
-    set command [list env HOME=$home PDK=ihp-sg13g2 xschem -n -s -q -x \
-        --rcfile [file join [kit_folder] libs.tech xschem xschemrc] \
-        --tcl {set undo_type memory} -o $folder -N lna_rf.spice design/lna/tb_rf.sch]
-
-    set previous [pwd]
-    cd $root
-    set failed [catch {exec {*}$command < /dev/null >& [file join $folder xschem.log]} message]
-    cd $previous
-    if {$failed} {
-        error "xschem failed: $message\n[read_text [file join $folder xschem.log]]"
-    }
-    set deck [file join $folder lna_rf.spice]
-    if {![file isfile $deck]} {
-        error "xschem wrote no $deck"
-    }
-    return $deck
-}
-
-# The block's stand-in and the supply are given after the title line, as a
-# standalone run of the deck does with a netlist of the block.
-proc run_bench {folder block} {
-    set lines [split [read_text [netlist_bench $folder]] \n]
-    set lines [linsert $lines 1 ".include $block" ".param vdd = 1.2"]
-    write_text [file join $folder deck.spice] [join $lines \n]
-    file copy -force [file join [kit_folder] libs.tech ngspice .spiceinit] $folder
-
-    # ngspice takes two threads unless num_threads is set, whatever
-    # OMP_NUM_THREADS says.
-    set channel [open [file join $folder .spiceinit] a]
-    puts $channel "\nset num_threads=1"
-    close $channel
-
-    set previous [pwd]
-    cd $folder
-    set failed [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.spice < /dev/null >& run.log} message]
-    cd $previous
-    set log [read_text [file join $folder run.log]]
-    if {$failed} {
-        error "ngspice failed: $message\n$log"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)|error:} $line]} {
-            error "ngspice reported: $line"
-        }
-    }
-    return $folder
-}
-
 set pad_folder [new_folder]
-set pad_error [catch {run_bench $pad_folder [file join $here cases lna_attenuator.spice]} pad_message]
+set pad_error [catch {run_bench $pad_folder rf [file join $here cases lna_attenuator.spice]} pad_message]
 
 test rf-bench-runs {the netlisted testbench runs with the pad as the block} -body {
     if {$pad_error} {
@@ -302,12 +229,29 @@ test rf-bench-deck {the deck instantiates the block by name and holds no definit
         [regexp {(?mi)^\.(temp|include|param)} $deck] \
         [regexp {(?m)^V1 p1 0 dc 0 ac 1 portnum 1 z0 50$} $deck] \
         [regexp {(?m)^V2 OUT 0 dc 0 ac 1 portnum 2 z0 50$} $deck] \
-        [regexp {(?m)^C1 p1 IN 1n } $deck]
+        [regexp {(?m)^C1 p1 IN 25p } $deck]
 } -result {1 0 1 0 1 1 1}
 
-# The 1 nF block in series with port 1 reads -j0.23 ohm at 0.7 GHz. It
-# leaves S11 near -53 dB there and raises the noise figure by 2e-5 dB, so
-# the noise figure is compared to three decimals and the rest to four.
+# The 25 pF block in series with port 1 reads X = -j9.0946 ohm at 0.7 GHz,
+# z = X / 50 = -j0.18189, and -j1.3841 ohm at 4.6 GHz. In front of the
+# matched pad (S11 = S22 = 0, S21 = S12 = 1/2) the cascade has
+# S11 = z / (z + 2), S21 = S12 = 1 / (z + 2) and S22 = z / (4 (z + 2)).
+# The band's worst points are at 0.7 GHz for S11 and S21 and at 4.6 GHz
+# for S12:
+#   S11 = 20 log10(0.18189 / 2.00825)              = -20.8601 dB
+#   S21 = -10 log10(4 + 0.18189^2) = -10 log10(4.033085) = -6.0564 dB
+#   S12 = -10 log10(4 + 0.027682^2)                 = -6.0214 dB
+# delta = (z^2 - 4) / (4 (z + 2)^2) = (z - 2) / (4 (z + 2)), and |z - 2| =
+# |z + 2| for an imaginary z, so |delta| = 0.25 at every frequency. With
+# x = |z|^2 and |S11|^2 = x / (4 + x), K = (17/16) (4 / (4 + x)) (4 + x) / 2
+# = 2.125 at every frequency as well.
+# The capacitor is lossless, so the pad at T = 300.15 K has the noise
+# factor 1 + (T / 290) (1 / Ga - 1), where Ga is its available gain from
+# the source behind the capacitor. At 0.7 GHz |Gs|^2 = 9.0946^2 /
+# (100^2 + 9.0946^2) = 0.0082033 and Ga = (1/4) (1 - |Gs|^2) /
+# (1 - |Gs|^2 / 16) = 0.248076, so F = 1 + 1.035 * 3.031017 = 4.137102 and
+# NF = 6.1670 dB. The noise figure is compared to three decimals and the
+# rest to four.
 test rf-bench-pad-stability {K and delta of the pad through ngspice} -body {
     set figures [ossa::rf::band_figures [ossa::rf::read_sweeps $pad_folder]]
     list [figure $figures k_min] [figure $figures delta_max]
@@ -315,13 +259,13 @@ test rf-bench-pad-stability {K and delta of the pad through ngspice} -body {
 
 test rf-bench-pad-noise {noise figure of the pad through ngspice at 27 C} -body {
     figure [ossa::rf::band_figures [ossa::rf::read_sweeps $pad_folder]] nf_max_db 3
-} -result 6.133
+} -result 6.167
 
 test rf-bench-pad-gain {S-parameters and supply power of the pad through ngspice} -body {
     set figures [ossa::rf::band_figures [ossa::rf::read_sweeps $pad_folder]]
     list [figure $figures s21_min_db] [figure $figures s12_max_db] \
-        [expr {[dict get $figures s11_max_db] < -50.0}] [figure $figures power_mw]
-} -result {-6.0206 -6.0206 1 10.0000}
+        [figure $figures s11_max_db] [figure $figures power_mw]
+} -result {-6.0564 -6.0214 -20.8601 10.0000}
 
 test rf-bench-pad-post {on the flat pad the post script prints the band figures and names the missing 3 dB edge} -body {
     set output [exec env SIGNOFF_DIR=$pad_folder [info nameofexecutable] \

@@ -9,6 +9,8 @@ package ifneeded ossa 0.1 [list apply {{dir} {
         tables.tcl
         sizes.tcl
         rf.tcl
+        wake.tcl
+        enable.tcl
         wiring.tcl
         passives.tcl
         squarelaw.tcl
