@@ -28,7 +28,7 @@ C {vsource.sym} -120 -150 0 0 {name=Ven value=0 savecurrent=false}
 C {vsource.sym} 0 -150 0 0 {name=Vvss value=0 savecurrent=false}
 C {vsource.sym} 280 -150 0 0 {name=V1 value="dc 0 ac 1 portnum 1 z0 50" savecurrent=false}
 C {vsource.sym} 800 -150 0 0 {name=V2 value="dc 0 ac 1 portnum 2 z0 50" savecurrent=false}
-C {capa.sym} 370 -220 3 0 {name=C1 m=1 value=1n footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 370 -220 3 0 {name=C1 m=1 value=25p footprint=0402 device="ceramic capacitor"}
 C {gnd.sym} -240 -120 0 0 {name=l1 lab=0}
 C {gnd.sym} 0 -120 0 0 {name=l2 lab=0}
 C {gnd.sym} 280 -120 0 0 {name=l3 lab=0}
