@@ -87,8 +87,15 @@ says so.
        0.6 V, and at Rb Cc of 20 ns a gate is still 40 mV low after 100 ns.
      - medium
      - The sizer sets each Rb so that Rb Cc is 7.0 ns at slow_hot, the corner
-       of the largest product, which is 5.7 to 5.8 ns at typical.
-     - Not built yet. The wake bench stands in signoff/pending.
+       of the largest product, which is 5.7 to 5.8 ns at typical. The wake
+       bench takes a window of 500 ns after the EN edge, at least five of
+       the measured decay of IN with the largest DC block and far more than
+       2 Rb Cc.
+     - The wake bench of ``signoff run signoff/lna.toml`` at every corner,
+       run by ``.ci/run`` on commit 209f1fd, which prints wake_ns of 86.6,
+       107.1 and 67.4 ns at typical, slow_hot and fast_cold. The aim of
+       100 ns is missed at slow_hot. The wake time is set by the start of
+       the bias from VSS rather than by Rb Cc (README, section 6.4).
    * - R8
      - The PMOS gate resistor returns to its own drain, so its high-pass
        corner is (1 + A) times higher.
@@ -152,18 +159,19 @@ shortest run that shows it, and its state is given in the table.
        edge. The case holds for the level of IN. The error of the gain is
        smaller than the case claims, and the match and the noise during the
        wake were not measured.
-     - Not built yet. The wake bench must hold the largest board DC block
-       that the datasheet allows and take its window from the time constant
-       of that block with R1 and the source. Its row stands in
-       signoff/pending.
+     - Built. The wake bench holds the largest board DC block of 100 pF,
+       and its window of 500 ns after the EN edge holds at least 6.5 of the
+       time constants with which IN decayed on the extracted layout (67.4,
+       75.7 and 59.6 ns at typical, slow_hot and fast_cold, in the run of
+       R15). The post script fails a run whose window holds fewer than five,
+       and one whose tone does not settle inside it.
 
 3 Findings of the review of the sign-off conditions
 ---------------------------------------------------
 
 The review of the changed sign-off conditions ("Design review of the
 architecture", section 3) raised three findings. The table below gives R13
-and R14 with the run that covers each. R15 comes with the wake bench and is
-not built yet.
+to R15 with the run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +211,23 @@ not built yet.
        cell entry. signoff/lna.toml sets no parasitics.
      - The same sign-off run notes "40 mismatch samples at each corner" on
        each of the seven sampled rows and judges 120 values for each.
+   * - R15
+     - A DC block sized for a 0.15 GHz corner with the source and R1 is
+       about 3 pF, 75 ohm at 0.7 GHz, so S11 reads about -4.4 dB and S21
+       loses 1.9 dB. The rf bench held 1 nF, so sign-off never saw the low
+       end of the range.
+     - high
+     - The board's DC block is at least 25 pF, 9.1 ohm at 0.7 GHz, and at
+       most 100 pF. The rf bench holds 25 pF and the wake bench 100 pF, and
+       the wake bench measures the decay of IN on the extracted layout in
+       place of C (R1 + 50 ohm).
+     - The rf rows of ``signoff run signoff/lna.toml``, run by ``.ci/run``
+       on commit 209f1fd with the 25 pF block, whose worst sample gives
+       S11 of -11.08 dB and S21 of 13.23 dB at slow_hot. The wake and sleep
+       rows of the same run with the 100 pF block, whose decay of IN is
+       67.4, 75.7 and 59.6 ns at typical, slow_hot and fast_cold. The pad
+       tests of tests/rf.test hold the 25 pF block in their hand
+       calculations.
 
 4 Crossings of the corners
 --------------------------

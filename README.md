@@ -41,9 +41,9 @@ The repository is laid out as the following table shows.
 
 | path | contents |
 |------|----------|
-| design/lna/ | schematic, symbol, sizing targets, generated sizes file and rf testbench of the LNA |
+| design/lna/ | schematic, symbol, sizing targets, generated sizes file, and the rf and wake testbenches of the LNA |
 | layout/ | KLayout Python layout scripts |
-| lib/ossa/ | the Tcl package: kit paths and corners, the ngspice runner, the gm/ID tables, the kit's passives, the LNA expressions and sizer, the square-law cross-check, the figure of merit, the sizes reader, the rf bench figures and the wiring of an extracted netlist |
+| lib/ossa/ | the Tcl package: kit paths and corners, the ngspice runner, the gm/ID tables, the kit's passives, the LNA expressions and sizer, the square-law cross-check, the figure of merit, the sizes reader, the rf and wake bench figures, the enable check and the wiring of an extracted netlist |
 | bin/ossa | command line of the package |
 | benches/ | post scripts of the sign-off benches |
 | signoff/ | sign-off configuration, the locked specification and the open items |
@@ -56,7 +56,7 @@ The Makefile has the targets in the following table.
 
 | target | result |
 |--------|--------|
-| make netlist | build/netlist/lna.spice and build/bench/lna_rf.spice from xschem |
+| make netlist | build/netlist/lna.spice, build/bench/lna_rf.spice and build/bench/lna_wake.spice from xschem |
 | make gds | build/gds/lna.gds from layout/lna.py |
 | make tables | build/tables/typical.tbl, slow_hot.tbl and fast_cold.tbl, one ngspice session each, the corners as parallel jobs |
 | make size | design/lna/sizes.tcl from the targets and the tables, failing when the committed file differs |
@@ -65,48 +65,95 @@ The Makefile has the targets in the following table.
 | make signoff | `signoff run signoff/lna.toml` after the netlists and the layout |
 | make noise-budget | doc/noise_budget/budget.md from the slow_hot folder of the last sign-off, which it does not run |
 
-## 6 Results
+## 6 Datasheet
 
-The figures below come from `signoff run signoff/lna.toml`, run by `.ci/run` on a clean clone of commit e0c6e0b with an empty HOME and two cores (taskset -c 0,1). The sizes are those that the sizer wrote (section 9). The benches ran on the netlist that Magic extracted from the layout with wire resistance, and sign-off judged each binding row on 40 mismatch samples at each of the three corners. Every binding row held, as the following table shows with the worst of the 40 samples at each corner.
+### 6.1 Pins
+
+The LNA has the pins of the following table.
+
+| pin | direction | function |
+|-----|-----------|----------|
+| IN | input | RF input, 50 ohm, at the stage-1 drain level, through the board's DC block (section 6.2) |
+| OUT | output | RF output, 50 ohm, AC-coupled on chip |
+| EN | input | enable, asserted high, 1.2 V logic |
+| VDD | supply | 1.2 V |
+| VSS | supply | ground and substrate |
+
+### 6.2 Operation and the board's DC block
+
+With EN high the mirror sets the current of all three stages. With EN low the series switch M7 opens the reference branch, M8 pulls the mirror line VBN to VSS, and the NMOS gates of the three stages follow it through their bias resistors, so each stack carries only leakage. A small inverter inside the block makes the complement of EN. `tclsh bin/ossa enable --netlist build/netlist/lna.spice --run FOLDER` checks the schematic at the three corners and both levels of EN, and tests/enable.test repeats it on every `make test`. Its figures and limits are in section 6.4.
+
+IN is DC-coupled, so the board holds a series DC-block capacitor between the source and IN, in the range that the following table gives.
+
+| figure | value | reason |
+|--------|-------|--------|
+| least DC block | 25 pF | 9.1 ohm or less at 0.7 GHz, so that S11 and S21 hold (design review R15). The rf bench holds this value. |
+| largest DC block | 100 pF | its decay after a wake stays inside the wake bench's window of 500 ns. The wake bench holds this value. |
+
+In sleep IN follows the stage-1 drain to about 1.14 V, and the DC block charges to that level. After EN rises, IN decays to the active level of about 0.45 V. With the largest block, the decay of IN on the extracted layout has the time constants of the following table (in_tau_ns of the wake bench), against 100 pF (R1 + 50 ohm) = 44 ns at typical. The window of 500 ns after the EN edge holds at least 6.5 of them at every corner, and the post script fails a run whose window holds fewer than five.
+
+| corner | typical | slow_hot | fast_cold |
+|--------|---------|----------|-----------|
+| decay of IN, 100 pF | 67.4 ns | 75.7 ns | 59.6 ns |
+
+### 6.3 Active figures
+
+The figures below come from `signoff run signoff/lna.toml`, run by `.ci/run` on a clean clone of commit 209f1fd with an empty HOME and two cores (taskset -c 0,1). The sizes are those that the sizer wrote (section 9), and the rf bench holds the least DC block of 25 pF. The benches ran on the netlist that Magic extracted from the layout with wire resistance, and sign-off judged each binding row on 40 mismatch samples at each of the three corners. Every binding row held, as the following table shows with the worst of the 40 samples at each corner.
 
 | row | limit | typical | slow_hot | fast_cold | status |
 |-----|-------|---------|----------|-----------|--------|
-| s11 | at most -10 dB | -12.35 dB | -11.46 dB | -12.59 dB | met |
-| s21 | at least 10.8 dB | 15.93 dB | 13.26 dB | 18.43 dB | met |
-| nf | at most 5.88 dB | 4.35 dB | 5.36 dB | 3.32 dB | met |
+| s11 | at most -10 dB | -11.91 dB | -11.08 dB | -12.14 dB | met |
+| s21 | at least 10.8 dB | 15.90 dB | 13.23 dB | 18.40 dB | met |
+| nf | at most 5.88 dB | 4.37 dB | 5.39 dB | 3.34 dB | met |
 | power | 2 to 11.7 mW | 8.39 to 9.60 mW | 7.20 to 8.20 mW | 9.79 to 11.26 mW | met |
 | k | at least 1 | 30.7 | 34.3 | 27.5 | met |
-| delta | at most 1 | 0.152 | 0.176 | 0.138 | met |
-| s12 | at most -30 dB | -56.94 dB | -56.13 dB | -57.82 dB | met |
-| sleep | at most 2 uW | not measured | not measured | not measured | open, the wake bench is not written yet |
+| delta | at most 1 | 0.160 | 0.183 | 0.146 | met |
+| s12 | at most -30 dB | -56.97 dB | -56.16 dB | -57.85 dB | met |
 
 The same run printed the nominal figures of each corner, listed in the following table.
 
 | figure | typical | slow_hot | fast_cold |
 |--------|---------|----------|-----------|
 | power_mw | 9.08 | 7.77 | 10.63 |
-| s11_max_db | -12.60 | -11.77 | -12.78 |
-| s21_min_db | 16.67 | 13.97 | 19.16 |
-| s21_peak_db | 26.09 | 24.56 | 27.54 |
-| s12_max_db | -57.29 | -56.43 | -58.21 |
+| s11_max_db | -12.14 | -11.38 | -12.32 |
+| s21_min_db | 16.64 | 13.94 | 19.13 |
+| s21_peak_db | 26.02 | 24.49 | 27.48 |
+| s12_max_db | -57.32 | -56.46 | -58.24 |
 | k_min | 31.4 | 35.1 | 28.1 |
-| delta_max | 0.145 | 0.167 | 0.133 |
-| nf_max_db | 4.24 | 5.24 | 3.23 |
-| fom | 63.1 | 34.6 | 119.1 |
+| delta_max | 0.153 | 0.175 | 0.140 |
+| nf_max_db | 4.26 | 5.27 | 3.25 |
+| fom | 61.2 | 33.6 | 115.8 |
 
-The layout is 348.12 by 121.70 um (42,366 um2), clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. The faults r1_past_break, m5_quarter_width, mirror_off_power and mirror_off_s21 were each caught. r1_past_break put S11 between -9.64 and -8.64 dB on all 120 samples. The whole `.ci/run` took 13 min of wall time. Sign-off reported 90 s for the RC extraction, 177 s for the rf bench at three corners with 40 samples each, and 555 s for the faults.
+Against the 1 nF block that the rf bench held before (commit e0c6e0b), the 25 pF block costs 0.38 to 0.45 dB of S11 on the worst sample and up to 0.03 dB of S21 and NF. The match keeps 1.08 dB at slow_hot.
 
-The first sizes, chosen before the sizer, gave the worst samples of the following table in the same sign-off run by `.ci/run` on commit 37a5217. Against them the sized design gains 0.25 to 0.38 dB of S21 and 0.10 to 0.12 dB of NF at every corner, and loses 0.04 to 0.13 dB of S11. Its stage 3 carries about 8 % more current, so the greatest power rises by 0.39 mW, and k and S12 follow the higher gain.
+### 6.4 Sleep and wake
 
-| row | typical | slow_hot | fast_cold |
-|-----|---------|----------|-----------|
-| s11 | -12.42 dB | -11.59 dB | -12.63 dB |
-| s21 | 15.65 dB | 13.01 dB | 18.05 dB |
-| nf | 4.45 dB | 5.48 dB | 3.42 dB |
-| power | 8.24 to 9.33 mW | 7.10 to 8.00 mW | 9.56 to 10.87 mW |
-| k | 34.4 | 38.5 | 30.9 |
-| delta | 0.158 | 0.181 | 0.144 |
-| s12 | -58.04 dB | -57.29 dB | -58.85 dB |
+The wake bench (design/lna/tb_wake.sch) starts from the sleep operating point with the largest DC block of 100 pF, a 50 ohm source with a 0.7 GHz tone of 1 mV and a 50 ohm load. EN rises at 5 ns in 0.1 ns, and the transient runs to 505 ns in steps of at most 20 ps. benches/lna_wake_post.tcl takes the amplitude of the output tone in each tone period from its first Fourier component, and wake_ns is the time from the EN edge until that amplitude stays within 1 dB of its final value, the mean of the last 20 periods. A run whose tone does not keep within 0.1 dB of its final value over the last quarter of the window prints no wake_ns and fails. The same run of section 6.3 gave the figures of the following table. The sleep row is judged at every corner, and the wake row is printed without a limit.
+
+| row | limit | typical | slow_hot | fast_cold | status |
+|-----|-------|---------|----------|-----------|--------|
+| sleep | at most 2 uW | 0.0106 uW | 0.0139 uW | 0.0024 uW | met |
+| wake | printed only | 86.6 ns | 107.1 ns | 67.4 ns | measured |
+
+The enable check of section 6.2, run by `ossa enable` on the schematic of commit 209f1fd, gave the operating points of the following table on the schematic, each the worst of the three corners. Its limits are stated in lib/ossa/enable.tcl.
+
+| EN | quantity | worst | corner | limit |
+|----|----------|-------|--------|-------|
+| low | current of the switch M7 | 0.51 nA | slow_hot | at most 1 uA |
+| low | current of the pull-down M8 | 0.66 nA | slow_hot | at most 1 uA |
+| low | VBN, GN1, GN2, G5 | 0.91 uV | fast_cold | at most 10 mV |
+| low | drain current of M2, M4, M5, M6 | 6.2 nA | slow_hot | at most 1 uA each |
+| high | ENB | 0.48 uV | fast_cold | at most 10 mV |
+| high | current of the pull-down M8 | 21 pA | slow_hot | at most 1 uA |
+| high | current of the mirror M6 | 0.210 mA | slow_hot | at least 0.1 mA |
+
+The wake misses the architecture's aim of 1 dB of the final gain within 100 ns at slow_hot by 7 ns. The wake time is not set by the DC block. Scratch runs that are not kept gave 83.5 ns with 25 pF and 86.4 ns with 100 pF on the schematic at typical, and 112.8 ns and 122.8 ns on the extraction at slow_hot with the mismatch of sample 1. It is not set by Rb Cc either, which is at most 7 ns. In the schematic run at typical with 25 pF, VBN rose to 0.50 V within 5 ns of the edge and then crept to its final 0.65 V over about 100 ns, and the interstage node X2, which settles through R2, was still 0.15 V above its final level 100 ns after the edge. In the run of the fault reference_switch_removed, whose mirror already conducts in sleep, the tone was within 1 dB after 29 to 35 ns. A switch that holds IN near its active level in sleep was therefore not added. Most of the wake goes into bringing the bias up from VSS, and a faster start of the mirror is not built.
+
+sleep_uw and wake_ns are compared with hand calculations through the netlisted wake bench in tests/wake.test. A stand-in block (tests/cases/lna_wake_standin.spice) with 1.2 Mohm across the supply, an input decay of 50 ns and an output envelope of 1 - exp(-t / 40 ns) reads 1.2000 uW, 88.76 ns against 88.75 ns and 50.0 ns. Synthetic waveforms test the wake time just inside and just past 1 dB on either side, an overshoot, two excursions in both orders, a tone that does not settle, and missing, truncated and garbled files.
+
+### 6.5 Layout and faults
+
+The layout is 348.12 by 121.70 um (42,366 um2), clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. The same run caught each of the faults r1_past_break, m5_quarter_width, mirror_off_power, mirror_off_s21 and reference_switch_removed. r1_past_break put S11 between -9.33 and -8.38 dB on all 120 samples. reference_switch_removed shorts M7 and drew 1356 to 2086 uW in sleep. The whole `.ci/run` took 18 min 5 s of wall time. Sign-off reported 82 s for the RC extraction, 276 s for the rf and wake benches and 727 s for the faults.
 
 The noise budget of the LNA wiring gives what the wiring resistance and capacitance of the layout before the sizer cost at slow_hot. The design review findings give the rf bench at the crossings of transistor and passive corners in their section 4.
 
