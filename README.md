@@ -135,7 +135,7 @@ The wake bench (design/lna/tb_wake.sch) starts from the sleep operating point wi
 | sleep | at most 2 uW | 0.0106 uW | 0.0139 uW | 0.0024 uW | met |
 | wake | printed only | 86.6 ns | 107.1 ns | 67.4 ns | measured |
 
-The enable check of section 6.2, run by `ossa enable` on the schematic of commit 209f1fd, gave the operating points of the following table on the schematic, each the worst of the three corners. Its limits are stated in lib/ossa/enable.tcl.
+The enable check of section 6.2, run by `ossa enable` on the schematic of commit 209f1fd, gave the operating points of the following table, each the worst of the three corners. Its limits are stated in lib/ossa/enable.tcl.
 
 | EN | quantity | worst | corner | limit |
 |----|----------|-------|--------|-------|
