@@ -579,8 +579,8 @@ test wake-post-folder {without SIGNOFF_DIR the post script reads the current fol
 # Stand-in block through the netlisted testbench and ngspice
 # ----------------------------------------------------------------------------
 
-# The stand-in of tests/cases/lna_wake_standin.spice gives, by hand
-# calculation:
+# The stand-in of tests/cases/lna_wake_standin.spice gives these figures
+# as a hand calculation:
 #   sleep_uw  = 1.2^2 / 1.2e6 W = 1.2 uW from its supply resistor;
 #   wake_ns   = 40 ns ln(1 / (1 - 10^(-1/20))) = 88.75 ns from its envelope;
 #   in_tau_ns = 100 pF (450 + 50) ohm = 50 ns from the bench's largest
