@@ -102,7 +102,7 @@ proc ossa::wake::enable_edge {data} {
         }
         incr index
     }
-    return [between $time $en [expr {$index - 1}] $index $half]
+    return [ossa::rf::crossing $time $en [expr {$index - 1}] $index $half]
 }
 
 # Rising zero crossings of v(src) at or after the edge. Each period of the
@@ -138,15 +138,6 @@ proc ossa::wake::centres {crossings} {
     return [lmap start [lrange $crossings 0 end-1] end [lrange $crossings 1 end] {
         expr {($start + $end) / 2.0}
     }]
-}
-
-# The time where the line through samples first and second reaches level.
-proc ossa::wake::between {time values first second level} {
-    set t1 [lindex $time $first]
-    set t2 [lindex $time $second]
-    set v1 [lindex $values $first]
-    set v2 [lindex $values $second]
-    return [expr {$t1 + ($level - $v1) * ($t2 - $t1) / ($v2 - $v1)}]
 }
 
 proc ossa::wake::ns {seconds} {
@@ -271,7 +262,7 @@ proc ossa::wake::wake_time {centres levels edge} {
         set level [lindex $levels $index]
         if {abs($level) > $band_db} {
             set bound [expr {$level > 0.0 ? $band_db : -$band_db}]
-            return [expr {[between $centres $levels $index [expr {$index + 1}] $bound] - $edge}]
+            return [expr {[ossa::rf::crossing $centres $levels $index [expr {$index + 1}] $bound] - $edge}]
         }
     }
 
