@@ -208,6 +208,35 @@ test rf-pad-synthetic-bandwidth {a flat S21 has no 3 dB edge inside the sweep, s
 } -returnCodes error -match glob -result {*rf_sp.txt: S21 stays within 3 dB*lower 3 dB edge lies outside the sweep}
 
 # ----------------------------------------------------------------------------
+# Complex S-parameters, synthetic files
+# ----------------------------------------------------------------------------
+
+# S11 = -0.3j, S22 = 0.4j and S21 = S12 = 0.5 at -45 degrees, so that
+# every product of K and delta has an imaginary part.
+#   S12 S21 = 0.25 at -90 degrees = -0.25j
+#   S11 S22 = (-0.3j) (0.4j)      = 0.12
+#   D       = 0.12 + 0.25j, delta = sqrt(0.0144 + 0.0625) = 0.2773
+#   K       = (1 - 0.09 - 0.16 + 0.0769) / (2 * 0.25) = 0.8269 / 0.5 = 1.6538
+# A product whose cross term has the wrong sign reads S11 S22 = -0.12 and
+# S12 S21 = 0.25 - 0.25j, so D = -0.37 + 0.25j, delta = 0.4465 and
+# K = (0.75 + 0.1994) / 0.5 = 1.8988.
+proc reflecting {} {
+    set points [dict create]
+    set part [expr {sqrt(0.125)}]
+    foreach {mhz s21_db nf_db} $::baseline_table {
+        dict set points [expr {$mhz * 1e6}] [dict create \
+            s11 {0.0 -0.3} s21 [list $part -$part] s12 [list $part -$part] s22 {0.0 0.4} \
+            inoise [inoise_for $nf_db]]
+    }
+    return $points
+}
+
+test rf-complex-stability {K and delta of complex S-parameters against a hand calculation} -body {
+    set figures [band_of [reflecting]]
+    list [figure $figures k_min] [figure $figures delta_max]
+} -result {1.6538 0.2773}
+
+# ----------------------------------------------------------------------------
 # Matched 6 dB pad through the netlisted testbench and ngspice
 # ----------------------------------------------------------------------------
 
