@@ -397,6 +397,19 @@ test lna-network-match {S11 is below -10 dB near 50 ohm and above it far from it
          [expr {[ossa::lna::decibels [dict get $far s11]] > -10.0}]
 } -result {1 1}
 
+# The break of the match on the resistive amplifier, where Zin is Rf1 of
+# equation 3 with ZD1 = 104.478 ohm and gm1 = 0.08 S. S11 reaches -10 dB
+# where |S11| = 10^-0.5 = 0.316228 and Zin = 50 x 1.316228 / 0.683772 =
+# 96.2475 ohm, so R1 = 96.2475 x (1 + 0.08 x 104.478) - 104.478
+# = 900.704 - 104.478 = 796.23 ohm. A resistor line of no end and 1 ohm
+# per um makes the length the resistance at either corner.
+test lna-r1-break-resistive {R1 at which S11 reaches -10 dB against a hand calculation} -body {
+    set line {end 0.0  per_um 1.0}
+    set targets {band {0.7e9 4.6e9}  band_points 3}
+    near [ossa::lna::bisect [list ossa::lna::r1_error [resistive $amplifier] $targets $line $line -10.0] \
+        400.0 4000.0 "the break of R1"] 796.23 1e-3
+} -result ok
+
 test lna-network-noise {NF is above 0 dB} -body {
     expr {[dict get [ossa::lna::network $amplifier 1e9] nf] > 0.0}
 } -result 1
@@ -611,6 +624,50 @@ test lna-score-s21-below {S21 missed scores below a poor point with S21 met} -bo
 test lna-score-missing {margins without S21 fail} -body {
     ossa::lna::feedback_score {s11 1.0  nf 2.0}
 } -returnCodes error -match glob -result {*s21*}
+
+# ----------------------------------------------------------------------------
+# Predicted power against the limit
+# ----------------------------------------------------------------------------
+
+test lna-power-edge {11.69 mW is within the 11.7 mW limit, 11.71 mW is not} -body {
+    list [format %.2f [ossa::lna::check_powers {typical 0.01169} 11.7]] \
+         [catch {ossa::lna::check_powers {typical 0.01171} 11.7} message] $message
+} -result {11.69 1 {lna: the predicted power at typical is 11.710 mW, above the limit of 11.7 mW}}
+
+test lna-power-zero {a power of zero fails} -body {
+    ossa::lna::check_powers {typical 0.0} 11.7
+} -returnCodes error -result {lna: the predicted power at typical is 0.000 mW, which is not positive}
+
+# The supply power that a stage current taken off in place of added gave.
+test lna-power-negative {a negative power fails} -body {
+    ossa::lna::check_powers {typical 0.009  slow_hot -0.00067  fast_cold 0.0105} 11.7
+} -returnCodes error -result {lna: the predicted power at slow_hot is -0.670 mW, which is not positive}
+
+test lna-power-greatest {the greatest power is judged in either order} -body {
+    lmap powers {{typical 0.009  fast_cold 0.0118} {fast_cold 0.0118  typical 0.009}} {
+        catch {ossa::lna::check_powers $powers 11.7} message
+        set message
+    }
+} -result {{lna: the predicted power at fast_cold is 11.800 mW, above the limit of 11.7 mW} {lna: the predicted power at fast_cold is 11.800 mW, above the limit of 11.7 mW}}
+
+test lna-power-least {the least power is judged in either order} -body {
+    lmap powers {{typical 0.009  slow_hot -0.001} {slow_hot -0.001  typical 0.009}} {
+        catch {ossa::lna::check_powers $powers 11.7} message
+        set message
+    }
+} -result {{lna: the predicted power at slow_hot is -1.000 mW, which is not positive} {lna: the predicted power at slow_hot is -1.000 mW, which is not positive}}
+
+test lna-power-none {no predicted power fails} -body {
+    ossa::lna::check_powers {} 11.7
+} -returnCodes error -result {lna: no predicted power to check}
+
+test lna-power-garbled {a power of 9mW fails} -body {
+    ossa::lna::check_powers {typical 9mW} 11.7
+} -returnCodes error -result {lna: the predicted power '9mW' at typical is not a number}
+
+test lna-power-limit-garbled {a limit of 11.7mW fails} -body {
+    ossa::lna::check_powers {typical 0.009} 11.7mW
+} -returnCodes error -result {lna: a power limit of '11.7mW' mW is not a positive number}
 
 # ----------------------------------------------------------------------------
 # Agreement with ngspice
@@ -863,6 +920,17 @@ test lna-ngspice-rin {the predicted input resistance agrees with ngspice at ever
 test lna-ngspice-nf {the predicted NF agrees with ngspice at every band point at typical} -body {
     agreement_of nf
 } -result {}
+
+# The report gives the capacitance seen into IN at the top of the band,
+# where the admittance of the gate branches dominates that of R1. The
+# model and ngspice are compared there within 5 % of ngspice.
+test lna-ngspice-cin {the capacitance into IN at 4.6 GHz agrees with ngspice at typical} -body {
+    set row [lindex [agreement_rows] end]
+    set model [dict get $row cin]
+    set simulated [dict get $row cin_ngspice]
+    list [format %.2f [expr {[dict get $row frequency] * 1e-9}]] \
+        [expr {abs($model - $simulated) <= 0.05 * abs($simulated) ? "ok" : "$model against $simulated"}]
+} -result {4.60 ok}
 
 test lna-ngspice-points {ngspice gives a figure at each of the band points} -body {
     llength [agreement_rows]

@@ -638,9 +638,11 @@ proc ossa::lna::operating_point {sizes targets corner {factors ""}} {
         dict set devices $name [device_figures $model $corner [dict get $device l] \
             [dict get $device w] $vgs $vds [dict get $gamma $model] [dict get $factors $name]]
     }
+    set currents [dict create reference $iref stage1 [dict get $devices M2 id] \
+        stage2 [dict get $devices M4 id] stage3 [dict get $devices M5 id]]
     set total [expr {$iref + [dict get $devices M2 id] + [dict get $devices M4 id] + [dict get $devices M5 id]}]
     return [dict create corner $corner points $points devices $devices resistors $resistors \
-        reference_current $iref switch_ohm $on power [expr {$supply * $total}] \
+        reference_current $iref currents $currents switch_ohm $on power [expr {$supply * $total}] \
         kelvin [expr {$temperature + 273.15}]]
 }
 
@@ -738,6 +740,13 @@ proc ossa::lna::design {sizes targets point view} {
     return [dict create devices [dict get $point devices] resistors [dict get $point resistors] \
         capacitors $capacitors nodes $node_capacitance dc_block [dict get $targets dc_block] \
         kelvin [dict get $point kelvin]]
+}
+
+# Capacitance seen into IN through both gate branches and R1, from the
+# imaginary part of the input admittance at one frequency.
+proc ossa::lna::input_capacitance {design frequency} {
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    return [expr {[lindex [dict get [network $design $frequency] stage1 input] 1] / $omega}]
 }
 
 # Band figures of a design: the worst S11 and NF and the least S21 over
@@ -1238,9 +1247,7 @@ proc ossa::lna::report {result targets limits} {
     lassign [dict get $targets band] low high
     set point [operating_point $sizes $targets $corner]
     set design [design $sizes $targets $point layout]
-    set at_high [network $design $high]
     set at_low [network $design $low]
-    set omega [expr {2.0 * acos(-1.0) * $high}]
     lappend lines ""
     lappend lines "2 Capacitance at each gate node at $corner, Miller part at [format %.1f [expr {$low * 1e-9}]] GHz (fF)"
     lappend lines "  The overlap is the kit's cgsol + cgdol at the device's bias, and the gate is the table's Cgg less it."
@@ -1257,7 +1264,7 @@ proc ossa::lna::report {result targets limits} {
             [femto $miller] [femto $plates] [femto $wiring] \
             [femto [expr {[dict get $figures cgg] + $miller + [dict get $design nodes $gate]}]]]
     }
-    set input [expr {[lindex [dict get $at_high stage1 input] 1] / $omega}]
+    set input [input_capacitance $design $high]
     lappend lines [format "  IN seen through both gate branches and R1 at %.1f GHz: %.1f fF, with %.1f fF of wiring" \
         [expr {$high * 1e-9}] [expr {$input * 1e15}] [expr {[dict get $targets wiring IN] * 1e15}]]
     foreach name {D1 D2 D3} {
@@ -1339,22 +1346,70 @@ because Rb Cc of a PMOS gate cannot meet both its (1 + A) corner and the wake ru
             [expr {[dict get $result powers $name] * 1e3}] [dict get $figures s11_max_db] \
             [dict get $figures s21_min_db] [dict get $figures nf_max_db]]
     }
+
+    # Supply currents
+    set supply [dict get $targets supply]
+    lappend lines ""
+    lappend lines "7 Supply current at each corner at [format %.2f $supply] V (mA)"
+    lappend lines [format "  %-10s %9s %8s %8s %8s %8s %9s" corner reference stage1 stage2 stage3 total power_mW]
+    dict for {name currents} [dict get $result currents] {
+        set total [::tcl::mathop::+ {*}[dict values $currents]]
+        lappend lines [format "  %-10s %9.3f %8.3f %8.3f %8.3f %8.3f %9.2f" $name \
+            {*}[lmap key {reference stage1 stage2 stage3} {expr {[dict get $currents $key] * 1e3}}] \
+            [expr {$total * 1e3}] [expr {[dict get $result powers $name] * 1e3}]]
+    }
     return $lines
 }
 
-# Predicted band figures at every corner in both views, the power at each
-# and the break of the match, added to a sizing result.
+# Predicted band figures at every corner in both views, the power and the
+# supply currents at each and the break of the match, added to a sizing
+# result.
 proc ossa::lna::predict {result targets limits} {
     set sizes [dict get $result sizes]
     foreach corner [ossa::kit::corners] {
         set point [operating_point $sizes $targets $corner]
         dict set result powers $corner [dict get $point power]
+        dict set result currents $corner [dict get $point currents]
         foreach view {schematic layout} {
             dict set result corners [list $corner $view] [band [design $sizes $targets $point $view] $targets]
         }
     }
+    check_powers [dict get $result powers] [dict get $limits power max]
     dict set result break [r1_break $sizes $targets $limits [dict get $targets sizing_corner]]
     return $result
+}
+
+# Fail on a predicted power that is not positive or that exceeds the
+# specification's limit in mW, naming the worst corner.
+proc ossa::lna::check_powers {powers limit} {
+    if {![string is double -strict $limit] || $limit <= 0.0} {
+        error "lna: a power limit of '$limit' mW is not a positive number"
+    }
+    if {[dict size $powers] == 0} {
+        error "lna: no predicted power to check"
+    }
+    set least ""
+    set most ""
+    dict for {corner watt} $powers {
+        if {![string is double -strict $watt]} {
+            error "lna: the predicted power '$watt' at $corner is not a number"
+        }
+        if {$least eq "" || $watt < [dict get $powers $least]} {
+            set least $corner
+        }
+        if {$most eq "" || $watt > [dict get $powers $most]} {
+            set most $corner
+        }
+    }
+    set low [expr {[dict get $powers $least] * 1e3}]
+    set high [expr {[dict get $powers $most] * 1e3}]
+    if {$low <= 0.0} {
+        error [format "lna: the predicted power at %s is %.3f mW, which is not positive" $least $low]
+    }
+    if {$high > $limit} {
+        error [format "lna: the predicted power at %s is %.3f mW, above the limit of %s mW" $most $high $limit]
+    }
+    return $high
 }
 
 # ----------------------------------------------------------------------------
@@ -1443,6 +1498,8 @@ proc ossa::lna::deck {netlist targets corner} {
     lappend lines "sp lin $count [lindex $frequencies 0] [lindex $frequencies end]"
     lappend lines "let gain = db(s_2_1)"
     lappend lines "let rin = real(50 * (1 + s_1_1) / (1 - s_1_1))"
+    lappend lines "let zin = 50 * (1 + s_1_1) / (1 - s_1_1) + j(1 / (2 * pi * frequency * [dict get $targets dc_block]))"
+    lappend lines "let cin = real(imag(1 / zin) / (2 * pi * frequency))"
     lappend lines "noise v(out) v1 lin $count [lindex $frequencies 0] [lindex $frequencies end]"
     lappend lines "setplot noise1"
     lappend lines "let nf = 10 * log10(1 + inoise_spectrum * inoise_spectrum / (4 * 1.380649e-23 * 290 * 50))"
@@ -1450,8 +1507,9 @@ proc ossa::lna::deck {netlist targets corner} {
     for {set index 0} {$index < $count} {incr index} {
         lappend lines "let gain_$index = sp1.gain\[$index\]"
         lappend lines "let rin_$index = sp1.rin\[$index\]"
+        lappend lines "let cin_$index = sp1.cin\[$index\]"
         lappend lines "let nf_$index = nf\[$index\]"
-        lappend names gain_$index rin_$index nf_$index
+        lappend names gain_$index rin_$index cin_$index nf_$index
     }
     lappend lines "echo \"$::ossa::ngspice::begin_marker\""
     foreach name $names {
@@ -1463,8 +1521,9 @@ proc ossa::lna::deck {netlist targets corner} {
     return [dict create text [join $lines \n] names $names]
 }
 
-# Gain, input resistance and NF at each band point, from ngspice on the
-# netlist and from the expressions on the schematic view, side by side.
+# Gain, input resistance, input capacitance and NF at each band point, from
+# ngspice on the netlist and from the expressions on the schematic view,
+# side by side.
 proc ossa::lna::compare {sizes targets netlist folder} {
     variable agreement
     set corner [dict get $targets sizing_corner]
@@ -1480,6 +1539,7 @@ proc ossa::lna::compare {sizes targets netlist folder} {
         set row [dict create frequency $frequency \
             gain_db [decibels [dict get $model s21]] gain_db_ngspice [dict get $values gain_$index] \
             rin [lindex [dict get $model zin] 0] rin_ngspice [dict get $values rin_$index] \
+            cin [input_capacitance $design $frequency] cin_ngspice [dict get $values cin_$index] \
             nf_db [dict get $model nf] nf_db_ngspice [dict get $values nf_$index]]
         dict set row misses [agreement_misses $row]
         lappend rows $row
