@@ -82,6 +82,8 @@ says so.
        lna-stage-divider, checks the divider of the model against a hand
        calculation, and the lna-agreement tests compare the predicted gain
        with ngspice on the sized schematic at every band point.
+       tests/sizer.test, sizer-divider-side, checks each printed capacitor
+       side against the divider times its printed load at cap bcs.
    * - R7
      - In sleep the signal nodes sit near VDD, so each wake steps them by
        0.6 V, and at Rb Cc of 20 ns a gate is still 40 mV low after 100 ns.
@@ -91,7 +93,9 @@ says so.
        bench takes a window of 500 ns after the EN edge, at least five of
        the measured decay of IN with the largest DC block and far more than
        2 Rb Cc.
-     - The wake bench of ``signoff run signoff/lna.toml`` at every corner,
+     - tests/sizer.test, sizer-rb-cc, which compares each printed Rb Cc
+       with an ngspice run of the resistor and capacitor at every corner.
+       The wake bench of ``signoff run signoff/lna.toml`` at every corner,
        run by ``.ci/run`` on commit 209f1fd, which prints wake_ns of 86.6,
        107.1 and 67.4 ns at typical, slow_hot and fast_cold. The aim of
        100 ns is missed at slow_hot. The wake time is set by the start of
@@ -106,6 +110,8 @@ says so.
      - The s21 row at the 0.7 GHz band edge, section 3 of the report of
        ``make size``, and tests/lna.test, lna-pmos-corner, which compares
        the corner of the sizer with an .ac run of the gate network.
+       tests/sizer.test, sizer-corner-divider, recomputes each printed
+       corner from the printed (1 + A) and the least printed Rb Cc.
    * - R9
      - An oscillator sized at 5 times gm_crit reaches a margin near 4.1 at
        85 C and fails half the mismatch samples.

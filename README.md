@@ -240,6 +240,7 @@ The sizer works in the following steps.
 3. Interstage and output capacitors. C3 and C7 set a high-pass corner of 0.15 GHz at cap bcs with the resistance that each drives, which the model gives at that frequency.
 4. Feedback resistors. R1 and R2 are searched on a log grid and then a finer one, at slow_hot in the layout view, for the greatest of the smaller of the S11 and NF margins while S21 keeps its own. Each margin is taken after the allowances of the targets, which hold what the wiring resistance and the 40 mismatch samples cost the landed design in sign-off. Steps 2 to 4 run three times in turn.
 5. Split. A capacitor above 5625 um2 or 8 pF is split into repeated instances (design review R5). No capacitor needs it at the committed targets.
+6. Prediction. The sizer predicts the band figures, the supply currents and the power at each corner in both views. It fails when a predicted power is not positive or exceeds the power limit of the specification.
 
 Resistor lengths and capacitor sides come from the kit's rppd and cap_cmim models, fitted by ngspice at each corner (lib/ossa/passives.tcl). The Metal5 bottom plate of each capacitor is counted on its MINUS node with the area and perimeter capacitance of the kit's Magic extraction rules. The layout view of the model adds those plates and the wiring capacitance of each node, taken from the noise budget of the layout before the sizer less its plates. At every corner the model scales each device's table current by the ratio of the kit's current to the table's at the sizing bias, which carries the finger-width effect of step 1. The schematic view has neither, as the netlist that xschem writes. Both views hold the board's smallest DC block of 25 pF from the targets.
 
@@ -261,7 +262,7 @@ The model goes beyond the paper in four ways. Rb stays in the input resistance a
 
 `make size` at commit 1c79d85 printed the figures below. The committed sizes meet S11 and NF together at slow_hot in the layout view, with 0.48 dB of S11 margin and 0.42 dB of NF margin after the allowances, at 7.71 mW. The value of R1 at which the worst in-band S11 reaches -10 dB at typical is 526.2 ohm, against the 391.1 ohm that the sizer chose. The fault r1_past_break sets R1 to 1.5 times that value, 789 ohm. Both fault patches of the sizes file are written by tests/faults/sizes_patches.tcl after `make size`.
 
-The predicted band figures at each corner are given in the following table.
+The predicted band figures at each corner are given in the following table. Section 7 of the report, which `make size` at commit 4b290e7 printed with the same sizes, gives the currents under the power.
 
 | corner | view | power | S11 max | S21 min | NF max |
 |--------|------|-------|---------|---------|--------|
@@ -271,6 +272,14 @@ The predicted band figures at each corner are given in the following table.
 | slow_hot | layout | 7.71 mW | -10.74 dB | 14.79 dB | 5.20 dB |
 | fast_cold | schematic | 10.47 mW | -11.81 dB | 22.57 dB | 3.01 dB |
 | fast_cold | layout | 10.47 mW | -12.07 dB | 19.88 dB | 3.27 dB |
+
+The supply current at 1.2 V is the sum of the reference branch and the three stages. It is given in mA in the following table.
+
+| corner | reference | stage 1 | stage 2 | stage 3 | total | power |
+|--------|-----------|---------|---------|---------|-------|-------|
+| typical | 0.240 | 4.098 | 1.395 | 1.752 | 7.485 | 8.98 mW |
+| slow_hot | 0.210 | 3.489 | 1.182 | 1.542 | 6.423 | 7.71 mW |
+| fast_cold | 0.275 | 4.812 | 1.650 | 1.990 | 8.726 | 10.47 mW |
 
 The gate nodes carry the capacitances of the following table at typical, in fF. The overlap is the kit's cgsol + cgdol of the device at its bias, and the gate is the table's Cgg less the overlap. Seen from IN through both gate branches and R1, the input holds 307.7 fF at 4.6 GHz, within the 460 fF of the match budget (architecture, section 2.3).
 
@@ -312,6 +321,8 @@ The predicted gain, input resistance and NF were compared with ngspice on the si
 | 4.11 GHz | 21.39 dB | 21.05 dB | 45.3 ohm | 45.5 ohm | 3.82 dB | 3.79 dB |
 | 4.60 GHz | 20.45 dB | 20.09 dB | 43.1 ohm | 43.4 ohm | 3.89 dB | 3.85 dB |
 
+The capacitance seen into IN is compared at the top of the band only, where the report gives it. At commit 4b290e7 `ossa::lna::compare` gave 321.1 fF from the schematic view and 315.4 fF from ngspice at 4.6 GHz, 1.8 % apart, and the test lna-ngspice-cin holds them within 5 %. Towards the bottom of the band the two lie further apart, 10.4 % at 0.7 GHz (327.9 and 365.9 fF). The cause of that difference has not been studied.
+
 The layout view is not compared here. Sign-off on the extraction of the layout gave the figures of section 6. In a scratch run that is not kept, the layout view of the committed sizes with a 1 nF DC block gave S11 -11.10 dB, S21 14.82 dB and NF 5.17 dB at slow_hot, against the nominal -11.77 dB, 13.97 dB and 5.24 dB of that sign-off. The layout view is therefore 0.67 dB pessimistic in S11 and 0.85 dB optimistic in S21 before its allowances.
 
 ### 9.5 Figure of merit
@@ -328,6 +339,24 @@ lib/ossa/fom.tcl evaluates equation 13 of the reference paper, FOM = S21 BW / (P
 | [2] | 3.1 to 10.6 GHz | 15.02 dB | 18.9 mW | 3.1 dB | 6.65 | 12.10 | compared only |
 
 The table rounds the paper's own NF to 5.7 dB, so its row recomputes to 9.79. Five of the six rows do not reproduce with the least NF, nor with the greatest.
+
+### 9.6 Checks of the report
+
+tests/sizer.test runs the sizer once on every `make test` and compares what it printed with hand calculations and with ngspice. The hand calculations take the kit's cap_cmim at cap bcs (1.35 fF/um2 and 40 aF/um) and the Metal5 plate of its Magic extraction rules (7.136 aF/um2 and 27.527 aF/um). The checks of each printed figure are given in the following table.
+
+| figure | section | compared with | test |
+|--------|---------|---------------|------|
+| supply currents and power at each corner | 6 and 7 | 1.2 V times the sum of the printed currents, and at typical the target currents (8.988 mW) within 1 % | sizer-power-sum, sizer-power-typical, sizer-power-section-6 |
+| side of each gate capacitor | 3 | the least 0.1 um side that holds the divider times the printed load at cap bcs | sizer-divider-side |
+| Rb Cc at each corner | 3 | an ngspice run of each Rb and Cc alone at the corner, within 10 ps and 0.3 % | sizer-rb-cc |
+| corner of each gate capacitor | 3 | (1 + A) / (2 pi Rb Cc) at the least printed Rb Cc | sizer-corner-divider |
+| corners of C3 and C7 | 3 | 1 / (2 pi R C) of the printed R and the side at cap bcs | sizer-corner-drive |
+| gate-node capacitance | 2 | the sum of the five parts, the plate of the printed capacitor, the wiring of the targets, and Cgd times the printed A of stages 1 and 2 | sizer-gate-sum, sizer-gate-plate, sizer-gate-miller |
+| plates and wiring of D1 to D3 | 2 | the plate of C3 or C7 and the wiring of the targets | sizer-drain-plate |
+| capacitance into IN at 4.6 GHz | 2 | ngspice on the sized schematic at typical (section 9.4) | lna-ngspice-cin |
+| R1 at the break of the match | 4 | the worst in-band S11 of the model with R1 at the printed value, on the limit within 0.02 dB | sizer-r1-break, and lna-r1-break-resistive against a hand calculation on a resistive amplifier |
+
+The Miller part of G5 has no printed gain to compare with, and the sizer's VBN, drain levels, switch resistance and R2 are not compared with a second calculation. The predicted S-parameters and NF are compared with ngspice at typical in the schematic view only (section 9.4). The lna-power tests of tests/lna.test hold the sizer's own power check just inside and just past the limit, at zero and below zero, with the worst corner in either order, and on a garbled value.
 
 ## 10 Open items
 
