@@ -10,6 +10,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root lib]
 package require ossa 0.1
+source [file join $here bench.tcl]
 
 # ----------------------------------------------------------------------------
 # Scratch folder
@@ -41,19 +42,7 @@ proc report_text {} {
     if {$::size_error} {
         error "the sizer failed: $::size_message"
     }
-    set channel [open [file join $::scratch report.txt] r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# The captures of one report line, failing when no line matches.
-proc report_line {pattern what} {
-    set found [regexp -line -inline -- $pattern [report_text]]
-    if {![llength $found]} {
-        error "the report holds no line of $what"
-    }
-    return [lrange $found 1 end]
+    return [read_text [file join $::scratch report.txt]]
 }
 
 # Every matching report line, as a list of capture lists.
@@ -69,6 +58,10 @@ proc report_lines {pattern what} {
         error "the report holds no line of $what"
     }
     return $rows
+}
+
+proc report_line {pattern what} {
+    return [lindex [report_lines $pattern $what] 0]
 }
 
 proc written_sizes {} {
@@ -116,25 +109,20 @@ set current_row {^  (typical|slow_hot|fast_cold)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d
 
 test sizer-runs {the sizer writes the committed sizes} -body {
     report_text
-    set channel [open [file join $root design lna sizes.tcl] r]
-    set committed [read $channel]
-    close $channel
-    set channel [open [file join $scratch sizes.tcl] r]
-    set written [read $channel]
-    close $channel
-    expr {$written eq $committed}
+    expr {[read_text [file join $scratch sizes.tcl]] eq [read_text [file join $root design lna sizes.tcl]]}
 } -result 1
 
 # Each printed power is the supply times the printed currents, which are
 # rounded to 1 uA, so the sum holds to 0.003 mA and the power to 0.01 mW.
 test sizer-power-sum {the power at each corner is the supply times the sum of the printed currents} -body {
+    set supply [dict get $targets supply]
     set apart {}
     set corners {}
     foreach row [report_lines $current_row "supply currents"] {
         lassign $row corner reference stage1 stage2 stage3 total power
         lappend corners $corner
         if {abs($reference + $stage1 + $stage2 + $stage3 - $total) > 0.003
-            || abs(1.2 * ($reference + $stage1 + $stage2 + $stage3) - $power) > 0.01} {
+            || abs($supply * ($reference + $stage1 + $stage2 + $stage3) - $power) > 0.01} {
             lappend apart $corner
         }
     }
