@@ -262,7 +262,7 @@ The model goes beyond the paper in four ways. Rb stays in the input resistance a
 
 `make size` at commit 1c79d85 printed the figures below. The committed sizes meet S11 and NF together at slow_hot in the layout view, with 0.48 dB of S11 margin and 0.42 dB of NF margin after the allowances, at 7.71 mW. The value of R1 at which the worst in-band S11 reaches -10 dB at typical is 526.2 ohm, against the 391.1 ohm that the sizer chose. The fault r1_past_break sets R1 to 1.5 times that value, 789 ohm. Both fault patches of the sizes file are written by tests/faults/sizes_patches.tcl after `make size`.
 
-The predicted band figures at each corner are given in the following table. Section 7 of the report, which `make size` at commit 4b290e7 printed with the same sizes, gives the currents under the power.
+The predicted band figures at each corner are given in the following table. Section 7 of the report gives the currents under the power, as `make size` printed them with the same sizes in `.ci/run` on a clean clone of c9080ce.
 
 | corner | view | power | S11 max | S21 min | NF max |
 |--------|------|-------|---------|---------|--------|
