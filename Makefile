@@ -7,7 +7,7 @@ export PDK_ROOT       ?= /opt/pdk
 export KLAYOUT_PATH   := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEMRC  := design/lna/xschemrc
 TCLSH     := tclsh
 KLAYOUT   := klayout
 
@@ -15,13 +15,14 @@ BLOCKS    := lna
 CORNERS   := typical slow_hot fast_cold
 TABLES    := $(CORNERS:%=build/tables/%.tbl)
 
-# xschem exits without a netlist where HOME has no .xschem folder, and runs
-# that start together need the undo buffer in memory.
+# xschem exits without a netlist where HOME has no .xschem folder. The LNA
+# folder's xschemrc, which CACE reads as well, loads the kit's settings and
+# the sizes file and keeps the undo buffer in memory for parallel runs.
 XSCHEM     = mkdir -p "$$HOME/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
-XSCHEM_TCL = set undo_type memory; source lib/ossa/sizes.tcl
 
 .PHONY: all netlist sizes-json gds tables table-files bench-tables size test signoff clean
 .DELETE_ON_ERROR:
+.SECONDARY: build/bench/lna_rf.cace.spice build/bench/lna_wake.cace.spice
 
 all: netlist gds
 
@@ -65,17 +66,22 @@ size: tables
 
 netlist: build/netlist/lna.spice build/bench/lna_rf.spice build/bench/lna_wake.spice
 
-build/netlist/lna.spice: design/lna/lna.sch design/lna/sizes.tcl lib/ossa/sizes.tcl
+build/netlist/lna.spice: design/lna/lna.sch design/lna/sizes.tcl lib/ossa/sizes.tcl $(XSCHEMRC)
 	mkdir -p $(@D)
-	$(XSCHEM) --tcl '$(XSCHEM_TCL); set top_is_subckt 1; ossa::sizes::use design/lna/sizes.tcl' -o $(@D) -N $(@F) $<
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	test -s $@
 	! grep -q 'IS MISSING' $@
 
-build/bench/lna_%.spice: design/lna/tb_%.sch design/lna/lna.sym
+# Each testbench is drawn once, as a CACE template. Its netlist keeps the
+# CACE placeholders, and the sign-off deck is written from it.
+build/bench/lna_%.cace.spice: design/lna/tb_%.sch design/lna/lna.sym $(XSCHEMRC)
 	mkdir -p $(@D)
-	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	$(XSCHEM) -o $(@D) -N $(@F) $<
 	test -s $@
 	! grep -q 'IS MISSING' $@
+
+build/bench/lna_%.spice: build/bench/lna_%.cace.spice lib/ossa/bench.tcl bin/ossa
+	$(TCLSH) bin/ossa deck --template $< --output $@
 
 # ----------------------------------------------------------------------------
 # Layout

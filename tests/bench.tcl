@@ -31,15 +31,26 @@ proc kit_folder {} {
     return [file join $env(PDK_ROOT) ihp-sg13g2]
 }
 
-# An empty home keeps the user's xschem settings out of the netlist.
+# The testbench is a CACE template, netlisted with the LNA folder's xschemrc
+# as make does and turned into its sign-off deck. An empty home keeps the
+# user's xschem settings out of the netlist.
 proc netlist_bench {folder bench} {
     global root
     set home [file join $folder home]
     file mkdir [file join $home .xschem]
     set command [list env HOME=$home PDK=ihp-sg13g2 xschem -n -s -q -x \
-        --rcfile [file join [kit_folder] libs.tech xschem xschemrc] \
-        --tcl {set undo_type memory} -o $folder -N lna_$bench.spice design/lna/tb_$bench.sch]
+        --rcfile [file join $root design lna xschemrc] \
+        -o $folder -N lna_$bench.cace.spice design/lna/tb_$bench.sch]
 
+    # The package writes the deck, and a suite that sources this file only
+    # for its text helpers has not loaded it.
+    if {[file join $root lib] ni $::auto_path} {
+        lappend ::auto_path [file join $root lib]
+    }
+    package require ossa 0.1
+
+    # The xschemrc reads PDK_ROOT, so an unset one fails here first.
+    kit_folder
     set previous [pwd]
     cd $root
     set failed [catch {exec {*}$command < /dev/null >& [file join $folder xschem.log]} message]
@@ -47,10 +58,17 @@ proc netlist_bench {folder bench} {
     if {$failed} {
         error "xschem failed: $message\n[read_text [file join $folder xschem.log]]"
     }
-    set deck [file join $folder lna_$bench.spice]
-    if {![file isfile $deck]} {
-        error "xschem wrote no $deck"
+    set template [file join $folder lna_$bench.cace.spice]
+    if {![file isfile $template]} {
+        error "xschem wrote no $template"
     }
+    set text [read_text $template]
+    if {[string first "IS MISSING" $text] >= 0} {
+        error "xschem found no symbol for an instance of $template"
+    }
+
+    set deck [file join $folder lna_$bench.spice]
+    write_text $deck [ossa::bench::signoff_deck $text $template]
     return $deck
 }
 
@@ -80,10 +98,9 @@ proc run_bench {folder bench block} {
     if {$failed} {
         error "ngspice failed: $message\n$log"
     }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)|error:} $line]} {
-            error "ngspice reported: $line"
-        }
+    set found [ossa::ngspice::problems $log]
+    if {[llength $found] > 0} {
+        error "ngspice reported: [lindex $found 0]"
     }
     return $folder
 }

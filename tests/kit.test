@@ -84,7 +84,7 @@ test kit-corner-2 {an unknown corner fails} -body {
 } -returnCodes error -match glob -result {kit: unknown corner 'nocorner'*}
 
 # The limits file is read here with a plain pattern for its corner entries.
-test kit-corner-3 {the corners and their resistor and capacitor corners agree with the locked limits of the LNA} -body {
+test kit-corner-3 {the corners, their supplies and their resistor and capacitor corners agree with the locked limits of the LNA} -body {
     set channel [open [file join $root signoff lna.limits.toml]]
     set text [read $channel]
     close $channel
@@ -92,17 +92,19 @@ test kit-corner-3 {the corners and their resistor and capacitor corners agree wi
     foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
         regexp {name\s*=\s*"([^"]+)"} $block -> name
         regexp {process\s*=\s*"([^"]+)"} $block -> process
+        set vdd none
+        regexp {vdd\s*=\s*([0-9.]+)} $block -> vdd
         regexp {temp\s*=\s*(-?[0-9.]+)} $block -> temp
         set res typ
         set cap typ
         regexp {res\s*=\s*"([^"]+)"} $block -> res
         regexp {cap\s*=\s*"([^"]+)"} $block -> cap
-        lappend locked $name $process $temp res_$res cap_$cap
+        lappend locked $name $process $vdd $temp res_$res cap_$cap
     }
     set known {}
     foreach corner [ossa::kit::corners] {
         set entry [ossa::kit::corner $corner]
-        lappend known $corner [dict get $entry process] [dict get $entry temp] \
+        lappend known $corner [dict get $entry process] [dict get $entry vdd] [dict get $entry temp] \
             [dict get $entry res] [dict get $entry cap]
     }
     expr {$known eq $locked ? "agree" : "kit $known, limits $locked"}

@@ -22,8 +22,8 @@ N 600 -320 600 -280 {lab=VDD}
 N 600 -120 600 -80 {lab=VSS}
 N 700 -200 800 -200 {lab=OUT}
 N 800 -200 800 -180 {lab=OUT}
-C {design/lna/lna.sym} 600 -200 0 0 {name=xdut}
-C {vsource.sym} -240 -150 0 0 {name=Vvdd value=\{vdd\} savecurrent=false}
+C {lna.sym} 600 -200 0 0 {name=xdut}
+C {vsource.sym} -240 -150 0 0 {name=Vvdd value=CACE\{vdd\} savecurrent=false}
 C {vsource.sym} -120 -150 0 0 {name=Ven value=0 savecurrent=false}
 C {vsource.sym} 0 -150 0 0 {name=Vvss value=0 savecurrent=false}
 C {vsource.sym} 280 -150 0 0 {name=V1 value="dc 0 ac 1 portnum 1 z0 50" savecurrent=false}
@@ -44,12 +44,15 @@ C {lab_pin.sym} 600 -320 1 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 -80 3 0 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -200 0 1 {name=l13 sig_type=std_logic lab=OUT}
 C {code_shown.sym} -240 0 0 0 {name=analyses only_toplevel=true value="
-* kit corners for a standalone run; sign-off drops them and sets vdd
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+* CACE run: corner, temperature and cell
+.lib cornerMOSlv.lib CACE\{corner\}
+.include CACE\{root\}/cace/passives/CACE\{corner\}.spice
+.temp CACE\{temperature\}
+.include CACE\{DUT_path\}
 
 .control
+* ngspice takes two threads unless told, and runs that share cores then stall
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
@@ -66,5 +69,8 @@ wrdata rf_sp.txt S_1_1 S_2_1 S_1_2 S_2_2
 noise v(OUT) V1 lin 399 0.1G 20G
 setplot noise1
 wrdata rf_noise.txt inoise_spectrum
+
+* CACE run: figures as one line
+shell tclsh CACE\{root\}/benches/cace_data.tcl rf CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data power_mw s11_max_db s21_min_db nf_max_db k_min delta_max s12_max_db s21_peak_db fom
 .endc
 "}

@@ -22,9 +22,9 @@ N 600 -320 600 -280 {lab=VDD}
 N 600 -120 600 -80 {lab=VSS}
 N 700 -200 800 -200 {lab=OUT}
 N 800 -200 800 -180 {lab=OUT}
-C {design/lna/lna.sym} 600 -200 0 0 {name=xdut}
-C {vsource.sym} -240 -150 0 0 {name=Vvdd value=\{vdd\} savecurrent=false}
-C {vsource.sym} -120 -150 0 0 {name=Ven value="pwl(0 0 5n 0 5.1n \{vdd\})" savecurrent=false}
+C {lna.sym} 600 -200 0 0 {name=xdut}
+C {vsource.sym} -240 -150 0 0 {name=Vvdd value=CACE\{vdd\} savecurrent=false}
+C {vsource.sym} -120 -150 0 0 {name=Ven value="pwl(0 0 5n 0 5.1n CACE\{vdd\})" savecurrent=false}
 C {vsource.sym} 0 -150 0 0 {name=Vvss value=0 savecurrent=false}
 C {vsource.sym} 160 -150 0 0 {name=Vsrc value="sin(0 1m 0.7G)" savecurrent=false}
 C {res.sym} 230 -220 3 0 {name=Rsrc value=50 footprint=1206 device=resistor m=1}
@@ -46,12 +46,15 @@ C {lab_pin.sym} 600 -320 1 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 -80 3 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -200 0 1 {name=l15 sig_type=std_logic lab=OUT}
 C {code_shown.sym} -240 0 0 0 {name=analyses only_toplevel=true value="
-* kit corners for a standalone run; sign-off drops them and sets vdd
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+* CACE run: corner, temperature and cell
+.lib cornerMOSlv.lib CACE\{corner\}
+.include CACE\{root\}/cace/passives/CACE\{corner\}.spice
+.temp CACE\{temperature\}
+.include CACE\{DUT_path\}
 
 .control
+* ngspice takes two threads unless told, and runs that share cores then stall
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
@@ -63,5 +66,8 @@ wrdata wake_op.txt sleep_power
 * wake transient, at most 20 ps a step for 505 ns
 tran 20p 505n
 wrdata wake_tran.txt v(EN) v(src) v(OUT) v(IN)
+
+* CACE run: figures as one line
+shell tclsh CACE\{root\}/benches/cace_data.tcl wake CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data sleep_uw wake_ns
 .endc
 "}

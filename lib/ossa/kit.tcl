@@ -10,9 +10,9 @@ namespace eval ossa::kit {
     # The corners of the locked specification. A test compares them with
     # the corner entries of signoff/lna.limits.toml.
     variable corners {
-        typical   {process tt  temp 27   res res_typ  cap cap_typ}
-        slow_hot  {process ss  temp 85   res res_wcs  cap cap_wcs}
-        fast_cold {process ff  temp -40  res res_bcs  cap cap_bcs}
+        typical   {process tt  vdd 1.2  temp 27   res res_typ  cap cap_typ}
+        slow_hot  {process ss  vdd 1.2  temp 85   res res_wcs  cap cap_wcs}
+        fast_cold {process ff  vdd 1.2  temp -40  res res_bcs  cap cap_bcs}
     }
 
     # Library file and polarity of each MOS device that the tables sweep.

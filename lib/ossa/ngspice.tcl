@@ -3,7 +3,7 @@
 # ============================================================================
 
 namespace eval ossa::ngspice {
-    namespace export run prepare results problems
+    namespace export run execute prepare results problems
 
     variable program ngspice
     variable seed    1
@@ -22,7 +22,9 @@ namespace eval ossa::ngspice {
     variable begin_marker "ossa results begin"
     variable end_marker   "ossa results end"
 
-    # Output lines that mean the run went wrong, in either stream.
+    # Output lines that mean the run went wrong, in either stream. ngspice
+    # only warns of an element line that it cannot parse and then runs
+    # without the element, so that warning is a problem too.
     variable problem_patterns {
         {\merror\M}
         {\mfatal\M}
@@ -38,6 +40,7 @@ namespace eval ossa::ngspice {
         {can't find}
         {cannot}
         {unknown}
+        {not a valid}
     }
 }
 
@@ -210,9 +213,33 @@ proc ossa::ngspice::read_raw {path} {
 
 # Run one deck in a fresh folder of its own and return its results.
 proc ossa::ngspice::run {folder name deck_text names args} {
-    variable program
-    set options [dict merge {-kit ihp-sg13g2 -seed {} -limits {}} $args]
+    set output [execute $folder $name $deck_text {*}$args]
+    return [results $output $names [file join $folder $name.sp]]
+}
 
+# Run one prepared deck in a fresh folder with the kit's .spiceinit and
+# return its standard output. A problem line in either stream or a failed
+# run fails.
+proc ossa::ngspice::execute {folder name deck_text args} {
+    variable program
+    set defaults {-kit ihp-sg13g2 -seed {} -limits {}}
+    if {[llength $args] % 2 != 0} {
+        error "ngspice: options '$args' are not pairs of a name and a value"
+    }
+    foreach key [dict keys $args] {
+        if {![dict exists $defaults $key]} {
+            error "ngspice: unknown option '$key', known options are [join [dict keys $defaults] {, }]"
+        }
+    }
+    set options [dict merge $defaults $args]
+
+    # The folder is deleted first, so one that holds the current folder is
+    # refused rather than taking the working tree with it.
+    set target [file normalize $folder]
+    set here [file normalize [pwd]]
+    if {[llength [file split $target]] < 2 || [string first $target/ $here/] == 0} {
+        error "ngspice: run folder $folder holds the current folder [pwd]"
+    }
     file delete -force $folder
     file mkdir $folder
     ossa::kit::copy_spiceinit $folder [dict get $options -kit]
@@ -244,7 +271,7 @@ proc ossa::ngspice::run {folder name deck_text names args} {
     if {$failed} {
         error "ngspice: $deck: [string trim $message]"
     }
-    return [results $output $names $deck]
+    return $output
 }
 
 proc ossa::ngspice::read_text {path} {

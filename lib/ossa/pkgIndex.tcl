@@ -12,6 +12,7 @@ package ifneeded ossa 0.1 [list apply {{dir} {
         wake.tcl
         enable.tcl
         wiring.tcl
+        bench.tcl
         passives.tcl
         squarelaw.tcl
         fom.tcl
