@@ -115,6 +115,82 @@ signoff: netlist gds
 	signoff run signoff/lna.toml
 
 # ----------------------------------------------------------------------------
+# CACE datasheet
+# ----------------------------------------------------------------------------
+
+CACE_VENV       := build/venv/cace
+CACE            := $(CACE_VENV)/bin/cace
+CACE_PYTHON     := $(CACE_VENV)/bin/python
+CACE_JOBS       ?= $(shell nproc)
+CACE_SOURCES    ?= schematic extracted
+CACE_PARAMETERS ?=
+CACE_FLAGS       = -j $(CACE_JOBS) --no-progress-bar $(if $(CACE_PARAMETERS),-p $(CACE_PARAMETERS))
+SIGNOFF_LOG     ?= build/signoff/lna/spec/rf/typical/post.log
+
+.PHONY: cace cace-schematic cace-extracted cace-fallback cace-compare datasheet
+
+# The sources run one after the other, because CACE writes the schematic
+# netlist into the same folder on every run. CACE prints its summary table
+# at the width of the terminal, and COLUMNS keeps it readable in a log.
+cace:
+	@if [ -x "$(CACE)" ]; then \
+	    for source in $(CACE_SOURCES); do \
+	        $(MAKE) --no-print-directory cace-$$source || exit 1; \
+	    done; \
+	else \
+	    echo "make cace: $(CACE) is missing, so the Tcl runner gives the figures at the sign-off corners and nothing is judged"; \
+	    $(MAKE) --no-print-directory cace-fallback; \
+	fi
+
+cace-schematic: netlist
+	rm -rf build/cace/schematic
+	COLUMNS=160 $(CACE) cace/lna.yaml -s schematic $(CACE_FLAGS) --run-path build/cace/schematic
+
+# CACE extracts with Magic whenever its rcx or layout netlist is older than
+# the GDS. The sign-off extraction is copied into both places, so that CACE
+# simulates the netlist that sign-off judges and runs no extraction itself.
+# No parameter here runs LVS, which is all that the layout netlist serves.
+cace-extracted: netlist build/extracted/lna.spice
+	rm -rf build/cace/extracted build/cace/netlist/rcx build/cace/netlist/layout
+	mkdir -p build/cace/netlist/rcx build/cace/netlist/layout
+	cp build/extracted/lna.spice build/cace/netlist/rcx/lna.spice
+	cp build/extracted/lna.spice build/cace/netlist/layout/lna.spice
+	COLUMNS=160 $(CACE) cace/lna.yaml -s rcx $(CACE_FLAGS) --run-path build/cace/extracted
+
+build/extracted/lna.spice: build/gds/lna.gds build/netlist/lna.spice signoff/lna.toml
+	signoff extract signoff/lna.toml lna
+	test -s $@
+
+cace-fallback: netlist $(if $(filter extracted,$(CACE_SOURCES)),build/extracted/lna.spice)
+	@for source in $(CACE_SOURCES); do \
+	    case $$source in \
+	        schematic) netlist=build/netlist/lna.spice ;; \
+	        extracted) netlist=build/extracted/lna.spice ;; \
+	        *) echo "make cace: unknown source $$source" >&2; exit 1 ;; \
+	    esac; \
+	    for bench in rf wake; do \
+	        for corner in $(CORNERS); do \
+	            echo "$$source $$bench $$corner"; \
+	            $(TCLSH) bin/ossa bench lna $$bench --corner $$corner --netlist $$netlist \
+	                --run build/runs/bench/$$source/$$bench/$$corner || exit 1; \
+	        done; \
+	    done; \
+	done
+
+# The comparison reads the typical folder of the last sign-off.
+cace-compare:
+	run=$$(ls -d build/cace/extracted/RUN_* 2>/dev/null | tail -n 1); \
+	if [ -z "$$run" ]; then echo "cace-compare: no CACE run on the extracted netlist" >&2; exit 1; fi; \
+	$(CACE_PYTHON) cace/datasheet.py compare --run $$run --signoff $(SIGNOFF_LOG)
+
+datasheet:
+	run=$$(ls -d build/cace/extracted/RUN_* 2>/dev/null | tail -n 1); \
+	if [ -z "$$run" ]; then echo "datasheet: no CACE run on the extracted netlist" >&2; exit 1; fi; \
+	$(CACE_PYTHON) cace/datasheet.py write --datasheet cace/lna.yaml --limits signoff/lna.limits.toml \
+	    --run $$run --output doc/lna_datasheet.md --plots doc/lna_datasheet --command "make datasheet" \
+	    --commit $$(git describe --always --dirty) --signoff $(SIGNOFF_LOG)
+
+# ----------------------------------------------------------------------------
 # Noise budget
 # ----------------------------------------------------------------------------
 

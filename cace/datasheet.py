@@ -1,0 +1,899 @@
+# ============================================================================
+# datasheet.py    LNA datasheet and NF comparison from CACE runs
+# ============================================================================
+
+import argparse
+import io
+import math
+import os
+import re
+import sys
+import tomllib
+
+import yaml
+
+# ----------------------------------------------------------------------------
+# Constants
+# ----------------------------------------------------------------------------
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+DEFAULT_DATASHEET = os.path.join(HERE, "lna.yaml")
+
+# A result is written in SI units and shown in the unit of its spec entry.
+# The limits file writes uW where the datasheet writes µW.
+UNIT_ALIASES = {"uW": "µW", "\u03bcW": "µW"}
+UNIT_SCALE   = {"": 1.0, "dB": 1.0, "mW": 1e3, "µW": 1e6, "ns": 1e9}
+
+# Digits of a shown value, as decimals or as significant digits. Sleep
+# power spans four decades across the points, so it keeps three
+# significant digits where a fixed count of decimals would print zeros.
+UNIT_DIGITS = {
+    "":   ("decimals",    3),
+    "dB": ("decimals",    2),
+    "mW": ("decimals",    3),
+    "µW": ("significant", 3),
+    "ns": ("decimals",    1),
+}
+
+# Plots are quantised to a palette of this many colours, which keeps a
+# file near 20 kB where the full-colour image of nine curves is 80 kB.
+PLOT_COLOURS = 128
+
+# Columns and statuses of the CACE summary table, as CACE 2.13 writes them.
+SUMMARY_COLUMNS = ["Parameter", "Tool", "Result", "Min Limit", "Min Value", "Typ Target",
+                   "Typ Value", "Max Limit", "Max Value", "Status"]
+SUMMARY_STATUSES = ["Pass ✅", "Fail ❌", "Skip 🟧", "Error ❗", "Unknown ❓", "Cancel 🟧"]
+
+# Band and plots of the rf parameter
+PLOT_PARAMETER = "rf"
+BAND_LOW_HZ    = 0.7e9
+BAND_HIGH_HZ   = 4.6e9
+SWEEP_LOW_HZ   = 0.1e9
+SWEEP_HIGH_HZ  = 20e9
+PLOT_WIDTH_IN  = 6.4
+PLOT_HEIGHT_IN = 4.0
+PLOT_DPI       = 100
+PLOTS = [
+    ("s21", "S21",           "S21 (dB)"),
+    ("s11", "S11",           "S11 (dB)"),
+    ("nf",  "Noise figure",  "NF (dB)"),
+]
+SPARAMETER_FILE = "rf_sp.txt"
+NOISE_FILE      = "rf_noise.txt"
+
+# Noise figure from the input-referred density, as lib/ossa/rf.tcl has it.
+BOLTZMANN        = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+SOURCE_OHM       = 50.0
+FLOOR_MAGNITUDE  = 1e-15
+
+# Comparison with sign-off. Both runs simulate the same extracted netlist
+# with the same deck, so they differ only by the rounding of the two
+# printouts to six digits, near 1e-5 dB. The tolerance is 0.005 dB rather
+# than 0.05 dB because NF at mos_tt rises by 0.012 dB per kelvin near 27 C,
+# so 0.05 dB would pass a run four kelvin off.
+COMPARE_PARAMETER   = "rf"
+COMPARE_RESULT      = "nf"
+COMPARE_CORNER      = "mos_tt"
+COMPARE_TEMPERATURE = 27.0
+SIGNOFF_FIGURE      = "nf_max_db"
+TOLERANCE_DB        = 0.005
+
+NUMBER_PATTERN = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
+FIGURE_PATTERN = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Numbers and files
+# ----------------------------------------------------------------------------
+
+def number(text, where):
+    text = str(text).strip()
+    if not NUMBER_PATTERN.match(text):
+        raise DatasheetError(f"{where}: '{text}' is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: '{text}' is not a finite number")
+    return value
+
+
+def read_text(path, what):
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: {what} not found")
+    try:
+        with open(path, encoding="utf-8") as channel:
+            return channel.read()
+    except UnicodeDecodeError as problem:
+        raise DatasheetError(f"{path}: byte {problem.start} is not UTF-8 text") from None
+
+
+def read_yaml(path, what):
+    text = read_text(path, what)
+    try:
+        content = yaml.safe_load(text)
+    except yaml.YAMLError as problem:
+        line = ""
+        mark = getattr(problem, "problem_mark", None)
+        if mark is not None:
+            line = f" line {mark.line + 1}"
+        raise DatasheetError(f"{path}{line}: garbled YAML") from None
+    if not isinstance(content, dict):
+        raise DatasheetError(f"{path}: a YAML mapping is expected")
+    return content
+
+
+def unit_of(text, where):
+    text = "" if text is None else str(text)
+    text = UNIT_ALIASES.get(text, text)
+    if text not in UNIT_SCALE:
+        raise DatasheetError(f"{where}: unit '{text}' has no scale in datasheet.py")
+    return text
+
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+def limit_of(entry, key, where):
+    if key not in entry:
+        return None
+    bound = entry[key]
+    if not isinstance(bound, dict) or "value" not in bound:
+        raise DatasheetError(f"{where}: {key} has no value")
+    if bound["value"] == "any":
+        return None
+    value = number(bound["value"], f"{where} {key}")
+    return {"value": value, "binding": bound.get("fail", True) is not False}
+
+
+def load_datasheet(path):
+    sheet = read_yaml(path, "datasheet")
+    for key in ("name", "pins", "parameters"):
+        if key not in sheet:
+            raise DatasheetError(f"{path}: no '{key}' entry")
+
+    parameters = []
+    for name, body in sheet["parameters"].items():
+        where = f"{path} parameter {name}"
+        tool = (body.get("tool") or {}).get("ngspice")
+        if not isinstance(tool, dict):
+            raise DatasheetError(f"{where}: no ngspice tool")
+        for key in ("template", "variables"):
+            if key not in tool:
+                raise DatasheetError(f"{where}: the ngspice tool has no {key}")
+        conditions = body.get("conditions") or {}
+        for key in ("corner", "temperature"):
+            if "enumerate" not in (conditions.get(key) or {}):
+                raise DatasheetError(f"{where}: no enumerated {key} condition")
+
+        spec = []
+        for result, entry in (body.get("spec") or {}).items():
+            spec.append({
+                "name":        result,
+                "display":     entry.get("display", body.get("display", result)),
+                "description": entry.get("description", ""),
+                "unit":        unit_of(entry.get("unit"), f"{where} spec {result}"),
+                "minimum":     limit_of(entry, "minimum", f"{where} spec {result}"),
+                "maximum":     limit_of(entry, "maximum", f"{where} spec {result}"),
+            })
+        if not spec:
+            raise DatasheetError(f"{where}: no spec entry")
+        variables = [str(variable) for variable in tool["variables"]]
+        for entry in spec:
+            if entry["name"] not in variables:
+                raise DatasheetError(f"{where}: spec entry {entry['name']} has no result in the data line, "
+                                     f"whose variables are {' '.join(variables)}")
+
+        parameters.append({
+            "name":         name,
+            "display":      body.get("display", name),
+            "description":  body.get("description", ""),
+            "template":     os.path.splitext(tool["template"])[0],
+            "suffix":       tool.get("suffix", ".data"),
+            "variables":    variables,
+            "corners":      [str(corner) for corner in conditions["corner"]["enumerate"]],
+            "temperatures": [number(value, f"{where} temperature")
+                             for value in conditions["temperature"]["enumerate"]],
+            "spec":         spec,
+        })
+
+    # Every parameter runs at the same points, so that one table of
+    # conditions serves them all.
+    first = parameters[0]
+    for parameter in parameters[1:]:
+        if (parameter["corners"], parameter["temperatures"]) != (first["corners"], first["temperatures"]):
+            raise DatasheetError(f"{path}: parameter {parameter['name']} runs at other points than {first['name']}")
+
+    return {"path": path, "name": sheet["name"], "description": sheet.get("description", ""),
+            "pdk": sheet.get("PDK", ""), "pins": sheet["pins"], "parameters": parameters}
+
+
+def load_passives(datasheet):
+    folder = os.path.join(os.path.dirname(datasheet["path"]), "passives")
+    passives = {}
+    for corner in datasheet["parameters"][0]["corners"]:
+        path = os.path.join(folder, f"{corner}.spice")
+        text = read_text(path, f"passive corners of {corner}")
+        found = {}
+        for kind, library in (("resistor", "cornerRES.lib"), ("capacitor", "cornerCAP.lib")):
+            match = re.search(r"(?mi)^\.lib\s+" + re.escape(library) + r"\s+(\S+)\s*$", text)
+            if not match:
+                raise DatasheetError(f"{path}: no .lib line of {library}")
+            found[kind] = match.group(1)
+        passives[corner] = found
+    return passives
+
+
+# ----------------------------------------------------------------------------
+# Locked limits
+# ----------------------------------------------------------------------------
+
+def load_limits(path):
+    text = read_text(path, "limits file")
+    try:
+        content = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as problem:
+        raise DatasheetError(f"{path}: garbled TOML, {problem}") from None
+    rows = content.get("spec")
+    if not isinstance(rows, list) or not rows:
+        raise DatasheetError(f"{path}: no [[spec]] row")
+
+    limits = []
+    for index, row in enumerate(rows, 1):
+        where = f"{path} spec row {index}"
+        if not isinstance(row, dict):
+            raise DatasheetError(f"{where}: a table is expected")
+        for key in ("name", "figure"):
+            if not isinstance(row.get(key), str):
+                raise DatasheetError(f"{where}: no {key}")
+        where = f"{path} row {row['name']}"
+        limits.append({
+            "name":    row["name"],
+            "figure":  row["figure"],
+            "min":     row.get("min"),
+            "max":     row.get("max"),
+            "unit":    unit_of(row.get("unit"), where),
+            "stretch": bool(row.get("stretch", False)),
+            "where":   where,
+        })
+        for key in ("min", "max"):
+            if limits[-1][key] is not None:
+                number(limits[-1][key], f"{where} {key}")
+    return limits
+
+
+# Each locked row names its spec entry by name and its parameter by the
+# prefix of its figure. The datasheet's limits must be the locked ones.
+def match_limits(datasheet, limits):
+    entries = {}
+    for parameter in datasheet["parameters"]:
+        for entry in parameter["spec"]:
+            entries[(parameter["name"], entry["name"])] = entry
+
+    matched = set()
+    for row in limits:
+        parameter = row["figure"].split(".")[0]
+        key = (parameter, row["name"])
+        if key not in entries:
+            raise DatasheetError(f"{row['where']}: no spec entry {row['name']} under parameter "
+                                 f"{parameter} in {datasheet['path']}")
+        if key in matched:
+            raise DatasheetError(f"{row['where']}: a second row for spec entry {row['name']}")
+        matched.add(key)
+        entry = entries[key]
+        entry["row"] = row
+
+        where = f"{datasheet['path']} spec {row['name']}"
+        if row["unit"] != entry["unit"]:
+            raise DatasheetError(f"{where}: unit '{entry['unit']}' against '{row['unit']}' in {row['where']}")
+        for key_row, key_entry in (("min", "minimum"), ("max", "maximum")):
+            locked = row[key_row]
+            given = entry[key_entry]
+            if locked is None and given is None:
+                continue
+            if locked is None or given is None or abs(float(locked) - given["value"]) > 1e-9 * max(1.0, abs(float(locked))):
+                given_text = "none" if given is None else f"{given['value']:g}"
+                locked_text = "none" if locked is None else f"{locked}"
+                raise DatasheetError(f"{where}: {key_entry} {given_text} against the locked {key_row} "
+                                     f"{locked_text} in {row['where']}")
+            if given["binding"] and row["stretch"]:
+                raise DatasheetError(f"{where}: the {key_entry} fails the run, but {row['where']} is a stretch row")
+            if not given["binding"] and not row["stretch"]:
+                raise DatasheetError(f"{where}: the {key_entry} is marked fail: false, but {row['where']} is binding")
+
+    for key, entry in entries.items():
+        if key not in matched:
+            raise DatasheetError(f"{datasheet['path']} spec {key[1]} of parameter {key[0]}: no locked row")
+
+
+# ----------------------------------------------------------------------------
+# CACE summary
+# ----------------------------------------------------------------------------
+
+def summary_cells(line):
+    cells = [cell.replace("\u200b", "").strip() for cell in line.strip().split("|")]
+    if cells[0] != "" or cells[-1] != "":
+        return None
+    return cells[1:-1]
+
+
+def load_summary(run):
+    path = os.path.join(run, "summary.md")
+    lines = read_text(path, "CACE summary").split("\n")
+
+    source = None
+    statuses = {}
+    header = False
+    for line_number, line in enumerate(lines, 1):
+        match = re.match(r"^\*\*netlist source\*\*:\s*(\S+)\s*$", line)
+        if match:
+            source = match.group(1)
+            continue
+        if not line.startswith("|"):
+            continue
+        cells = summary_cells(line)
+        if cells is None or len(cells) != len(SUMMARY_COLUMNS):
+            raise DatasheetError(f"{path} line {line_number}: a table row of {len(SUMMARY_COLUMNS)} cells is expected")
+        if not header:
+            if cells != SUMMARY_COLUMNS:
+                raise DatasheetError(f"{path} line {line_number}: the table header is not CACE's")
+            header = True
+            continue
+        if all(re.match(r"^:?-+:?$", cell) for cell in cells):
+            continue
+        display, result, status = cells[0], cells[2], cells[9]
+        if status not in SUMMARY_STATUSES:
+            raise DatasheetError(f"{path} line {line_number}: unknown status '{status}'")
+        if result in statuses:
+            raise DatasheetError(f"{path} line {line_number}: a second row of result {result}")
+        statuses[result] = {"display": display, "status": status, "line": line_number}
+
+    if source is None:
+        raise DatasheetError(f"{path}: no netlist source line")
+    if not header:
+        raise DatasheetError(f"{path}: no summary table")
+    return {"path": path, "source": source, "statuses": statuses}
+
+
+def match_statuses(datasheet, summary):
+    names = set()
+    for parameter in datasheet["parameters"]:
+        for entry in parameter["spec"]:
+            names.add(entry["name"])
+            found = summary["statuses"].get(entry["name"])
+            if found is None:
+                raise DatasheetError(f"{summary['path']}: no status of result {entry['name']} "
+                                     f"of parameter {parameter['name']}")
+            if found["display"] != entry["display"]:
+                raise DatasheetError(f"{summary['path']} line {found['line']}: result {entry['name']} is shown "
+                                     f"as '{found['display']}', the datasheet names it '{entry['display']}'")
+            entry["status"] = found["status"]
+    for result, found in summary["statuses"].items():
+        if result not in names:
+            raise DatasheetError(f"{summary['path']} line {found['line']}: result {result} has no spec entry "
+                                 f"in {datasheet['path']}")
+
+
+# ----------------------------------------------------------------------------
+# Runs of one parameter
+# ----------------------------------------------------------------------------
+
+def load_conditions(folder, index):
+    path = os.path.join(folder, "conditions.yaml")
+    conditions = read_yaml(path, "conditions file")
+    for key in ("corner", "temperature", "vdd", "N"):
+        if key not in conditions:
+            raise DatasheetError(f"{path}: no {key}")
+    found = number(conditions["N"], f"{path} N")
+    if found != index:
+        raise DatasheetError(f"{path}: N is {conditions['N']} in folder run_{index}")
+    return {"corner":      str(conditions["corner"]),
+            "temperature": number(conditions["temperature"], f"{path} temperature"),
+            "vdd":         number(conditions["vdd"], f"{path} vdd")}
+
+
+def load_data(path, variables):
+    text = read_text(path, "data file")
+    lines = [line for line in text.split("\n") if line.strip()]
+    if len(lines) != 1:
+        raise DatasheetError(f"{path}: {len(lines)} data lines, one is expected")
+    fields = lines[0].split()
+    if len(fields) != len(variables):
+        raise DatasheetError(f"{path}: {len(fields)} values for the {len(variables)} variables "
+                             f"{' '.join(variables)}")
+    return {name: number(field, f"{path} value {position} ({name})")
+            for position, (name, field) in enumerate(zip(variables, fields), 1)}
+
+
+def run_folders(run, parameter):
+    if not os.path.isdir(run):
+        raise DatasheetError(f"{run}: run folder not found")
+    folder = os.path.join(run, "parameters", parameter["name"])
+    if not os.path.isdir(folder):
+        raise DatasheetError(f"{folder}: no results of parameter {parameter['name']}")
+    found = []
+    for name in sorted(os.listdir(folder)):
+        match = re.match(r"^run_([0-9]+)$", name)
+        if match and os.path.isdir(os.path.join(folder, name)):
+            found.append((int(match.group(1)), os.path.join(folder, name)))
+    if not found:
+        raise DatasheetError(f"{folder}: no run_N folder")
+    return sorted(found)
+
+
+# Points keyed by corner and temperature. Every point of the datasheet
+# must be there once, and no other.
+def load_points(run, parameter, wanted=None):
+    points = {}
+    for index, folder in run_folders(run, parameter):
+        conditions = load_conditions(folder, index)
+        key = (conditions["corner"], conditions["temperature"])
+        if wanted is not None and key != wanted:
+            continue
+        if conditions["corner"] not in parameter["corners"] or conditions["temperature"] not in parameter["temperatures"]:
+            raise DatasheetError(f"{folder}/conditions.yaml: corner {key[0]} at {key[1]:g} C is not a point "
+                                 f"of parameter {parameter['name']}")
+        if key in points:
+            raise DatasheetError(f"{folder}: corner {key[0]} at {key[1]:g} C was run already in "
+                                 f"{points[key]['folder']}")
+        data = os.path.join(folder, f"{parameter['template']}_{index}{parameter['suffix']}")
+        conditions["values"] = load_data(data, parameter["variables"])
+        conditions["folder"] = folder
+        conditions["run"] = os.path.basename(folder)
+        points[key] = conditions
+
+    if wanted is None:
+        for corner in parameter["corners"]:
+            for temperature in parameter["temperatures"]:
+                if (corner, temperature) not in points:
+                    raise DatasheetError(f"{run}: parameter {parameter['name']} has no run at corner {corner} "
+                                         f"and {temperature:g} C")
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Sweeps of one rf run
+# ----------------------------------------------------------------------------
+
+# A wrdata table with a header of vector names. A complex vector holds two
+# adjacent columns of the same name, the real part first.
+def read_table(path):
+    text = read_text(path, "sweep file")
+    lines = text.split("\n")
+    if lines and lines[-1] == "":
+        lines.pop()
+    if not lines:
+        raise DatasheetError(f"{path}: the file is empty")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or any(NUMBER_PATTERN.match(name) for name in names):
+        raise DatasheetError(f"{path} line 1: a header of vector names is expected")
+    rows = []
+    for index, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise DatasheetError(f"{path} line {index}: {len(fields)} fields under a header of {len(names)}")
+        rows.append([number(field, f"{path} line {index}") for field in fields])
+    if len(rows) < 2:
+        raise DatasheetError(f"{path}: {len(rows)} data rows, two or more are expected")
+
+    frequency = column(path, names, rows, "frequency", 1)[0]
+    for index in range(1, len(frequency)):
+        if frequency[index] <= frequency[index - 1]:
+            raise DatasheetError(f"{path} line {index + 2}: the frequency does not rise")
+    if frequency[0] <= 0.0:
+        raise DatasheetError(f"{path} line 2: the frequency is not positive")
+    return {"path": path, "names": names, "rows": rows, "frequency": frequency}
+
+
+def column(path, names, rows, name, count):
+    found = [index for index, given in enumerate(names) if given == name.lower()]
+    if len(found) != count or (count == 2 and found[1] != found[0] + 1):
+        raise DatasheetError(f"{path} line 1: the header holds {len(found)} columns named {name}, "
+                             f"{count} adjacent are expected")
+    return [[row[index] for row in rows] for index in found]
+
+
+def decibel(real, imaginary):
+    return 20.0 * math.log10(max(math.hypot(real, imaginary), FLOOR_MAGNITUDE))
+
+
+def load_sweeps(folder):
+    table = read_table(os.path.join(folder, SPARAMETER_FILE))
+    curves = {}
+    for key, name in (("s11", "S_1_1"), ("s21", "S_2_1")):
+        real, imaginary = column(table["path"], table["names"], table["rows"], name, 2)
+        curves[key] = (table["frequency"], [decibel(a, b) for a, b in zip(real, imaginary)])
+
+    table = read_table(os.path.join(folder, NOISE_FILE))
+    inoise = column(table["path"], table["names"], table["rows"], "inoise_spectrum", 1)[0]
+    nf = []
+    for index, value in enumerate(inoise):
+        if value < 0.0:
+            raise DatasheetError(f"{table['path']} line {index + 2}: negative noise density")
+        factor = 1.0 + value ** 2 / (4.0 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM)
+        nf.append(10.0 * math.log10(factor))
+    curves["nf"] = (table["frequency"], nf)
+    return curves
+
+
+# ----------------------------------------------------------------------------
+# Comparison with sign-off
+# ----------------------------------------------------------------------------
+
+def load_postlog(path):
+    text = read_text(path, "sign-off post log")
+    figures = {}
+    for index, line in enumerate(text.split("\n"), 1):
+        line = line.strip()
+        if not line:
+            continue
+        match = FIGURE_PATTERN.match(line)
+        if not match:
+            raise DatasheetError(f"{path} line {index}: unparsed line '{line}'")
+        name = match.group(1)
+        if name in figures:
+            raise DatasheetError(f"{path} line {index}: figure {name} printed twice")
+        figures[name] = number(match.group(2), f"{path} line {index}")
+    if SIGNOFF_FIGURE not in figures:
+        raise DatasheetError(f"{path}: no figure {SIGNOFF_FIGURE}")
+    return figures[SIGNOFF_FIGURE]
+
+
+def parameter_named(datasheet, name):
+    for parameter in datasheet["parameters"]:
+        if parameter["name"] == name:
+            return parameter
+    raise DatasheetError(f"{datasheet['path']}: no parameter {name}")
+
+
+def compare(datasheet, run, postlog):
+    parameter = parameter_named(datasheet, COMPARE_PARAMETER)
+    if COMPARE_RESULT not in parameter["variables"]:
+        raise DatasheetError(f"{datasheet['path']}: parameter {COMPARE_PARAMETER} has no variable {COMPARE_RESULT}")
+    points = load_points(run, parameter, (COMPARE_CORNER, COMPARE_TEMPERATURE))
+    if not points:
+        raise DatasheetError(f"{run}: parameter {COMPARE_PARAMETER} has no run at corner {COMPARE_CORNER} "
+                             f"and {COMPARE_TEMPERATURE:g} C")
+    point = points[(COMPARE_CORNER, COMPARE_TEMPERATURE)]
+    cace = point["values"][COMPARE_RESULT]
+    signoff = load_postlog(postlog)
+    difference = cace - signoff
+    return {"cace": cace, "signoff": signoff, "difference": difference,
+            "within": abs(difference) <= TOLERANCE_DB, "run": point["run"], "postlog": postlog}
+
+
+def comparison_lines(comparison, run):
+    run_name = os.path.basename(os.path.normpath(run))
+    return [
+        f"{'CACE ' + COMPARE_RESULT:<20}= {comparison['cace']:.5f} dB  "
+        f"({run_name} {comparison['run']}, {COMPARE_CORNER} {COMPARE_TEMPERATURE:g} C)",
+        f"{'sign-off ' + SIGNOFF_FIGURE:<20}= {comparison['signoff']:.5f} dB  ({comparison['postlog']})",
+        f"{'difference':<20}= {comparison['difference']:+.5f} dB",
+        f"{'tolerance':<20}= {TOLERANCE_DB:.5f} dB",
+        "within the tolerance" if comparison["within"] else "outside the tolerance",
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+CORNER_COLOURS     = ["tab:blue", "tab:red", "tab:green", "tab:purple", "tab:orange"]
+TEMPERATURE_STYLES = [":", "-", "--", "-."]
+
+
+# The image is written again by Pillow with a palette and without text
+# chunks, so that it holds no version or time and the same data gives the
+# same bytes.
+def draw_plot(key, title, label, parameter, points, sweeps, row, run_name):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from PIL import Image
+    from matplotlib.ticker import FixedFormatter, FixedLocator, NullFormatter, NullLocator
+
+    low_ghz = BAND_LOW_HZ / 1e9
+    high_ghz = BAND_HIGH_HZ / 1e9
+    figure, axes = plt.subplots(figsize=(PLOT_WIDTH_IN, PLOT_HEIGHT_IN), dpi=PLOT_DPI)
+
+    # Band
+    axes.axvspan(low_ghz, high_ghz, color="0.9", zorder=0, label=f"band {low_ghz:g} to {high_ghz:g} GHz")
+
+    # Curves of the nine points
+    for corner_index, corner in enumerate(parameter["corners"]):
+        for temperature_index, temperature in enumerate(parameter["temperatures"]):
+            frequency, values = sweeps[(corner, temperature)][key]
+            axes.plot([value / 1e9 for value in frequency], values, linewidth=1.0,
+                      color=CORNER_COLOURS[corner_index % len(CORNER_COLOURS)],
+                      linestyle=TEMPERATURE_STYLES[temperature_index % len(TEMPERATURE_STYLES)],
+                      label=f"{corner} {temperature:g} °C")
+
+    # Locked limit in the band
+    for bound in ("min", "max"):
+        if row[bound] is not None:
+            axes.plot([low_ghz, high_ghz], [row[bound], row[bound]], color="black",
+                      linewidth=2.0, label=f"{bound} {row[bound]:g} {row['unit']}")
+
+    # Axes
+    axes.set_xscale("log")
+    axes.set_xlim(SWEEP_LOW_HZ / 1e9, SWEEP_HIGH_HZ / 1e9)
+    ticks = [0.1, 0.2, 0.5, 1, 2, 5, 10, 20]
+    axes.xaxis.set_major_locator(FixedLocator(ticks))
+    axes.xaxis.set_major_formatter(FixedFormatter([f"{tick:g}" for tick in ticks]))
+    axes.xaxis.set_minor_locator(NullLocator())
+    axes.xaxis.set_minor_formatter(NullFormatter())
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel(label)
+    axes.set_title(f"{title}, CACE run {run_name}", fontsize=9)
+    axes.grid(True, color="0.8", linewidth=0.5)
+    axes.legend(fontsize=6, ncol=3, loc="best")
+    figure.tight_layout()
+
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=PLOT_DPI, metadata={"Software": None})
+    plt.close(figure)
+
+    # Palette image
+    buffer.seek(0)
+    image = Image.open(buffer).convert("RGB")
+    image = image.quantize(colors=PLOT_COLOURS, method=Image.Quantize.MEDIANCUT, dither=Image.Dither.NONE)
+    output = io.BytesIO()
+    image.save(output, format="PNG", optimize=True)
+    return output.getvalue()
+
+
+# ----------------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------------
+
+def table(header, rows, align):
+    cells = [header] + rows
+    widths = [max(len(row[index]) for row in cells) for index in range(len(header))]
+    lines = []
+    for row in cells[:1]:
+        lines.append("| " + " | ".join(cell.ljust(width) for cell, width in zip(row, widths)) + " |")
+    rule = []
+    for side, width in zip(align, widths):
+        rule.append("-" * (width - 1) + ":" if side == "r" else "-" * width)
+    lines.append("| " + " | ".join(rule) + " |")
+    for row in cells[1:]:
+        padded = [cell.rjust(width) if side == "r" else cell.ljust(width)
+                  for cell, width, side in zip(row, widths, align)]
+        lines.append("| " + " | ".join(padded) + " |")
+    return lines
+
+
+def shown(value, unit):
+    scaled = value * UNIT_SCALE[unit] + 0.0
+    style, count = UNIT_DIGITS[unit]
+    if style == "significant" and scaled != 0.0:
+        count = max(0, count - 1 - math.floor(math.log10(abs(scaled))))
+    text = f"{scaled:.{count}f}"
+    if re.match(r"^-0\.?0*$", text):
+        text = text[1:]
+    return text
+
+
+def point_label(corner, temperature):
+    return f"{corner} {temperature:g} °C"
+
+
+def limit_text(value):
+    return "" if value is None else f"{value}"
+
+
+def document(args, datasheet, passives, summary, points, comparison, plot_files):
+    run_name = os.path.basename(os.path.normpath(args.run))
+    parameters = datasheet["parameters"]
+    first = parameters[0]
+    grid = [(corner, temperature) for corner in first["corners"] for temperature in first["temperatures"]]
+    lines = []
+    tables = 0
+
+    lines += [
+        f"Generated file, do not edit. Written by `{args.command}` with cace/datasheet.py from the CACE run "
+        f"{run_name}, netlist source {summary['source']}, at commit {args.commit}.",
+        "",
+        f"# {datasheet['name'].upper()} datasheet",
+        "",
+        f"{datasheet['description']}. The block is drawn in the {datasheet['pdk']} PDK.",
+        "",
+    ]
+
+    # Pins
+    tables += 1
+    lines += ["## 1 Pins", "", f"Table {tables} lists the pins of the block.", ""]
+    rows = []
+    for pin, body in datasheet["pins"].items():
+        body = body or {}
+        span = ""
+        if "Vmin" in body and "Vmax" in body:
+            span = f"{body['Vmin']} to {body['Vmax']} V"
+            if body["Vmin"] == body["Vmax"]:
+                span = f"{body['Vmin']} V"
+        rows.append([pin, str(body.get("type", "")), str(body.get("direction", "")), span,
+                     str(body.get("description", ""))])
+    lines += table(["Pin", "Type", "Direction", "Range", "Description"], rows, "lllrl")
+    lines.append("")
+
+    # Conditions
+    tables += 1
+    lines += ["## 2 Conditions", "",
+              f"The CACE run {run_name} simulated every parameter at the nine points of Table {tables}, the MOS "
+              "corners against the temperatures. The resistor and capacitor corners beside each MOS corner are "
+              "those of cace/passives, and the supply is the one that each point's conditions.yaml gives.", ""]
+    rows = []
+    for index, (corner, temperature) in enumerate(grid, 1):
+        vdd = {points[parameter["name"]][(corner, temperature)]["vdd"] for parameter in parameters}
+        if len(vdd) != 1:
+            raise DatasheetError(f"{args.run}: the parameters run corner {corner} at {temperature:g} C "
+                                 f"with different supplies")
+        row = [str(index), corner, passives[corner]["resistor"], passives[corner]["capacitor"],
+               f"{temperature:g}", f"{vdd.pop():g}"]
+        row += [points[parameter["name"]][(corner, temperature)]["run"] for parameter in parameters]
+        rows.append(row)
+    header = ["Point", "MOS corner", "Resistor", "Capacitor", "Temperature (°C)", "VDD (V)"]
+    header += [f"{parameter['name']} folder" for parameter in parameters]
+    lines += table(header, rows, "lllllr" + "l" * len(parameters))
+    lines.append("")
+
+    # Results
+    lines += ["## 3 Results", ""]
+    for section, parameter in enumerate(parameters, 1):
+        tables += 1
+        lines += [f"### 3.{section} {parameter['display']}", "",
+                  f"Table {tables} gives the results of parameter {parameter['name']} ({parameter['description']}) "
+                  f"from the CACE run {run_name}. The limits are the "
+                  f"locked rows of {os.path.basename(args.limits)} in the unit column, and a stretch row is "
+                  "printed only. Each point's value is in the unit column. The status is CACE's, as summary.md "
+                  "gives it.", ""]
+        rows = []
+        for entry in parameter["spec"]:
+            row = entry["row"]
+            values = [shown(points[parameter["name"]][point]["values"][entry["name"]], entry["unit"])
+                      for point in grid]
+            rows.append([entry["display"], entry["unit"], limit_text(row["min"]), limit_text(row["max"]),
+                         "stretch" if row["stretch"] else "binding"] + values + [entry["status"]])
+        header = ["Result", "Unit", "Min", "Max", "Row"] + [point_label(*point) for point in grid] + ["Status"]
+        lines += table(header, rows, "llrrl" + "r" * len(grid) + "l")
+        lines.append("")
+
+    # Plots
+    plots_link = os.path.relpath(args.plots, os.path.dirname(os.path.abspath(args.output)) or ".")
+    plots_link = plots_link.replace(os.sep, "/")
+    lines += ["## 4 Plots", "",
+              f"Figures 1 to {len(plot_files)} show S21, S11 and the noise figure of the nine points of the CACE "
+              f"run {run_name} against frequency. The grey span is the band from "
+              f"{BAND_LOW_HZ / 1e9:g} to {BAND_HIGH_HZ / 1e9:g} GHz, and the black line in it is the locked limit.",
+              ""]
+    for index, (key, title, name) in enumerate(plot_files, 1):
+        lines += [f"![Figure {index}. {title}, run {run_name}]({plots_link}/{name})", "",
+                  f"Figure {index}. {title} against frequency, run {run_name}.", ""]
+
+    # Comparison
+    if comparison is not None:
+        tables += 1
+        lines += ["## 5 Comparison with sign-off", "",
+                  f"Table {tables} compares the noise figure of point {COMPARE_CORNER} at "
+                  f"{COMPARE_TEMPERATURE:g} °C of the CACE run {run_name} ({comparison['run']}) with the "
+                  f"nominal figure {SIGNOFF_FIGURE} that sign-off printed in {comparison['postlog']}. When both "
+                  f"simulate the same netlist, the two agree within {TOLERANCE_DB:g} dB.",
+                  ""]
+        rows = [[f"NF ({COMPARE_CORNER}, {COMPARE_TEMPERATURE:g} °C)", f"{comparison['cace']:.5f}",
+                 f"{comparison['signoff']:.5f}", f"{comparison['difference']:+.5f}", f"{TOLERANCE_DB:g}",
+                 "within" if comparison["within"] else "outside"]]
+        lines += table(["Figure", "CACE (dB)", "Sign-off (dB)", "Difference (dB)", "Tolerance (dB)", "Result"],
+                       rows, "lrrrrl")
+        lines.append("")
+
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+
+def write_atomic(path, content):
+    temporary = f"{path}.partial"
+    with open(temporary, "wb") as channel:
+        channel.write(content)
+    os.replace(temporary, path)
+
+
+def command_write(args):
+    if not args.commit.strip():
+        raise DatasheetError("--commit is empty")
+    if not os.path.isdir(args.run):
+        raise DatasheetError(f"{args.run}: run folder not found")
+
+    # Inputs
+    summary = load_summary(args.run)
+    datasheet = load_datasheet(args.datasheet)
+    limits = load_limits(args.limits)
+    match_limits(datasheet, limits)
+    match_statuses(datasheet, summary)
+    passives = load_passives(datasheet)
+    points = {parameter["name"]: load_points(args.run, parameter) for parameter in datasheet["parameters"]}
+
+    # Sweeps of the plotted parameter
+    plotted = parameter_named(datasheet, PLOT_PARAMETER)
+    sweeps = {key: load_sweeps(point["folder"]) for key, point in points[PLOT_PARAMETER].items()}
+    rows = {entry["name"]: entry["row"] for entry in plotted["spec"]}
+
+    # Comparison
+    comparison = None
+    if args.signoff is not None:
+        comparison = compare(datasheet, args.run, args.signoff)
+        if not comparison["within"]:
+            raise DatasheetError(f"{args.signoff}: {SIGNOFF_FIGURE} {comparison['signoff']:.5f} dB differs from "
+                                 f"CACE's {comparison['cace']:.5f} dB by more than {TOLERANCE_DB:g} dB, "
+                                 "so no datasheet is written")
+
+    # Plots and text
+    run_name = os.path.basename(os.path.normpath(args.run))
+    plot_files = []
+    images = []
+    for key, title, label in PLOTS:
+        if key not in rows:
+            raise DatasheetError(f"{args.datasheet}: parameter {PLOT_PARAMETER} has no spec entry {key} to plot")
+        images.append((f"{key}.png", draw_plot(key, title, label, plotted, points[PLOT_PARAMETER], sweeps,
+                                               rows[key], run_name)))
+        plot_files.append((key, title, f"{key}.png"))
+    text = document(args, datasheet, passives, summary, points, comparison, plot_files)
+
+    # Files
+    os.makedirs(args.plots, exist_ok=True)
+    output_folder = os.path.dirname(os.path.abspath(args.output))
+    os.makedirs(output_folder, exist_ok=True)
+    for name, image in images:
+        write_atomic(os.path.join(args.plots, name), image)
+    write_atomic(args.output, text.encode("utf-8"))
+    print(f"datasheet.py: wrote {args.output} and {len(images)} plots in {args.plots}")
+    return 0
+
+
+def command_compare(args):
+    datasheet = load_datasheet(args.datasheet)
+    if not os.path.isdir(args.run):
+        raise DatasheetError(f"{args.run}: run folder not found")
+    comparison = compare(datasheet, args.run, args.signoff)
+    for line in comparison_lines(comparison, args.run):
+        print(line)
+    return 0 if comparison["within"] else 1
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="datasheet.py")
+    commands = parser.add_subparsers(dest="command_name", required=True)
+
+    write = commands.add_parser("write")
+    write.add_argument("--datasheet", required=True)
+    write.add_argument("--limits",    required=True)
+    write.add_argument("--run",       required=True)
+    write.add_argument("--output",    required=True)
+    write.add_argument("--plots",     required=True)
+    write.add_argument("--command",   required=True)
+    write.add_argument("--commit",    required=True)
+    write.add_argument("--signoff")
+
+    check = commands.add_parser("compare")
+    check.add_argument("--run",       required=True)
+    check.add_argument("--signoff",   required=True)
+    check.add_argument("--datasheet", default=DEFAULT_DATASHEET)
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command_name == "write":
+            return command_write(args)
+        return command_compare(args)
+    except DatasheetError as problem:
+        print(f"datasheet.py: {problem}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
