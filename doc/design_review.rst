@@ -274,3 +274,11 @@ The worst of the 40 samples at each crossing is given in the table below.
 Every row holds at both crossings. The noise figure at the slow crossing
 keeps 0.17 dB to its limit, less than the 0.40 dB that it keeps at
 slow_hot. That crossing is the corner to watch for NF.
+
+The CACE datasheet crosses the MOS corners with the temperatures instead,
+each MOS corner with its own passives, without mismatch. Its run
+RUN_2026-12-24_16-15-06 on the RC extraction of commit c6e26ab held every
+row at all nine points (README, section 10.2). Its nominal power at mos_ff
+and 85 C is 11.40 mW against the limit of 11.7 mW, and the spread of
+fast_cold's 40 samples would take that crossing to about 12.0 mW. That
+crossing is the corner to watch for power.

@@ -17,7 +17,7 @@ The first command builds every view of the LNA and runs sign-off on it. The seco
 .ci/install && make test
 ```
 
-`.ci/run` does both and prints the open items. It installs the Debian packages that the project uses and stops when a tool that comes with the machine is missing.
+`.ci/run` does both, runs the CACE datasheet on the schematic (section 10) and prints the open items. `.ci/install` installs the Debian packages that the project uses, makes the CACE venv and stops when a tool that comes with the machine is missing.
 
 ## 3 Tools
 
@@ -31,9 +31,11 @@ The project needs the tools in the following table.
 | KLayout | layout from the kit's SG13_dev PCells |
 | Magic and netgen | extraction and LVS, run by signoff |
 | tclsh 8.6 and tcllib | the ossa package, the bench figures and the tests |
+| CACE 2.13.0 | the LNA's datasheet runs, in the venv build/venv/cace |
+| Python 3 with tkinter | CACE and the datasheet generator, from Debian's python3, python3-venv and python3-tk |
 | IHP SG13G2 0.3.0 | the kit, under $PDK_ROOT/ihp-sg13g2 |
 
-Every tool runs with PDK=ihp-sg13g2, because the machine default is another kit.
+Every tool runs with PDK=ihp-sg13g2, because the machine default is another kit. `.ci/install` makes the CACE venv from Debian's default Python 3 and installs cace 2.13.0 into it, and makes it again when it does not report that version. CACE imports tkinter when it starts, and Debian's Python 3.11 on this machine has no tk package, so the venv is not made from 3.11. No system Python package is installed or changed.
 
 ## 4 Files
 
@@ -41,14 +43,15 @@ The repository is laid out as the following table shows.
 
 | path | contents |
 |------|----------|
-| design/lna/ | schematic, symbol, sizing targets, generated sizes file, and the rf and wake testbenches of the LNA |
+| design/lna/ | schematic, symbol, sizing targets, generated sizes file, the rf and wake testbenches of the LNA drawn as CACE templates, and the xschemrc that xschem and CACE read there |
+| cace/ | the CACE datasheet of the LNA (lna.yaml), the resistor and capacitor corners beside each MOS corner, and the generator of the datasheet document |
 | layout/ | KLayout Python layout scripts |
-| lib/ossa/ | the Tcl package: kit paths and corners, the ngspice runner, the gm/ID tables, the kit's passives, the LNA expressions and sizer, the square-law cross-check, the figure of merit, the sizes reader, the rf and wake bench figures, the enable check and the wiring of an extracted netlist |
+| lib/ossa/ | the Tcl package: kit paths and corners, the ngspice runner, the gm/ID tables, the kit's passives, the LNA expressions and sizer, the square-law cross-check, the figure of merit, the sizes reader, the rf and wake bench figures, the bench runner with the sign-off deck and the CACE data line, the enable check and the wiring of an extracted netlist |
 | bin/ossa | command line of the package |
-| benches/ | post scripts of the sign-off benches |
+| benches/ | post scripts of the sign-off benches, and the script that writes their figures as a CACE data line |
 | signoff/ | sign-off configuration, the locked specification and the open items |
 | tests/ | tcltest suites, their cases and fixtures |
-| doc/ | the review table, the cases of the plan's reviews and the noise budget of the layout's wiring |
+| doc/ | the generated LNA datasheet with its plots, the review table, the cases of the plan's reviews and the noise budget of the layout's wiring |
 
 ## 5 Targets
 
@@ -56,13 +59,16 @@ The Makefile has the targets in the following table.
 
 | target | result |
 |--------|--------|
-| make netlist | build/netlist/lna.spice, build/bench/lna_rf.spice and build/bench/lna_wake.spice from xschem |
+| make netlist | build/netlist/lna.spice from xschem, and the sign-off decks build/bench/lna_rf.spice and build/bench/lna_wake.spice from the netlists of the CACE templates (section 10.1) |
 | make gds | build/gds/lna.gds from layout/lna.py |
 | make tables | build/tables/typical.tbl, slow_hot.tbl and fast_cold.tbl, one ngspice session each, the corners as parallel jobs |
 | make size | design/lna/sizes.tcl from the targets and the tables, failing when the committed file differs |
 | make bench-tables | the table build timed as one session per corner and as one ngspice run per length |
 | make test | the tables, then every tcltest suite, ending with a line 'N passed, N failed' |
 | make signoff | `signoff run signoff/lna.toml` after the netlists and the layout |
+| make cace | the CACE datasheet on the schematic, then on the extracted netlist (CACE_SOURCES picks either), or the Tcl runner when CACE is missing (section 10) |
+| make cace-compare | the NF of the CACE run on the extracted netlist at typical against the last sign-off's (section 10.4) |
+| make datasheet | doc/lna_datasheet.md and its plots from the last CACE run on the extracted netlist and the last sign-off |
 | make noise-budget | doc/noise_budget/budget.md from the slow_hot folder of the last sign-off, which it does not run |
 
 ## 6 Datasheet
@@ -358,6 +364,67 @@ tests/sizer.test runs the sizer once on every `make test` and compares what it p
 
 The Miller part of G5 has no printed gain to compare with, and the sizer's VBN, drain levels, switch resistance and R2 are not compared with a second calculation. The predicted S-parameters and NF are compared with ngspice at typical in the schematic view only (section 9.4). The lna-power tests of tests/lna.test hold the sizer's own power check just inside and just past the limit, at zero and below zero, with the worst corner in either order, and on a garbled value.
 
-## 10 Open items
+## 10 CACE datasheet and the Tcl runner
+
+### 10.1 Benches drawn once
+
+Each testbench of the LNA, design/lna/tb_rf.sch and design/lna/tb_wake.sch, is drawn once in xschem as a CACE template. Its supply is CACE{vdd}, and its code block loads the MOS corner CACE{corner}, the resistor and capacitor corners that cace/passives holds beside it, the temperature CACE{temperature} and the cell netlist CACE{DUT_path}. Its last control line writes the bench's figures as one CACE data line through benches/cace_data.tcl, which runs the post script that sign-off runs. `make netlist` netlists each template with design/lna/xschemrc, and `ossa deck` writes the sign-off deck from that netlist. CACE{vdd} becomes {vdd}, and every line that still holds a placeholder is dropped, because sign-off supplies the corner, the temperature and the cell. A deck that would keep a .lib, .include or .temp line or a .param of vdd fails.
+
+Each bench sets one ngspice thread. ngspice otherwise takes two, and CACE runs that shared fewer cores than threads stalled in OpenMP. A wake run on the extraction had used 13 minutes of processor time without finishing, where the same deck alone took 75 s.
+
+`signoff run signoff/lna.toml --only spec` on commit 2e3b24e, whose decks were drawn as plain sign-off decks, and on commit c6e26ab, whose decks are generated, wrote the same spec/values.csv (852 values, the 40 samples of each sampled row and the nominal runs of the others) and the same nominal figures at the three corners.
+
+### 10.2 CACE runs
+
+cace/lna.yaml is the CACE datasheet of the LNA in format 5.2. Its parameter rf runs the rf bench and parameter wake runs the wake bench, and each has one spec entry for every row of the locked specification that its bench serves, with the specification's limits. The stretch rows s21_peak and fom carry `fail: false`, and wake has no limit. Both parameters run at nine points, the MOS corners mos_tt, mos_ss and mos_ff against -40, 27 and 85 C at 1.2 V, with the passives that the following table gives beside each MOS corner, as the specification's corners pair them.
+
+| MOS corner | resistor | capacitor |
+|------------|----------|-----------|
+| mos_tt | res_typ | cap_typ |
+| mos_ss | res_wcs | cap_wcs |
+| mos_ff | res_bcs | cap_bcs |
+
+`make cace` runs CACE on the schematic (`-s schematic`) and then on the extracted netlist (`-s rcx`). The extracted netlist is Magic's RC extraction that `signoff extract signoff/lna.toml lna` writes, the netlist that sign-off simulates. It is copied into both of CACE's layout netlist places, newer than the GDS, so that CACE runs no extraction of its own. A bench writes each figure in SI units (power in W, wake time in s), because CACE scales a result by the unit of its spec entry. CACE exits non-zero on a run that fails or a row that misses its limit, and `make cace` then fails.
+
+The run of `make cace CACE_JOBS=6` on commit c6e26ab took 9 s on the schematic (run RUN_2026-12-24_16-13-44) and 2 min 17 s on the extraction (run RUN_2026-12-24_16-15-06), after about 70 s for the extraction itself. Every row passed in both. doc/lna_datasheet.md holds the results of the extracted netlist at the nine points, written by `make datasheet`. The highest and lowest values of the nine points in that run are listed in the following table.
+
+| row | limit | worst of the nine points | point |
+|-----|-------|--------------------------|-------|
+| s11 | at most -10 dB | -11.38 dB | mos_ss, 85 C |
+| s21 | at least 10.8 dB | 13.94 dB | mos_ss, 85 C |
+| nf | at most 5.88 dB | 5.27 dB | mos_ss, 85 C |
+| power | 2 to 11.7 mW | 7.272 mW and 11.398 mW | mos_ss, -40 C and mos_ff, 85 C |
+| k | at least 1 | 26.97 | mos_ss, -40 C |
+| delta | at most 1 | 0.175 | mos_ss, 85 C |
+| s12 | at most -30 dB | -56.46 dB | mos_ss, 85 C |
+| sleep | at most 2 uW | 0.635 uW | mos_ff, 85 C |
+| wake | printed only | 132.8 ns | mos_ss, -40 C |
+
+The runs have no mismatch. Two of the worst points lie at crossings that the specification's corners do not hold. The nominal power at mos_ff and 85 C is 11.40 mW, 0.30 mW under its limit. At fast_cold the worst of the 40 samples of sign-off lies 0.63 mW above the nominal run, and the same spread at mos_ff and 85 C would reach about 12.0 mW, past the limit. The power row is therefore the one to watch at that crossing, although the specification does not judge it there. The sleep power reaches 0.635 uW at mos_ff and 85 C, 46 times its figure at slow_hot, and keeps a factor of 3 to its limit.
+
+### 10.3 Tcl runner
+
+`tclsh bin/ossa bench lna rf --corner typical` runs the sign-off deck of the rf bench on the schematic at one corner of the specification and prints its figures, and `wake` does the same for the wake bench. `--netlist FILE` names another cell netlist, such as build/extracted/lna.spice, and `--run FOLDER` the run folder (build/runs/bench/lna_BENCH_CORNER by default). The runner puts the corner's libraries, temperature, supply and the cell netlist before the deck as sign-off does, runs it through the package's ngspice runner, which fails on an ngspice error, and then runs the bench's post script. It fails on a figure that a row of the locked specification names for the bench and that the post script did not print.
+
+`make cace` falls back to the runner when build/venv/cace/bin/cace is missing. Its first line of output says so, and it prints the figures of both benches at the three corners of the specification without judging them.
+
+The tests runner-signoff-rf and runner-signoff-wake of tests/runner.test run the runner and `signoff sim signoff/lna.toml BENCH --corner typical --schematic` on every `make test` and hold every figure equal within the five digits that signoff prints. A run on the working tree of this change gave the figures of the following table.
+
+| figure | runner | signoff sim |
+|--------|--------|-------------|
+| power_mw | 8.98028 | 8.9803 |
+| s11_max_db | -12.194 | -12.194 |
+| s21_min_db | 20.0887 | 20.089 |
+| nf_max_db | 3.84774 | 3.8477 |
+| sleep_uw | 0.0106758 | 0.010676 |
+| wake_ns | 86.1229 | 86.123 |
+
+### 10.4 Comparison with sign-off
+
+`make cace-compare` compares the NF of the CACE run on the extracted netlist at mos_tt and 27 C with the nominal nf_max_db of the last sign-off at typical. Both simulate the same netlist with the same deck, so the tolerance is 0.005 dB, stated in cace/datasheet.py. A larger one would pass a run some kelvin off, because NF rises by about 0.012 dB per kelvin there. The CACE run RUN_2026-12-24_16-15-06 and the sign-off run of commit c6e26ab both gave 4.26091 dB.
+
+CI runs `make cace` on the schematic, the rf parameter on the extracted netlist and this comparison after sign-off. The whole CACE run on the extracted netlist stays outside CI, because its nine wake runs take about a minute each.
+
+## 11 Open items
 
 signoff/pending lists every row, cell and fault of the plan that is not met or not built yet, each with its reason. CI prints it.
