@@ -61,6 +61,15 @@ PLOTS = [
 SPARAMETER_FILE = "rf_sp.txt"
 NOISE_FILE      = "rf_noise.txt"
 
+# The curves are computed here from the sweep files, and the bench's post
+# script computes the figures from the same files. Their in-band extremes
+# must agree to within the six digits of a data line, so that a curve that
+# this script gets wrong is caught before it is plotted. A frequency within
+# EDGE_HZ of a band edge counts as in the band, as lib/ossa/rf.tcl has it.
+EDGE_HZ            = 1.0
+CURVE_TOLERANCE_DB = 0.001
+CURVE_EXTREMES     = [("s21", min), ("s11", max), ("nf", max)]
+
 # Noise figure from the input-referred density, as lib/ossa/rf.tcl has it.
 BOLTZMANN        = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -520,6 +529,20 @@ def load_sweeps(folder):
     return curves
 
 
+def check_curves(point, curves):
+    for key, extreme in CURVE_EXTREMES:
+        frequency, values = curves[key]
+        band = [value for hertz, value in zip(frequency, values)
+                if BAND_LOW_HZ - EDGE_HZ <= hertz <= BAND_HIGH_HZ + EDGE_HZ]
+        if not band:
+            raise DatasheetError(f"{point['folder']}: no frequency of the sweep lies in the band")
+        found = extreme(band)
+        given = point["values"][key]
+        if abs(found - given) > CURVE_TOLERANCE_DB:
+            raise DatasheetError(f"{point['folder']}: the {extreme.__name__}imum of the {key} curve in the band "
+                                 f"is {found:.4f} dB, the data line gives {given:.4f} dB")
+
+
 # ----------------------------------------------------------------------------
 # Comparison with sign-off
 # ----------------------------------------------------------------------------
@@ -822,6 +845,8 @@ def command_write(args):
     # Sweeps of the plotted parameter
     plotted = parameter_named(datasheet, PLOT_PARAMETER)
     sweeps = {key: load_sweeps(point["folder"]) for key, point in points[PLOT_PARAMETER].items()}
+    for key, point in points[PLOT_PARAMETER].items():
+        check_curves(point, sweeps[key])
     rows = {entry["name"]: entry["row"] for entry in plotted["spec"]}
 
     # Comparison

@@ -562,6 +562,70 @@ test datasheet-fail-falling-noise {an rf_noise.txt whose frequency does not rise
     write_fails $run
 } -match glob -result {1 0 0 {datasheet.py: */rf/run_6/rf_noise.txt line 5: the frequency does not rise}}
 
+# ----------------------------------------------------------------------------
+# Curves against the data line
+# ----------------------------------------------------------------------------
+
+# Run 3 gets hand values in the band. A noise density of 2 nV/sqrt(Hz)
+# gives NF = 10 log10(1 + (2e-9)^2 / (4 k 290 K 50 ohm)) = 7.7780 dB, and
+# 1 nV/sqrt(Hz) gives 3.5194 dB. S21 of 3 + 4j gives 13.9794 dB and 6 + 8j
+# gives 19.9994 dB. The out-of-band points keep 9.2 dB of NF at 20 GHz, so
+# a band that took them in would fail too.
+proc hand_case {extreme_at nf s21 s11} {
+    set run [copy_case]
+    set folder [rf_run $run 3]
+    set noise " frequency       inoise_spectrum\n 1.00000000e+08  1.57877997e-09 \n"
+    set sp [lindex [split [read_text [file join $folder rf_sp.txt]] \n] 0]\n
+    foreach frequency {7.00000000e+08 2.00000000e+09 4.60000000e+09} {
+        if {$frequency eq $extreme_at} {
+            append noise " $frequency  2.00000000e-09 \n"
+            set gain "3.00000000e+00 4.00000000e+00"
+        } else {
+            append noise " $frequency  1.00000000e-09 \n"
+            set gain "6.00000000e+00 8.00000000e+00"
+        }
+        append sp " $frequency  -2.50610925e-01 0.00000000e+00  $gain  1.34896288e-03 0.00000000e+00  2.00000000e-01 1.00000000e-01 \n"
+    }
+    append noise " 2.00000000e+10  2.40213781e-09 \n"
+    append sp " 2.00000000e+10  -5.00034535e-01 0.00000000e+00  1.54579269e+00 -2.06105693e+00  1.34896288e-03 0.00000000e+00  2.00000000e-01 1.00000000e-01 \n"
+    write_text [file join $folder rf_noise.txt] $noise
+    write_text [file join $folder rf_sp.txt] $sp
+    replace_in [file join $folder tb_rf_3.data] "-12.02 20.22 3.14123" "$s11 $s21 $nf"
+    return $run
+}
+
+test datasheet-curve-hand-first {hand NF and S21 extremes at the first band point agree with the data line} -body {
+    lindex [write_run [hand_case 7.00000000e+08 7.7780 13.9794 -12.02]] 0
+} -result 0
+
+test datasheet-curve-hand-last {hand NF and S21 extremes at the last band point agree with the data line} -body {
+    lindex [write_run [hand_case 4.60000000e+09 7.7780 13.9794 -12.02]] 0
+} -result 0
+
+test datasheet-curve-nf-inside {an NF 0.0009 dB above the curve's maximum passes} -body {
+    lindex [write_run [hand_case 2.00000000e+09 7.7789 13.9794 -12.02]] 0
+} -result 0
+
+test datasheet-curve-nf-above {an NF 0.0011 dB above the curve's maximum fails} -body {
+    write_fails [hand_case 2.00000000e+09 7.7791 13.9794 -12.02]
+} -match glob -result {1 0 0 {datasheet.py: */rf/run_3: the maximum of the nf curve in the band is 7.7780 dB, the data line gives 7.7791 dB}}
+
+test datasheet-curve-nf-below {an NF 0.0011 dB below the curve's maximum fails} -body {
+    write_fails [hand_case 2.00000000e+09 7.7769 13.9794 -12.02]
+} -match glob -result {1 0 0 {datasheet.py: */rf/run_3: the maximum of the nf curve in the band is 7.7780 dB, the data line gives 7.7769 dB}}
+
+test datasheet-curve-s21-inside {an S21 0.0009 dB above the curve's minimum passes} -body {
+    lindex [write_run [hand_case 2.00000000e+09 7.7780 13.9803 -12.02]] 0
+} -result 0
+
+test datasheet-curve-s21-above {an S21 0.0011 dB above the curve's minimum fails} -body {
+    write_fails [hand_case 2.00000000e+09 7.7780 13.9805 -12.02]
+} -match glob -result {1 0 0 {datasheet.py: */rf/run_3: the minimum of the s21 curve in the band is 13.9794 dB, the data line gives 13.9805 dB}}
+
+test datasheet-curve-s11-below {an S11 0.0011 dB below the curve's maximum fails} -body {
+    write_fails [hand_case 2.00000000e+09 7.7780 13.9794 -12.0211]
+} -match glob -result {1 0 0 {datasheet.py: */rf/run_3: the maximum of the s11 curve in the band is -12.0200 dB, the data line gives -12.0211 dB}}
+
 test datasheet-fail-comparison-outside {a write whose comparison falls outside the tolerance fails} -body {
     write_fails [copy_case] --signoff [signoff_log 3.14633]
 } -match glob -result {1 0 0 {datasheet.py: */post.log: nf_max_db 3.14633 dB differs from CACE's 3.14123 dB by more than 0.005 dB, so no datasheet is written}}

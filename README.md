@@ -386,7 +386,7 @@ cace/lna.yaml is the CACE datasheet of the LNA in format 5.2. Its parameter rf r
 
 `make cace` runs CACE on the schematic (`-s schematic`) and then on the extracted netlist (`-s rcx`). The extracted netlist is Magic's RC extraction that `signoff extract signoff/lna.toml lna` writes, the netlist that sign-off simulates. It is copied into both of CACE's layout netlist places, newer than the GDS, so that CACE runs no extraction of its own. A bench writes each figure in SI units (power in W, wake time in s), because CACE scales a result by the unit of its spec entry. CACE exits non-zero on a run that fails or a row that misses its limit, and `make cace` then fails.
 
-The run of `make cace CACE_JOBS=6` on commit c6e26ab took 9 s on the schematic (run RUN_2026-12-24_16-13-44) and 2 min 17 s on the extraction (run RUN_2026-12-24_16-15-06), after about 70 s for the extraction itself. Every row passed in both. doc/lna_datasheet.md holds the results of the extracted netlist at the nine points, written by `make datasheet`. The highest and lowest values of the nine points in that run are listed in the following table.
+The run of `make cace CACE_JOBS=6` on commit c6e26ab took 9 s on the schematic (run RUN_2026-12-24_16-13-44) and 2 min 17 s on the extraction (run RUN_2026-12-24_16-15-06), after about 70 s for the extraction itself. Every row passed in both. doc/lna_datasheet.md holds the results of the extracted netlist at the nine points, written by `make datasheet` with its plots of S21, S11 and NF against frequency. The generator computes those curves from the sweep files of each run and fails when their extremes in the band differ from the figures of the same run's data line by more than 0.001 dB, and tests/datasheet.test holds that check against hand values of NF and S21 at either end of the band. The highest and lowest values of the nine points in that run are listed in the following table.
 
 | row | limit | worst of the nine points | point |
 |-----|-------|--------------------------|-------|
