@@ -344,10 +344,12 @@ test datasheet-points-follow-conditions {a value goes to the point that its cond
     rows_of [read_text $output] Power
 } -result {{| Power | mW | 2.0 | 11.7 | binding | 7.625 | 7.250 | 7.375 | 7.500 | 7.125 | 7.750 | 7.875 | 8.000 | 8.125 | Pass ✅ |}}
 
+# The text to replace is read and written in the system encoding, as the
+# literal status in this file is, so the test holds without a UTF-8 locale.
 test datasheet-status-copied {the status is the one of summary.md, not judged again} -body {
     set run [copy_case]
-    replace_in [file join $run summary.md] "| NF                   | ngspice              | nf                   |               \u200b |          \u200b |            \u200b |          \u200b |      5.88 dB |   3.631 dB |     Pass ✅ |" \
-        "| NF                   | ngspice              | nf                   |               \u200b |          \u200b |            \u200b |          \u200b |      5.88 dB |   3.631 dB |     Fail ❌ |"
+    replace_in [file join $run summary.md] "|      5.88 dB |   3.631 dB |     Pass ✅ |" \
+        "|      5.88 dB |   3.631 dB |     Fail ❌ |"
     lassign [write_run $run] code text output
     if {$code != 0} {
         error $text

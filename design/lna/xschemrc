@@ -2,7 +2,11 @@
 # xschemrc    xschem start-up for the LNA schematics and testbenches
 # ============================================================================
 
-# Kit settings
+# Kit settings. The kit's xschemrc reads env(PWD), which a shell sets and
+# a process started with an empty environment lacks, so it is set first.
+if {![info exists env(PWD)]} {
+    set env(PWD) [pwd]
+}
 source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 
 # Symbols of this folder
