@@ -177,17 +177,18 @@ cace-fallback: netlist $(if $(filter extracted,$(CACE_SOURCES)),build/extracted/
 	    done; \
 	done
 
-# The comparison reads the typical folder of the last sign-off.
+# The last CACE run on the extracted netlist, and the typical folder of the
+# last sign-off, are read and not run again.
+EXTRACTED_RUN = $(lastword $(sort $(wildcard build/cace/extracted/RUN_*)))
+
 cace-compare:
-	run=$$(ls -d build/cace/extracted/RUN_* 2>/dev/null | tail -n 1); \
-	if [ -z "$$run" ]; then echo "cace-compare: no CACE run on the extracted netlist" >&2; exit 1; fi; \
-	$(CACE_PYTHON) cace/datasheet.py compare --run $$run --signoff $(SIGNOFF_LOG)
+	@test -n "$(EXTRACTED_RUN)" || { echo "$@: no CACE run on the extracted netlist" >&2; exit 1; }
+	$(CACE_PYTHON) cace/datasheet.py compare --run $(EXTRACTED_RUN) --signoff $(SIGNOFF_LOG)
 
 datasheet:
-	run=$$(ls -d build/cace/extracted/RUN_* 2>/dev/null | tail -n 1); \
-	if [ -z "$$run" ]; then echo "datasheet: no CACE run on the extracted netlist" >&2; exit 1; fi; \
+	@test -n "$(EXTRACTED_RUN)" || { echo "$@: no CACE run on the extracted netlist" >&2; exit 1; }
 	$(CACE_PYTHON) cace/datasheet.py write --datasheet cace/lna.yaml --limits signoff/lna.limits.toml \
-	    --run $$run --output doc/lna_datasheet.md --plots doc/lna_datasheet --command "make datasheet" \
+	    --run $(EXTRACTED_RUN) --output doc/lna_datasheet.md --plots doc/lna_datasheet --command "make datasheet" \
 	    --commit $$(git describe --always --dirty) --signoff $(SIGNOFF_LOG)
 
 # ----------------------------------------------------------------------------
