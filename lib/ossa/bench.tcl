@@ -30,29 +30,10 @@ namespace eval ossa::bench {
 # Figures
 # ----------------------------------------------------------------------------
 
-# The name = number lines that a post script printed. Every line must parse,
-# every value must be a finite decimal number and no name may be printed
-# twice. The value is read with scan, because expr takes 0x10 as hexadecimal
-# and 010 as octal, and a decimal past the largest double becomes infinite.
+# The name = number lines that a post script printed, parsed as the
+# package's ngspice runner parses its results.
 proc ossa::bench::figures {text where} {
-    set largest 1.7976931348623157e308
-    set values [dict create]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]
-                || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-                || [scan $value %g number] != 1 || abs($number) > $largest} {
-            error "bench: $where: unparsed figure line '$line'"
-        }
-        if {[dict exists $values $name]} {
-            error "bench: $where: figure '$name' printed twice"
-        }
-        dict set values $name $number
-    }
-    return $values
+    return [ossa::ngspice::name_values [split $text \n] "bench: $where" figure]
 }
 
 # The values of the named figures in that order and in SI units, as one line

@@ -3,7 +3,7 @@
 # ============================================================================
 
 namespace eval ossa::ngspice {
-    namespace export run execute prepare results problems
+    namespace export run execute prepare results problems name_values
 
     variable program ngspice
     variable seed    1
@@ -122,27 +122,37 @@ proc ossa::ngspice::results {text names where} {
         error "ngspice: $where: no line '$end_marker' after the results"
     }
 
+    set values [name_values [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]] "ngspice: $where" result]
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "ngspice: $where: result '$name' is missing"
+        }
+    }
+    return $values
+}
+
+# The name = number lines of a list, as a dictionary. Every line that is not
+# blank must parse, every value must be a finite decimal number and no name
+# may come twice. The value is read with scan, because expr takes 0x10 as
+# hexadecimal and 010 as octal, and a decimal past the largest double
+# becomes infinite.
+proc ossa::ngspice::name_values {lines where noun} {
+    set largest 1.7976931348623157e308
     set values [dict create]
-    foreach line [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]] {
+    foreach line $lines {
         set line [string trim $line]
         if {$line eq ""} {
             continue
         }
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]
-            || ![string is double -strict $value]
-            || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value]} {
-            error "ngspice: $where: unparsed result line '$line'"
+                || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+                || [scan $value %g number] != 1 || abs($number) > $largest} {
+            error "$where: unparsed $noun line '$line'"
         }
         if {[dict exists $values $name]} {
-            error "ngspice: $where: result '$name' printed twice"
+            error "$where: $noun '$name' printed twice"
         }
-        dict set values $name [expr {double($value)}]
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "ngspice: $where: result '$name' is missing"
-        }
+        dict set values $name $number
     }
     return $values
 }
