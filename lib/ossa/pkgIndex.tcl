@@ -8,6 +8,7 @@ package ifneeded ossa 0.1 [list apply {{dir} {
         ngspice.tcl
         tables.tcl
         sizes.tcl
+        netlist.tcl
         rf.tcl
         wake.tcl
         enable.tcl

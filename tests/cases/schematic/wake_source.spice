@@ -1,0 +1,42 @@
+* wake_source.spice    wake testbench netlist with a slower EN edge
+**.subckt tb_wake
+xdut IN OUT EN VDD VSS lna
+Vvdd VDD 0 CACE{vdd}
+Ven EN 0 pwl(0 0 5n 0 5.2n CACE{vdd})
+Vvss VSS 0 0
+Vsrc src 0 sin(0 1m 0.7G)
+Rsrc src p1 50 m=1
+C1 p1 IN 100p m=1
+Rload OUT 0 50 m=1
+**** begin user architecture code
+
+
+* CACE run: corner, temperature and cell
+.lib cornerMOSlv.lib CACE{corner}
+.include CACE{root}/cace/passives/CACE{corner}.spice
+.temp CACE{temperature}
+.include CACE{DUT_path}
+
+.control
+* ngspice takes two threads unless told, and runs that share cores then stall
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* sleep operating point, EN low
+op
+let sleep_power = -v(VDD) * i(Vvdd)
+wrdata wake_op.txt sleep_power
+
+* wake transient, at most 20 ps a step for 505 ns
+tran 20p 505n
+wrdata wake_tran.txt v(EN) v(src) v(OUT) v(IN)
+
+* CACE run: figures as one line
+shell tclsh CACE{root}/benches/cace_data.tcl wake CACE{simpath}/CACE{filename}_CACE{N}.data sleep_uw wake_ns
+.endc
+
+
+**** end user architecture code
+**.ends
+.end
