@@ -344,6 +344,22 @@ test rf-bandwidth-peak-first {a peak at the first point of the sweep has no lowe
     figures_of [change [baseline] 100 s21 [polar 16.0 160.0]]
 } -returnCodes error -match glob -result {*lower 3 dB edge lies outside the sweep}
 
+# Points exactly on the 3 dB level, with the peak at 15 dB, the level at
+# 12 dB and whole numbers of GHz, so that every value is exact in binary.
+# Here the first point lies on the level, so the lower edge is 1 GHz, and
+# the upper edge lies halfway from 13 dB at 4 GHz to 11 dB at 5 GHz.
+test rf-bandwidth-level-first {a first point on the 3 dB level is the lower edge} -body {
+    ossa::rf::bandwidth {1e9 2e9 3e9 4e9 5e9} {12.0 13.5 15.0 13.0 11.0}
+} -result {1000000000.0 4500000000.0}
+
+# S21 dips onto the level at 3 GHz and 7 GHz and rises above it again
+# further out, so each edge is the point on the level nearest the peak.
+# Past the dip S21 falls through the level again at 1.667 GHz, which is not
+# the lower edge.
+test rf-bandwidth-level-dip {a point on the 3 dB level nearest the peak is the edge} -body {
+    ossa::rf::bandwidth {1e9 2e9 3e9 4e9 5e9 6e9 7e9 8e9 9e9} {10.0 13.0 12.0 13.5 15.0 13.5 12.0 13.0 10.0}
+} -result {3000000000.0 7000000000.0}
+
 # ----------------------------------------------------------------------------
 # Band edges
 # ----------------------------------------------------------------------------

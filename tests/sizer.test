@@ -102,6 +102,35 @@ proc within {value expected tolerance} {
 }
 
 # ----------------------------------------------------------------------------
+# Direct currents
+# ----------------------------------------------------------------------------
+
+set device_row {^  (M\d)\s+(sg13_lv_[np]mos)\s+([\d.]+)mA\s+([\d.]+)mA\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+(\d+)\s}
+set drains_row {^  VBN ([\d.]+) V, drains D1 ([\d.]+) V, D2 ([\d.]+) V, D3 ([\d.]+) V,}
+
+# The stage-1 stack at typical from the tables at the printed bias. M1 is
+# a diode at VGS = VDS = 0.748 V, 39.779 uA/um x 103.32 um = 4.110 mA. M2
+# has VGS 0.649 V and its drain at D1, 0.452 V, 37.114 uA/um x 110.66 um
+# = 4.107 mA. Both have fingers within 0.1 um of the tables' 5 um. VGS is
+# printed to 1 mV, which moves ID by at most 0.43 %, so the printed direct
+# currents are held within 1 % and a factor of 2 or 1e6 is far outside.
+test sizer-direct-current {the direct current of M1 and M2 against the tables at the printed bias} -body {
+    lassign [report_line $drains_row "the drain voltages"] - drain1
+    set rows {}
+    foreach row [report_lines $device_row "the sized devices"] {
+        lassign $row name model - direct vgs - - width
+        dict set rows $name [list $model $direct $vgs $width]
+    }
+    lmap name {M1 M2} {
+        lassign [dict get $rows $name] model direct vgs width
+        set vds [expr {$name eq "M1" ? $vgs : $drain1}]
+        set point [ossa::tables::bias $model typical [dict get $targets length] $vgs $vds]
+        set hand [expr {$width * [dict get $point id_w] * 1e3}]
+        list $name [format %.3f $hand] [within $direct $hand [expr {0.01 * $hand}]]
+    }
+} -result {{M1 4.110 ok} {M2 4.107 ok}}
+
+# ----------------------------------------------------------------------------
 # Supply power
 # ----------------------------------------------------------------------------
 

@@ -174,6 +174,22 @@ test tables-small-14 {the drain capacitances at a bias between grid points, agai
     list [near [dict get $result cdd_w] 5.92e-16 1e-9] [near [dict get $result cdg_w] 3.36e-16 1e-9]
 } -result {ok ok}
 
+# ft_zero.tbl holds fT = 0 at VGS 0.3 V and VDS 0.5 V, so fT is blended
+# linearly on either side of it. At 0.25 V fT is (1 + 0) / 2 = 0.5 GHz
+# and ID/W sqrt(1 * 10) uA over 10 um = 0.31623 uA/um. At 0.35 V fT is
+# (0 + 10) / 2 = 5 GHz and ID/W sqrt(10 * 50) / 10 = 2.2361 uA/um.
+test tables-small-15 {a zero fT on the upper point of a gate step is blended linearly} -body {
+    use_case ft_zero
+    set result [ossa::tables::bias sg13_lv_nmos typical 0.13 0.25 0.5]
+    list [near [dict get $result ft] 0.5e9 1e-9] [near [dict get $result id_w] 3.16228e-7 1e-5]
+} -result {ok ok}
+
+test tables-small-16 {a zero fT on the lower point of a gate step is blended linearly} -body {
+    use_case ft_zero
+    set result [ossa::tables::bias sg13_lv_nmos typical 0.13 0.35 0.5]
+    list [near [dict get $result ft] 5e9 1e-9] [near [dict get $result id_w] 2.23607e-6 1e-5]
+} -result {ok ok}
+
 # ----------------------------------------------------------------------------
 # Broken table files
 # ----------------------------------------------------------------------------
@@ -263,6 +279,44 @@ test tables-invert-9 {q/kT at the three corners} -body {
     list [near [ossa::tables::bound typical] 38.68 1e-3] [near [ossa::tables::bound slow_hot] 32.41 1e-3] \
          [near [ossa::tables::bound fast_cold] 49.78 1e-3]
 } -result {ok ok ok}
+
+# A gate sweep like the one above, in steps of 0.125 V with ID rising
+# eightfold from 2^-24 A, so that every VGS, ID and gm / ID is exact and two
+# equal ratios compare equal. ID/W over 10 um is 5.9605 nA/um at 0 V and
+# 47.684 nA/um at 0.125 V, so each result names the point that it took.
+proc binary_sweep {ratios} {
+    set points {}
+    set vgs 0.0
+    set id [expr {2.0 ** -24}]
+    foreach ratio $ratios {
+        lappend points [list $vgs $id [expr {$ratio * $id}] 1e-6 0.4 1e9 1e-14 5e-15 6e-15 3e-15 10.0]
+        set vgs [expr {$vgs + 0.125}]
+        set id [expr {$id * 8}]
+    }
+    return $points
+}
+
+test tables-invert-10 {the greatest gm/ID on the first point gives that point} -body {
+    set result [ossa::tables::invert [binary_sweep {25 20 10 5}] 25 40 test]
+    list [lindex $result 0] [near [lindex $result 1] 5.96046e-9 1e-5]
+} -result {0.0 ok}
+
+test tables-invert-11 {of two equal greatest values on the first two points the first is taken} -body {
+    set result [ossa::tables::invert [binary_sweep {25 25 10 5}] 25 40 test]
+    list [lindex $result 0] [near [lindex $result 1] 5.96046e-9 1e-5]
+} -result {0.0 ok}
+
+test tables-invert-12 {of two equal greatest values inside the sweep the first is taken} -body {
+    set result [ossa::tables::invert [binary_sweep {20 25 25 10}] 25 40 test]
+    list [lindex $result 0] [near [lindex $result 1] 4.76837e-8 1e-5]
+} -result {0.125 ok}
+
+# Below two equal greatest values the falling branch starts at the second:
+# gm/ID 24 lies 1/15 of the way from 25 at 0.125 V to 10 at 0.25 V.
+test tables-invert-13 {just below two equal greatest values the branch after the second is used} -body {
+    set result [ossa::tables::invert [binary_sweep {25 25 10 5}] 24 40 test]
+    near [lindex $result 0] [expr {0.125 + 0.125 / 15.0}] 1e-9
+} -result ok
 
 # ----------------------------------------------------------------------------
 # Fixture cut from a real sweep

@@ -26,3 +26,6 @@ sed '3s/,1e-5,/,1.00005e-5,/; 8s/,6e-5,/,6.00012e-5,/' small.tbl   > apart_early
 sed '3s/,1e-5,/,1.00009e-5,/' small.tbl                           > apart_inside.tbl
 sed '3s/,1e-5,/,1.00011e-5,/' small.tbl                           > apart_past.tbl
 sed '5d; 9d; s/^end,8$/end,6/' small.tbl                          > apart_short.tbl
+
+# A gate point whose fT is zero, for the blend of fT on either side of it.
+sed '3s/,5e9,/,0,/' small.tbl > ft_zero.tbl

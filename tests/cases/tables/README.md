@@ -28,3 +28,5 @@ The cases of the bench's agreement between two builds change drain currents of s
 | apart_inside.tbl | 1e-5 A to 1.00009e-5 A on line 3 | 9.0e-5, inside the agreement of 1e-4 |
 | apart_past.tbl | 1e-5 A to 1.00011e-5 A on line 3 | 1.1e-4, past the agreement of 1e-4 |
 | apart_short.tbl | the gate point of 0.5 V is missing at both drain voltages | not comparable |
+
+The case ft_zero.tbl sets fT of the gate point at VGS = 0.3 V and VDS = 0.5 V to zero. fT is blended on a log scale only between two positive values, so a look-up between that point and either neighbour blends fT linearly.
