@@ -17,6 +17,7 @@ import yaml
 # ----------------------------------------------------------------------------
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
 DEFAULT_DATASHEET = os.path.join(HERE, "lna.yaml")
 
 # A result is written in SI units and shown in the unit of its spec entry.
@@ -43,6 +44,21 @@ PLOT_COLOURS = 128
 SUMMARY_COLUMNS = ["Parameter", "Tool", "Result", "Min Limit", "Min Value", "Typ Target",
                    "Typ Value", "Max Limit", "Max Value", "Status"]
 SUMMARY_STATUSES = ["Pass ✅", "Fail ❌", "Skip 🟧", "Error ❗", "Unknown ❓", "Cancel 🟧"]
+
+# CACE passes a result that has no limit. The document shows such a row as
+# measured instead, and keeps any other status of CACE, such as an error.
+SUMMARY_PASS    = "Pass ✅"
+MEASURED_STATUS = "Measured"
+
+# Pictures of the design section, which `make pictures` writes. Each is
+# checked for the signature of its format before it is linked.
+PICTURE_FOLDER = os.path.join(ROOT, "doc", "pictures")
+PICTURES = [
+    ("lna.svg",        "Schematic", "schematic"),
+    ("lna_layout.png", "Layout",    "layout"),
+]
+PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
+SVG_ELEMENT   = b"<svg"
 
 # Band and plots of the rf parameter
 PLOT_PARAMETER = "rf"
@@ -388,6 +404,28 @@ def match_statuses(datasheet, summary):
 
 
 # ----------------------------------------------------------------------------
+# Pictures of the design
+# ----------------------------------------------------------------------------
+
+# Every picture that the document links must be there and be of its format,
+# so that no document is written with a broken link.
+def load_pictures(folder):
+    pictures = []
+    for name, title, what in PICTURES:
+        path = os.path.join(folder, name)
+        if not os.path.isfile(path):
+            raise DatasheetError(f"{path}: picture of the {what} not found, `make pictures` writes it")
+        with open(path, "rb") as channel:
+            content = channel.read()
+        if name.endswith(".png") and not content.startswith(PNG_SIGNATURE):
+            raise DatasheetError(f"{path}: the picture of the {what} is not a PNG file")
+        if name.endswith(".svg") and SVG_ELEMENT not in content:
+            raise DatasheetError(f"{path}: the picture of the {what} holds no svg element")
+        pictures.append({"path": path, "title": title, "what": what})
+    return pictures
+
+
+# ----------------------------------------------------------------------------
 # Runs of one parameter
 # ----------------------------------------------------------------------------
 
@@ -709,7 +747,27 @@ def limit_text(value):
     return "" if value is None else f"{value}"
 
 
-def document(args, datasheet, passives, summary, points, comparison, plot_files):
+def status_text(entry):
+    row = entry["row"]
+    if row["min"] is None and row["max"] is None and entry["status"] == SUMMARY_PASS:
+        return MEASURED_STATUS
+    return entry["status"]
+
+
+def figure_span(first, last):
+    if first == last:
+        return f"Figure {first} shows"
+    if last == first + 1:
+        return f"Figures {first} and {last} show"
+    return f"Figures {first} to {last} show"
+
+
+def link_to(path, output):
+    link = os.path.relpath(path, os.path.dirname(os.path.abspath(output)) or ".")
+    return link.replace(os.sep, "/")
+
+
+def document(args, datasheet, passives, summary, points, comparison, plot_files, pictures):
     run_name = os.path.basename(os.path.normpath(args.run))
     parameters = datasheet["parameters"]
     first = parameters[0]
@@ -727,9 +785,19 @@ def document(args, datasheet, passives, summary, points, comparison, plot_files)
         "",
     ]
 
+    # Design
+    figures = 0
+    shows = " and ".join(f"the {picture['what']}" for picture in pictures)
+    lines += ["## 1 Design", "",
+              f"{figure_span(1, len(pictures))} {shows} of the block, as `make pictures` writes them.", ""]
+    for picture in pictures:
+        figures += 1
+        lines += [f"![Figure {figures}. {picture['title']}]({link_to(picture['path'], args.output)})", "",
+                  f"Figure {figures}. {picture['title']} of the {datasheet['name'].upper()}.", ""]
+
     # Pins
     tables += 1
-    lines += ["## 1 Pins", "", f"Table {tables} lists the pins of the block.", ""]
+    lines += ["## 2 Pins", "", f"Table {tables} lists the pins of the block.", ""]
     rows = []
     for pin, body in datasheet["pins"].items():
         body = body or {}
@@ -745,7 +813,7 @@ def document(args, datasheet, passives, summary, points, comparison, plot_files)
 
     # Conditions
     tables += 1
-    lines += ["## 2 Conditions", "",
+    lines += ["## 3 Conditions", "",
               f"The CACE run {run_name} simulated every parameter at the nine points of Table {tables}, the MOS "
               "corners against the temperatures. The resistor and capacitor corners beside each MOS corner are "
               "those of cace/passives, and the supply is the one that each point's conditions.yaml gives.", ""]
@@ -765,42 +833,42 @@ def document(args, datasheet, passives, summary, points, comparison, plot_files)
     lines.append("")
 
     # Results
-    lines += ["## 3 Results", ""]
+    lines += ["## 4 Results", ""]
     for section, parameter in enumerate(parameters, 1):
         tables += 1
-        lines += [f"### 3.{section} {parameter['display']}", "",
+        lines += [f"### 4.{section} {parameter['display']}", "",
                   f"Table {tables} gives the results of parameter {parameter['name']} ({parameter['description']}) "
                   f"from the CACE run {run_name}. The limits are the "
                   f"locked rows of {os.path.basename(args.limits)} in the unit column, and a stretch row is "
                   "printed only. Each point's value is in the unit column. The status is CACE's, as summary.md "
-                  "gives it.", ""]
+                  f"gives it, except that a row without a limit is shown as {MEASURED_STATUS.lower()}.", ""]
         rows = []
         for entry in parameter["spec"]:
             row = entry["row"]
             values = [shown(points[parameter["name"]][point]["values"][entry["name"]], entry["unit"])
                       for point in grid]
             rows.append([entry["display"], entry["unit"], limit_text(row["min"]), limit_text(row["max"]),
-                         "stretch" if row["stretch"] else "binding"] + values + [entry["status"]])
+                         "stretch" if row["stretch"] else "binding"] + values + [status_text(entry)])
         header = ["Result", "Unit", "Min", "Max", "Row"] + [point_label(*point) for point in grid] + ["Status"]
         lines += table(header, rows, "llrrl" + "r" * len(grid) + "l")
         lines.append("")
 
     # Plots
-    plots_link = os.path.relpath(args.plots, os.path.dirname(os.path.abspath(args.output)) or ".")
-    plots_link = plots_link.replace(os.sep, "/")
-    lines += ["## 4 Plots", "",
-              f"Figures 1 to {len(plot_files)} show S21, S11 and the noise figure of the nine points of the CACE "
-              f"run {run_name} against frequency. The grey span is the band from "
+    plots_link = link_to(args.plots, args.output)
+    lines += ["## 5 Plots", "",
+              f"{figure_span(figures + 1, figures + len(plot_files))} S21, S11 and the noise figure of the "
+              f"nine points of the CACE run {run_name} against frequency. The grey span is the band from "
               f"{BAND_LOW_HZ / 1e9:g} to {BAND_HIGH_HZ / 1e9:g} GHz, and the black line in it is the locked limit.",
               ""]
-    for index, (key, title, name) in enumerate(plot_files, 1):
-        lines += [f"![Figure {index}. {title}, run {run_name}]({plots_link}/{name})", "",
-                  f"Figure {index}. {title} against frequency, run {run_name}.", ""]
+    for key, title, name in plot_files:
+        figures += 1
+        lines += [f"![Figure {figures}. {title}, run {run_name}]({plots_link}/{name})", "",
+                  f"Figure {figures}. {title} against frequency, run {run_name}.", ""]
 
     # Comparison
     if comparison is not None:
         tables += 1
-        lines += ["## 5 Comparison with sign-off", "",
+        lines += ["## 6 Comparison with sign-off", "",
                   f"Table {tables} compares the noise figure of point {COMPARE_CORNER} at "
                   f"{COMPARE_TEMPERATURE:g} °C of the CACE run {run_name} ({comparison['run']}) with the "
                   f"nominal figure {SIGNOFF_FIGURE} that sign-off printed in {comparison['postlog']}. When both "
@@ -840,6 +908,7 @@ def command_write(args):
     match_limits(datasheet, limits)
     match_statuses(datasheet, summary)
     passives = load_passives(datasheet)
+    pictures = load_pictures(args.pictures)
     points = {parameter["name"]: load_points(args.run, parameter) for parameter in datasheet["parameters"]}
 
     # Sweeps of the plotted parameter
@@ -868,7 +937,7 @@ def command_write(args):
         images.append((f"{key}.png", draw_plot(key, title, label, plotted, points[PLOT_PARAMETER], sweeps,
                                                rows[key], run_name)))
         plot_files.append((key, title, f"{key}.png"))
-    text = document(args, datasheet, passives, summary, points, comparison, plot_files)
+    text = document(args, datasheet, passives, summary, points, comparison, plot_files, pictures)
 
     # Files
     os.makedirs(args.plots, exist_ok=True)
@@ -904,6 +973,7 @@ def main(argv):
     write.add_argument("--command",   required=True)
     write.add_argument("--commit",    required=True)
     write.add_argument("--signoff")
+    write.add_argument("--pictures",  default=PICTURE_FOLDER)
 
     check = commands.add_parser("compare")
     check.add_argument("--run",       required=True)

@@ -31,28 +31,21 @@ proc kit_folder {} {
     return [file join $env(PDK_ROOT) ihp-sg13g2]
 }
 
-# The testbench is a CACE template, netlisted with the LNA folder's xschemrc
-# as make does and turned into its sign-off deck. An empty home keeps the
-# user's xschem settings out of the netlist.
-proc netlist_bench {folder bench} {
-    global root
+# The CACE template of a testbench, netlisted in a project folder with its
+# LNA folder's xschemrc as make does there. An empty home keeps the user's
+# xschem settings out of the netlist, and PWD is the project folder, as a
+# shell that runs make sets it.
+proc netlist_template {project folder bench} {
     set home [file join $folder home]
     file mkdir [file join $home .xschem]
-    set command [list env HOME=$home PDK=ihp-sg13g2 xschem -n -s -q -x \
-        --rcfile [file join $root design lna xschemrc] \
+    set command [list env HOME=$home PWD=$project PDK=ihp-sg13g2 xschem -n -s -q -x \
+        --rcfile [file join $project design lna xschemrc] \
         -o $folder -N lna_$bench.cace.spice design/lna/tb_$bench.sch]
-
-    # The package writes the deck, and a suite that sources this file only
-    # for its text helpers has not loaded it.
-    if {[file join $root lib] ni $::auto_path} {
-        lappend ::auto_path [file join $root lib]
-    }
-    package require ossa 0.1
 
     # The xschemrc reads PDK_ROOT, so an unset one fails here first.
     kit_folder
     set previous [pwd]
-    cd $root
+    cd $project
     set failed [catch {exec {*}$command < /dev/null >& [file join $folder xschem.log]} message]
     cd $previous
     if {$failed} {
@@ -62,13 +55,27 @@ proc netlist_bench {folder bench} {
     if {![file isfile $template]} {
         error "xschem wrote no $template"
     }
-    set text [read_text $template]
-    if {[string first "IS MISSING" $text] >= 0} {
+    if {[string first "IS MISSING" [read_text $template]] >= 0} {
         error "xschem found no symbol for an instance of $template"
     }
+    return $template
+}
 
+# The sign-off deck of a testbench of this project, written by the package
+# from its CACE template.
+proc netlist_bench {folder bench} {
+    global root
+
+    # The package writes the deck, and a suite that sources this file only
+    # for its text helpers has not loaded it.
+    if {[file join $root lib] ni $::auto_path} {
+        lappend ::auto_path [file join $root lib]
+    }
+    package require ossa 0.1
+
+    set template [netlist_template $root $folder $bench]
     set deck [file join $folder lna_$bench.spice]
-    write_text $deck [ossa::bench::signoff_deck $text $template]
+    write_text $deck [ossa::bench::signoff_deck [read_text $template] $template]
     return $deck
 }
 

@@ -15,6 +15,7 @@ set generator [file join $root cace datasheet.py]
 set datasheet [file join $root cace lna.yaml]
 set limits    [file join $root signoff lna.limits.toml]
 set good      [file join $here cases datasheet RUN_case]
+set pictures  [file join $here cases datasheet pictures]
 
 # ----------------------------------------------------------------------------
 # Scratch folders
@@ -123,14 +124,17 @@ proc wake_run {run n} {
 }
 
 # The write command on a run folder. Returns the exit code, the output,
-# the document path and the plot folder.
+# the document path and the plot folder. The stand-in pictures are copied
+# beside the document, as doc/pictures lies beside doc/lna_datasheet.md.
 proc write_run {run args} {
-    global datasheet limits
-    set options [dict create --datasheet $datasheet --limits $limits]
+    global datasheet limits pictures
+    set out [file join [new_folder] out]
+    file mkdir $out
+    file copy $pictures [file join $out pictures]
+    set options [dict create --datasheet $datasheet --limits $limits --pictures [file join $out pictures]]
     foreach {key value} $args {
         dict set options $key $value
     }
-    set out [file join [new_folder] out]
     set output [file join $out lna_datasheet.md]
     set plots  [file join $out lna_datasheet]
     lassign [run_generator write {*}$options --run $run --output $output --plots $plots \
@@ -205,7 +209,7 @@ test datasheet-write-header {the first lines say the document is generated, by w
 
 test datasheet-write-sections {the sections are numbered in datasheet order} -body {
     regexp -all -inline -line {^#+ .*$} [good_text]
-} -result {{# LNA datasheet} {## 1 Pins} {## 2 Conditions} {## 3 Results} {### 3.1 RF} {### 3.2 Wake} {## 4 Plots} {## 5 Comparison with sign-off}}
+} -result {{# LNA datasheet} {## 1 Design} {## 2 Pins} {## 3 Conditions} {## 4 Results} {### 4.1 RF} {### 4.2 Wake} {## 5 Plots} {## 6 Comparison with sign-off}}
 
 test datasheet-write-pins {the pin table comes from the datasheet} -body {
     list {*}[rows_of [good_text] EN] {*}[rows_of [good_text] VDD]
@@ -252,17 +256,23 @@ test datasheet-write-rf {the rf table holds the locked limits, the values of eac
 | S21 peak | dB | 15.3 | | stretch | 25.30 | 25.60 | 25.90 | 26.20 | 26.50 | 26.80 | 27.10 | 27.40 | 27.70 | Pass ✅ |
 | FOM | | 9.67 | | stretch | 110.250 | 120.500 | 130.750 | 141.000 | 151.250 | 161.500 | 171.750 | 182.000 | 192.250 | Pass ✅ |}
 
-# Sleep power keeps three significant digits over four decades.
-test datasheet-write-wake {the wake table gives sleep power in uW and wake time in ns} -body {
+# Sleep power keeps three significant digits over four decades. The wake
+# time has no limit, so CACE's Pass is shown as Measured.
+test datasheet-write-wake {the wake table gives sleep power in uW and wake time in ns, measured} -body {
     set text [good_text]
     join [list {*}[rows_of $text {Sleep power}] {*}[rows_of $text {Wake time}]] \n
 } -result {| Sleep power | µW | | 2 | binding | 0.000211 | 0.000532 | 0.00143 | 0.00387 | 0.0118 | 0.0342 | 0.107 | 0.318 | 0.946 | Pass ✅ |
-| Wake time | ns | | | stretch | 57.3 | 64.6 | 71.9 | 79.2 | 86.5 | 93.8 | 101.1 | 108.4 | 115.7 | Pass ✅ |}
+| Wake time | ns | | | stretch | 57.3 | 64.6 | 71.9 | 79.2 | 86.5 | 93.8 | 101.1 | 108.4 | 115.7 | Measured |}
+
+test datasheet-write-status-note {each results paragraph says that a row without a limit is shown as measured} -body {
+    regexp -all {The status is CACE's, as summary.md gives it, except that a row without a limit is shown as measured\.} \
+        [good_text]
+} -result 2
 
 test datasheet-write-run-named {each section that shows figures names the run that made them} -body {
     set text [good_text]
     set counts {}
-    foreach title {{## 2 Conditions} {### 3.1 RF} {### 3.2 Wake} {## 4 Plots} {## 5 Comparison}} {
+    foreach title {{## 3 Conditions} {### 4.1 RF} {### 4.2 Wake} {## 5 Plots} {## 6 Comparison}} {
         set start [string first $title $text]
         set paragraph [lindex [split [string range $text $start end] \n] 2]
         lappend counts [string match "*CACE run RUN_case*" $paragraph]
@@ -302,12 +312,19 @@ test datasheet-plots-files {the document links three PNG plots of 640 by 400 pix
     set text [good_text]
     lassign $good_run code message output plots
     set found {}
-    foreach {whole link} [regexp -all -inline {\]\(([^)]+\.png)\)} $text] {
+    foreach {whole link} [regexp -all -inline {\]\((lna_datasheet/[^)]+\.png)\)} $text] {
         set path [file join [file dirname $output] $link]
         lappend found $link {*}[png_size $path] [expr {[file size $path] < 60000}]
     }
     set found
 } -result {lna_datasheet/s21.png 640 400 1 lna_datasheet/s11.png 640 400 1 lna_datasheet/nf.png 640 400 1}
+
+test datasheet-plots-numbered {the plots are Figures 3 to 5, after the two pictures of the design} -body {
+    set text [good_text]
+    set start [string first "## 5 Plots" $text]
+    list [lindex [split [string range $text $start end] \n] 2] \
+        [regexp -all -inline -line {^Figure [0-9]+\. .*$} [string range $text $start end]]
+} -result {{Figures 3 to 5 show S21, S11 and the noise figure of the nine points of the CACE run RUN_case against frequency. The grey span is the band from 0.7 to 4.6 GHz, and the black line in it is the locked limit.} {{Figure 3. S21 against frequency, run RUN_case.} {Figure 4. S11 against frequency, run RUN_case.} {Figure 5. Noise figure against frequency, run RUN_case.}}}
 
 test datasheet-plots-repeat {a second run on the same data writes the same PNG bytes} -body {
     if {$good_result || $again_result} {
@@ -323,6 +340,85 @@ test datasheet-plots-repeat {a second run on the same data writes the same PNG b
     }
     set same
 } -result {1 1 1}
+
+# ----------------------------------------------------------------------------
+# Pictures of the design
+# ----------------------------------------------------------------------------
+
+test datasheet-pictures-links {the design section links the schematic and the layout beside the document} -body {
+    set text [good_text]
+    set start [string first "## 1 Design" $text]
+    set end [string first "## 2 Pins" $text]
+    string trim [string range $text $start [expr {$end - 1}]]
+} -result {## 1 Design
+
+Figures 1 and 2 show the schematic and the layout of the block, as `make pictures` writes them.
+
+![Figure 1. Schematic](pictures/lna.svg)
+
+Figure 1. Schematic of the LNA.
+
+![Figure 2. Layout](pictures/lna_layout.png)
+
+Figure 2. Layout of the LNA.}
+
+test datasheet-pictures-other-folder {a picture folder away from the document is linked by its relative path} -body {
+    set folder [file join [new_folder] art]
+    file copy $pictures $folder
+    lassign [write_run $good --pictures $folder] code text output
+    if {$code != 0} {
+        error $text
+    }
+    set link [lindex [regexp -inline {\]\(([^)]+lna\.svg)\)} [read_text $output]] 1]
+    set target [file normalize [file join [file dirname $output] $link]]
+    list [string match ../../case*/art/lna.svg $link] [expr {$target eq [file normalize [file join $folder lna.svg]]}]
+} -result {1 1}
+
+# Each failure leaves no document and no plot folder behind.
+test datasheet-fail-no-schematic {a missing schematic picture fails} -body {
+    set folder [file join [new_folder] pictures]
+    file copy $pictures $folder
+    file delete [file join $folder lna.svg]
+    write_fails $good --pictures $folder
+} -match glob -result {1 0 0 {datasheet.py: */pictures/lna.svg: picture of the schematic not found, `make pictures` writes it}}
+
+test datasheet-fail-no-layout {a missing layout picture fails} -body {
+    set folder [file join [new_folder] pictures]
+    file copy $pictures $folder
+    file delete [file join $folder lna_layout.png]
+    write_fails $good --pictures $folder
+} -match glob -result {1 0 0 {datasheet.py: */pictures/lna_layout.png: picture of the layout not found, `make pictures` writes it}}
+
+test datasheet-fail-no-picture-folder {a missing picture folder fails} -body {
+    write_fails $good --pictures [file join [new_folder] pictures]
+} -match glob -result {1 0 0 {datasheet.py: */pictures/lna.svg: picture of the schematic not found, `make pictures` writes it}}
+
+test datasheet-fail-garbled-layout {a layout picture cut to its first four bytes fails} -body {
+    set folder [file join [new_folder] pictures]
+    file copy $pictures $folder
+    set path [file join $folder lna_layout.png]
+    set channel [open $path rb]
+    set head [read $channel 4]
+    close $channel
+    set channel [open $path wb]
+    puts -nonewline $channel $head
+    close $channel
+    write_fails $good --pictures $folder
+} -match glob -result {1 0 0 {datasheet.py: */pictures/lna_layout.png: the picture of the layout is not a PNG file}}
+
+test datasheet-fail-garbled-schematic {a schematic picture without an svg element fails} -body {
+    set folder [file join [new_folder] pictures]
+    file copy $pictures $folder
+    replace_in [file join $folder lna.svg] "<svg " "<sv "
+    write_fails $good --pictures $folder
+} -match glob -result {1 0 0 {datasheet.py: */pictures/lna.svg: the picture of the schematic holds no svg element}}
+
+test datasheet-fail-empty-schematic {an empty schematic picture fails} -body {
+    set folder [file join [new_folder] pictures]
+    file copy $pictures $folder
+    write_text [file join $folder lna.svg] ""
+    write_fails $good --pictures $folder
+} -match glob -result {1 0 0 {datasheet.py: */pictures/lna.svg: the picture of the schematic holds no svg element}}
 
 # ----------------------------------------------------------------------------
 # Points and statuses follow their files
@@ -356,6 +452,41 @@ test datasheet-status-copied {the status is the one of summary.md, not judged ag
     }
     lindex [split [lindex [rows_of [read_text $output] NF] 0] |] end-1
 } -result { Fail ❌ }
+
+proc status_of {text name} {
+    return [string trim [lindex [split [lindex [rows_of $text $name] 0] |] end-1]]
+}
+
+# Sleep power loses its limit in copies of the datasheet and the locked
+# limits, so it must be shown as measured like the wake time.
+test datasheet-status-no-limit {a binding row whose limit is removed is shown as measured} -body {
+    set sheet [copy_datasheet]
+    replace_in $sheet "unit: µW\n        maximum:\n          value: 2\n" "unit: µW\n        maximum:\n          value: any\n"
+    set copy [copy_file $limits]
+    replace_in $copy "figure  = \"wake.sleep_uw\"\nmax     = 2\n" "figure  = \"wake.sleep_uw\"\n"
+    lassign [write_run $good --datasheet $sheet --limits $copy] code text output
+    if {$code != 0} {
+        error $text
+    }
+    set text [read_text $output]
+    list [lindex [rows_of $text {Sleep power}] 0] [status_of $text {Wake time}] [status_of $text {S21 peak}]
+} -result {{| Sleep power | µW | | | binding | 0.000211 | 0.000532 | 0.00143 | 0.00387 | 0.0118 | 0.0342 | 0.107 | 0.318 | 0.946 | Measured |} Measured {Pass ✅}}
+
+test datasheet-status-limit-kept {rows with a limit keep CACE's Pass and Fail, a stretch row too} -body {
+    set text [good_text]
+    lmap name {Power S12 {S21 peak} FOM {Sleep power}} {status_of $text $name}
+} -result {{Pass ✅} {Fail ❌} {Pass ✅} {Pass ✅} {Pass ✅}}
+
+test datasheet-status-no-limit-error {a row without a limit keeps an error status of CACE} -body {
+    set run [copy_case]
+    replace_in [file join $run summary.md] "|          any | 115.700 ns |     Pass ✅ |" \
+        "|          any | 115.700 ns |     Error ❗ |"
+    lassign [write_run $run] code text output
+    if {$code != 0} {
+        error $text
+    }
+    status_of [read_text $output] {Wake time}
+} -result {Error ❗}
 
 # ----------------------------------------------------------------------------
 # Failures of the write command
@@ -627,6 +758,44 @@ test datasheet-curve-s21-above {an S21 0.0011 dB above the curve's minimum fails
 test datasheet-curve-s11-below {an S11 0.0011 dB below the curve's maximum fails} -body {
     write_fails [hand_case 2.00000000e+09 7.7780 13.9794 -12.0211]
 } -match glob -result {1 0 0 {datasheet.py: */rf/run_3: the maximum of the s11 curve in the band is -12.0200 dB, the data line gives -12.0211 dB}}
+
+# A point above the band that is worse than every point in it, with a
+# noise density of 3 nV/sqrt(Hz) (NF 10.877 dB), S21 of 1 + 1j (3.0103 dB)
+# and S11 of -0.5 (-6.0206 dB). The band reaches EDGE_HZ = 1 Hz past
+# 4.6 GHz, so such a point counts only within 1 Hz of the edge.
+proc worse_point {run frequency} {
+    set folder [rf_run $run 3]
+    foreach {name row} [list \
+            rf_noise.txt " $frequency  3.00000000e-09 " \
+            rf_sp.txt " $frequency  -5.00000000e-01 0.00000000e+00  1.00000000e+00 1.00000000e+00  1.34896288e-03 0.00000000e+00  2.00000000e-01 1.00000000e-01 "] {
+        set path [file join $folder $name]
+        set lines [split [string trimright [read_text $path] \n] \n]
+        set at [llength $lines]
+        for {set index 1} {$index < [llength $lines]} {incr index} {
+            if {[lindex $lines $index 0] > $frequency} {
+                set at $index
+                break
+            }
+        }
+        write_text $path "[join [linsert $lines $at $row] \n]\n"
+    }
+    return $run
+}
+
+# The point at 6 GHz lies between the band edge of 4.6 GHz and twice it,
+# so a band that reached 9.2 GHz would take its S21 as the least.
+test datasheet-curve-band-high {a worse point at 6 GHz, above the band, leaves the extremes alone} -body {
+    lassign [write_run [worse_point [hand_case 7.00000000e+08 7.7780 13.9794 -12.02] 6.00000000e+09]] code text
+    list $code $text
+} -match glob -result {0 {datasheet.py: wrote *}}
+
+test datasheet-curve-edge-past {a worse point 1.5 Hz above the band edge is outside the band} -body {
+    lindex [write_run [worse_point [hand_case 7.00000000e+08 7.7780 13.9794 -12.02] 4.6000000015e+09]] 0
+} -result 0
+
+test datasheet-curve-edge-inside {a worse point 0.5 Hz above the band edge is inside the band} -body {
+    write_fails [worse_point [hand_case 7.00000000e+08 7.7780 13.9794 -12.02] 4.6000000005e+09]
+} -match glob -result {1 0 0 {datasheet.py: */rf/run_3: the minimum of the s21 curve in the band is 3.0103 dB, the data line gives 13.9794 dB}}
 
 test datasheet-fail-comparison-outside {a write whose comparison falls outside the tolerance fails} -body {
     write_fails [copy_case] --signoff [signoff_log 3.14633]

@@ -63,17 +63,58 @@ proc ossa::bench::data_line {values names where} {
 # Sign-off deck
 # ----------------------------------------------------------------------------
 
+# The project root as the package found it, and with every link in it
+# resolved, since xschem may write either.
+proc ossa::bench::root_forms {} {
+    variable root
+    set forms [list $root]
+    set resolved [file dirname [file normalize [file join $root lib]]]
+    if {$resolved ne $root} {
+        lappend forms $resolved
+    }
+    return $forms
+}
+
+# The path of a file under the project root, relative to the root. A path
+# outside the root fails.
+proc ossa::bench::project_path {path where} {
+    foreach candidate [list $path [file normalize $path]] {
+        set parts [file split $candidate]
+        foreach form [root_forms] {
+            set count [llength [file split $form]]
+            if {[llength $parts] > $count && [lrange $parts 0 [expr {$count - 1}]] eq [file split $form]} {
+                return [file join {*}[lrange $parts $count end]]
+            }
+        }
+    }
+    error "bench: $where names the schematic $path, which lies outside the project root [lindex [root_forms] 0]"
+}
+
 # The sign-off deck of a testbench drawn as a CACE template. The supply
 # becomes {vdd}, and every line that still holds a CACE placeholder is
 # dropped with its label, because sign-off supplies the corner, the
 # temperature and the cell itself. The placeholders are found with string
 # first, because string match takes the bracket of CACE[ as a set.
+#
+# xschem's title names the schematic by its absolute path. The title is
+# given its path under the project root instead, and a line that still
+# holds the root fails, so that every place of a checkout writes the same
+# deck.
 proc ossa::bench::signoff_deck {text where} {
     if {[string first "CACE\{vdd\}" $text] < 0} {
         error "bench: $where holds no CACE\{vdd\}, so it is not a CACE template"
     }
+
+    # Title
+    set lines [split [string map [list "CACE\{vdd\}" "\{vdd\}"] $text] \n]
+    if {[regexp {^(\*\*\s*sch_path:\s*)(\S+)\s*$} [lindex $lines 0] -> lead path]
+            && [file pathtype $path] eq "absolute"} {
+        lset lines 0 "$lead[project_path $path $where]"
+    }
+
+    # Placeholders
     set kept {}
-    foreach line [split [string map [list "CACE\{vdd\}" "\{vdd\}"] $text] \n] {
+    foreach line $lines {
         if {[string first "CACE\{" $line] >= 0 || [string first "CACE\[" $line] >= 0
                 || [regexp {^\*\s*CACE run:} $line]} {
             continue
@@ -81,9 +122,20 @@ proc ossa::bench::signoff_deck {text where} {
         lappend kept $line
     }
     set deck [join $kept \n]
+
+    # Lines that sign-off supplies
     if {[regexp -line -nocase {^\s*\.(lib|include|temp)\M.*$} $deck line]
             || [regexp -line -nocase {^\s*\.param\s.*\mvdd\s*=.*$} $deck line]} {
         error "bench: $where keeps '$line', which sign-off supplies"
+    }
+
+    # Paths of the checkout
+    foreach line $kept {
+        foreach form [root_forms] {
+            if {[string first $form $line] >= 0} {
+                error "bench: $where keeps '$line', which holds the path of the project root $form"
+            }
+        }
     }
     return $deck
 }
