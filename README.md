@@ -8,6 +8,10 @@ The first block is an inductorless current-reuse low-noise amplifier for 0.7 to 
 
 Every device value of the LNA lives in design/lna/sizes.tcl, which the sizer writes from the targets in design/lna/targets.tcl and the gm/ID tables (section 9). The xschem schematic and the KLayout script both read it, so a change of one size reaches every view through `make`.
 
+The schematic of the LNA is shown below. The signal runs from IN on the left through the three stages to OUT on the right, and the enable inverter and the bias mirror sit under it in areas of their own. The picture is written by `make pictures` (section 5).
+
+![Schematic of the LNA](doc/pictures/lna.svg)
+
 ## 2 Set-up on a fresh machine
 
 The first command builds every view of the LNA and runs sign-off on it. The second passes the tests.
@@ -43,15 +47,16 @@ The repository is laid out as the following table shows.
 
 | path | contents |
 |------|----------|
-| design/lna/ | schematic, symbol, sizing targets, generated sizes file, the rf and wake testbenches of the LNA drawn as CACE templates, and the xschemrc that xschem and CACE read there |
+| design/lna/ | schematic with its generator, symbol, sizing targets, generated sizes file, the rf and wake testbenches of the LNA drawn as CACE templates, and the xschemrc that xschem and CACE read there |
+| design/picture.tcl | the SVG export of a schematic that `make pictures` runs inside xschem |
 | cace/ | the CACE datasheet of the LNA (lna.yaml), the resistor and capacitor corners beside each MOS corner, and the generator of the datasheet document |
-| layout/ | KLayout Python layout scripts |
+| layout/ | KLayout Python layout scripts, and the layout picture |
 | lib/ossa/ | the Tcl package: kit paths and corners, the ngspice runner, the gm/ID tables, the kit's passives, the LNA expressions and sizer, the square-law cross-check, the figure of merit, the sizes reader, the rf and wake bench figures, the bench runner with the sign-off deck and the CACE data line, the enable check and the wiring of an extracted netlist |
 | bin/ossa | command line of the package |
 | benches/ | post scripts of the sign-off benches, and the script that writes their figures as a CACE data line |
 | signoff/ | sign-off configuration, the locked specification and the open items |
-| tests/ | tcltest suites, their cases and fixtures |
-| doc/ | the generated LNA datasheet with its plots, the review table, the cases of the plan's reviews and the noise budget of the layout's wiring |
+| tests/ | tcltest suites, their cases and fixtures, the fault patches of sign-off and the mutants of make mutants |
+| doc/ | the generated LNA datasheet with its plots, the pictures of the schematics and the layout, the review table, the cases of the plan's reviews and the noise budget of the layout's wiring |
 
 ## 5 Targets
 
@@ -70,6 +75,8 @@ The Makefile has the targets in the following table.
 | make cace-compare | the NF of the CACE run on the extracted netlist at typical against the last sign-off's (section 10.4) |
 | make datasheet | doc/lna_datasheet.md and its plots from the last CACE run on the extracted netlist and the last sign-off |
 | make noise-budget | doc/noise_budget/budget.md from the slow_hot folder of the last sign-off, which it does not run |
+| make pictures | doc/pictures/lna.svg, tb_rf.svg and tb_wake.svg from the schematics by xschem, and doc/pictures/lna_layout.png from the GDS by KLayout |
+| make mutants | make test in a scratch copy of the working tree under each patch of tests/mutants, failing unless each is caught (section 11.2) |
 
 ## 6 Datasheet
 
@@ -158,6 +165,10 @@ The wake misses the architecture's aim of 1 dB of the final gain within 100 ns a
 sleep_uw and wake_ns are compared with hand calculations through the netlisted wake bench in tests/wake.test. A stand-in block (tests/cases/lna_wake_standin.spice) with 1.2 Mohm across the supply, an input decay of 50 ns and an output envelope of 1 - exp(-t / 40 ns) reads 1.2000 uW, 88.76 ns against 88.75 ns and 50.0 ns. Synthetic waveforms test the wake time just inside and just past 1 dB on either side, an overshoot, two excursions in both orders, a tone that does not settle, and missing, truncated and garbled files.
 
 ### 6.5 Layout and faults
+
+The layout is shown below, with VDD at the top, VSS at the bottom, IN on the left and OUT and EN on the right. The picture is written by `make pictures` from the GDS with the kit's layer colours.
+
+![Layout of the LNA](doc/pictures/lna_layout.png)
 
 The layout is 348.12 by 121.70 um (42,366 um2), clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. The same run caught each of the faults r1_past_break, m5_quarter_width, mirror_off_power, mirror_off_s21 and reference_switch_removed. r1_past_break put S11 between -9.33 and -8.38 dB on all 120 samples. reference_switch_removed shorts M7 and drew 1356 to 2086 uW in sleep. The whole `.ci/run` took 18 min 5 s of wall time. Sign-off reported 82 s for the RC extraction, 276 s for the rf and wake benches and 727 s for the faults.
 
@@ -368,7 +379,7 @@ The Miller part of G5 has no printed gain to compare with, and the sizer's VBN, 
 
 ### 10.1 Benches drawn once
 
-Each testbench of the LNA, design/lna/tb_rf.sch and design/lna/tb_wake.sch, is drawn once in xschem as a CACE template. Its supply is CACE{vdd}, and its code block loads the MOS corner CACE{corner}, the resistor and capacitor corners that cace/passives holds beside it, the temperature CACE{temperature} and the cell netlist CACE{DUT_path}. Its last control line writes the bench's figures as one CACE data line through benches/cace_data.tcl, which runs the post script that sign-off runs. CACE maps the values of that line to the parameter's variables by their order alone, so the test runner-cace-columns holds the figures that each template writes to the locked rows that the datasheet's variables name, in the same order. `make netlist` netlists each template with design/lna/xschemrc, and `ossa deck` writes the sign-off deck from that netlist. CACE{vdd} becomes {vdd}, and every line that still holds a placeholder is dropped, because sign-off supplies the corner, the temperature and the cell. A deck that would keep a .lib, .include or .temp line or a .param of vdd fails.
+Each testbench of the LNA, design/lna/tb_rf.sch and design/lna/tb_wake.sch, is drawn once in xschem as a CACE template. Its supply is CACE{vdd}, and its code block loads the MOS corner CACE{corner}, the resistor and capacitor corners that cace/passives holds beside it, the temperature CACE{temperature} and the cell netlist CACE{DUT_path}. Its last control line writes the bench's figures as one CACE data line through benches/cace_data.tcl, which runs the post script that sign-off runs. CACE maps the values of that line to the parameter's variables by their order alone, so the test runner-cace-columns holds the figures that each template writes to the locked rows that the datasheet's variables name, in the same order. `make netlist` netlists each template with design/lna/xschemrc, and `ossa deck` writes the sign-off deck from that netlist. xschem's title line names the schematic by its absolute path, so the deck names it by its path under the project root instead, and a deck that would keep the root's path anywhere fails. A clone at another path therefore writes the same deck. CACE{vdd} becomes {vdd}, and every line that still holds a placeholder is dropped, because sign-off supplies the corner, the temperature and the cell. A deck that would keep a .lib, .include or .temp line or a .param of vdd fails.
 
 Each bench sets one ngspice thread. ngspice otherwise takes two, and CACE runs that shared fewer cores than threads stalled in OpenMP. A wake run on the extraction had used 13 minutes of processor time without finishing, where the same deck alone took 75 s.
 
@@ -425,6 +436,30 @@ The tests runner-signoff-rf and runner-signoff-wake of tests/runner.test run the
 
 CI runs `make cace` on the schematic, the rf parameter on the extracted netlist and this comparison after sign-off. The whole CACE run on the extracted netlist stays outside CI, because its nine wake runs take about a minute each.
 
-## 11 Open items
+## 11 Tests
+
+### 11.1 Schematics
+
+design/lna/lna.sch is written by design/lna/lna_schematic.py, which holds the placement, the wires and the property block of every device, and checks the drawing before it writes anything. A wire that runs diagonally, crosses another, passes through a device or ends in the air fails, and so does a pin on a net other than the one that the script's device table names. The schematic is changed in the script and written again with `python3 design/lna/lna_schematic.py design/lna/lna.sch`. The testbenches tb_rf.sch and tb_wake.sch are drawn in xschem. Every schematic has its devices joined by wires, and lna.sch holds three lab_pin labels besides its ports, VBN at the three bias resistors, so that the signal can be followed in the pictures.
+
+tests/cases/schematic holds the netlists that xschem wrote from the three schematics before they were redrawn, at commit 5e3e575. `ossa::netlist::differences` (lib/ossa/netlist.tcl) compares two netlists instance by instance, with the model, every parameter and the node order of each instance. A named net must keep its name, and xschem's unnamed nets (net1, net2) are matched by connectivity, one to one. tests/schematic.test holds each built netlist to its reference on every `make test`. Its cases fail on one extra or one missing instance, two nodes swapped, a changed parameter, a renamed net, two unnamed nets merged or split, and a changed line of a code block, and a missing, empty or garbled netlist raises an error. The test schematic-generated-1 holds the committed lna.sch to the output of its generator byte for byte.
+
+### 11.2 Mutants
+
+A mutation score over 30 mutants of 13 files left five survivors that no test told apart from the product. Each now has a case that fails under it, and each is kept as a patch in tests/mutants. `make mutants` makes a scratch copy of the working tree for each patch and one without a patch under build/mutants, applies the patch and runs `make test` there. It fails when a patch does not apply, when `make test` passes under a mutant, when the named case is not among the failures, or when the copy without a patch fails. tests/mutants.test tests the runner itself on small cases. The mutants and the cases that catch them are listed in the following table.
+
+| patch | mutation | case |
+|-------|----------|------|
+| band_high_doubled | the upper band edge of the datasheet's curves at 9.2 GHz instead of 4.6 GHz | datasheet-curve-band-high |
+| report_direct_current | the direct-current column of the sizer's report divided by 1e3 instead of multiplied | sizer-direct-current |
+| blend_zero | the log-scale blend of the tables also takes a value of zero | tables-small-16 |
+| invert_peak_start | the peak search of the gm/ID inversion starts at the second point | tables-invert-11 |
+| bandwidth_lower_edge | the lower 3 dB edge skips a point exactly on the level | rf-bandwidth-level-first |
+
+The case runner-deck-moved of tests/runner.test copies the project to another path, netlists both testbenches there and holds their decks to those of the checkout byte for byte.
+
+## 12 Open items
 
 signoff/pending lists every row, cell and fault of the plan that is not met or not built yet, each with its reason. CI prints it.
+
+The locked list also holds lna:spec:wake_small_block and lna:spec:wake_large_block, the project's own wake rows of the start-up circuit. They are not in signoff/pending, because the LNA configuration has no such rows yet and sign-off fails a pending row under which nothing fails. They come back with the rows, in the change that builds the start-up circuit. own:lna:fast_wake stands for that work until then.
