@@ -452,6 +452,16 @@ test tables-command-2 {ossa lookup without a gm/ID fails with its usage} -body {
     exec {*}$ossa_command lookup --device sg13_lv_nmos --corner typical --length 0.13 --vds 0.6
 } -returnCodes error -match glob -result {ossa: usage: ossa lookup *}
 
+test tables-command-help {ossa point --help names the command once in its usage line} -body {
+    set code [catch {exec {*}$ossa_command point --help} output]
+    list $code [lindex [split $output \n] 0] [regexp -line {^ -vds value} $output]
+} -result {1 {ossa: usage: ossa point --device DEVICE --corner CORNER --length UM --vgs V --vds V ?--tables FOLDER?} 1}
+
+test tables-command-unknown {an unknown option of ossa point gives the usage and fails} -body {
+    set code [catch {exec {*}$ossa_command point --colour red} output]
+    list $code [lindex [split $output \n] 0]
+} -result {1 {ossa: usage: ossa point --device DEVICE --corner CORNER --length UM --vgs V --vds V ?--tables FOLDER?}}
+
 test tables-command-3 {ossa point off the grid fails} -body {
     exec {*}$ossa_command point --device sg13_lv_nmos --corner typical --length 0.13 \
         --vgs 0.605 --vds 0.6 --tables $fixtures
