@@ -75,31 +75,17 @@ proc ossa::bench::root_forms {} {
     return $forms
 }
 
-# The path of a file under the project root, relative to the root. A path
-# outside the root fails.
-proc ossa::bench::project_path {path where} {
-    foreach candidate [list $path [file normalize $path]] {
-        set parts [file split $candidate]
-        foreach form [root_forms] {
-            set count [llength [file split $form]]
-            if {[llength $parts] > $count && [lrange $parts 0 [expr {$count - 1}]] eq [file split $form]} {
-                return [file join {*}[lrange $parts $count end]]
-            }
-        }
-    }
-    error "bench: $where names the schematic $path, which lies outside the project root [lindex [root_forms] 0]"
-}
-
 # The sign-off deck of a testbench drawn as a CACE template. The supply
 # becomes {vdd}, and every line that still holds a CACE placeholder is
 # dropped with its label, because sign-off supplies the corner, the
 # temperature and the cell itself. The placeholders are found with string
 # first, because string match takes the bracket of CACE[ as a set.
 #
-# xschem's title names the schematic by its absolute path. The title is
-# given its path under the project root instead, and a line that still
-# holds the root fails, so that every place of a checkout writes the same
-# deck.
+# xschem's title names the schematic by its absolute path, which may be
+# that of another checkout when a copy keeps the built netlist, as the
+# copies of sign-off's faults do. The title therefore names the schematic
+# by its file name alone, and a line that still holds the root fails, so
+# that every place of a checkout writes the same deck.
 proc ossa::bench::signoff_deck {text where} {
     if {[string first "CACE\{vdd\}" $text] < 0} {
         error "bench: $where holds no CACE\{vdd\}, so it is not a CACE template"
@@ -107,9 +93,8 @@ proc ossa::bench::signoff_deck {text where} {
 
     # Title
     set lines [split [string map [list "CACE\{vdd\}" "\{vdd\}"] $text] \n]
-    if {[regexp {^(\*\*\s*sch_path:\s*)(\S+)\s*$} [lindex $lines 0] -> lead path]
-            && [file pathtype $path] eq "absolute"} {
-        lset lines 0 "$lead[project_path $path $where]"
+    if {[regexp {^(\*\*\s*sch_path:\s*)(\S+)\s*$} [lindex $lines 0] -> lead path]} {
+        lset lines 0 "$lead[file tail $path]"
     }
 
     # Placeholders

@@ -379,7 +379,7 @@ The Miller part of G5 has no printed gain to compare with, and the sizer's VBN, 
 
 ### 10.1 Benches drawn once
 
-Each testbench of the LNA, design/lna/tb_rf.sch and design/lna/tb_wake.sch, is drawn once in xschem as a CACE template. Its supply is CACE{vdd}, and its code block loads the MOS corner CACE{corner}, the resistor and capacitor corners that cace/passives holds beside it, the temperature CACE{temperature} and the cell netlist CACE{DUT_path}. Its last control line writes the bench's figures as one CACE data line through benches/cace_data.tcl, which runs the post script that sign-off runs. CACE maps the values of that line to the parameter's variables by their order alone, so the test runner-cace-columns holds the figures that each template writes to the locked rows that the datasheet's variables name, in the same order. `make netlist` netlists each template with design/lna/xschemrc, and `ossa deck` writes the sign-off deck from that netlist. xschem's title line names the schematic by its absolute path, so the deck names it by its path under the project root instead, and a deck that would keep the root's path anywhere fails. A clone at another path therefore writes the same deck. CACE{vdd} becomes {vdd}, and every line that still holds a placeholder is dropped, because sign-off supplies the corner, the temperature and the cell. A deck that would keep a .lib, .include or .temp line or a .param of vdd fails.
+Each testbench of the LNA, design/lna/tb_rf.sch and design/lna/tb_wake.sch, is drawn once in xschem as a CACE template. Its supply is CACE{vdd}, and its code block loads the MOS corner CACE{corner}, the resistor and capacitor corners that cace/passives holds beside it, the temperature CACE{temperature} and the cell netlist CACE{DUT_path}. Its last control line writes the bench's figures as one CACE data line through benches/cace_data.tcl, which runs the post script that sign-off runs. CACE maps the values of that line to the parameter's variables by their order alone, so the test runner-cace-columns holds the figures that each template writes to the locked rows that the datasheet's variables name, in the same order. `make netlist` netlists each template with design/lna/xschemrc, and `ossa deck` writes the sign-off deck from that netlist. xschem's title line names the schematic by its absolute path, which in a copy of the project (as sign-off makes for each fault) is still that of the original checkout. The deck therefore names the schematic by its file name alone, and a deck that would keep the root's path anywhere fails. A clone at another path therefore writes the same deck. CACE{vdd} becomes {vdd}, and every line that still holds a placeholder is dropped, because sign-off supplies the corner, the temperature and the cell. A deck that would keep a .lib, .include or .temp line or a .param of vdd fails.
 
 Each bench sets one ngspice thread. ngspice otherwise takes two, and CACE runs that shared fewer cores than threads stalled in OpenMP. A wake run on the extraction had used 13 minutes of processor time without finishing, where the same deck alone took 75 s.
 
