@@ -261,5 +261,64 @@ NOISE_FOLDER ?= build/signoff/lna/spec/rf/slow_hot
 noise-budget:
 	$(TCLSH) doc/noise_budget/noise_budget.tcl $(NOISE_FOLDER)
 
+# ----------------------------------------------------------------------------
+# Monte Carlo
+# ----------------------------------------------------------------------------
+
+# Each sampled bench runs N mismatch samples at each corner of the
+# specification, in a folder of its own under build/mc, with sign-off's
+# fixed seeds. The corners run as parallel jobs that share the cores, each
+# with the cores over the corners rounded up, so that none stays idle.
+N                ?= 200
+MC_BENCHES       := rf
+MC_CORES         ?= $(shell env -u OMP_NUM_THREADS nproc)
+MC_JOBS           = $(shell echo $$(( ($(MC_CORES) + $(words $(CORNERS)) - 1) / $(words $(CORNERS)) )))
+MC_RUNS          := $(foreach bench,$(MC_BENCHES),$(CORNERS:%=mc-$(bench)-%))
+MC_SIGNOFF       ?= build/signoff/lna/spec/values.csv
+MC_REPORT         = $(CACE_PYTHON) doc/mc/lna_mc.py
+MC_BENCH          = $(word 1,$(subst -, ,$*))
+MC_CORNER         = $(word 2,$(subst -, ,$*))
+MC_FOLDER         = build/mc/$(MC_BENCH)/$(MC_CORNER)
+MC_COMMIT         = $(shell git describe --always --dirty)
+
+CROSSING_CONFIG  := signoff/lna_crossings.toml
+CROSSING_BENCH   := rf
+CROSSING_SAMPLES := 40
+
+.PHONY: mc crossings $(MC_RUNS)
+
+# The histograms mark the worst of the last sign-off, so its values are
+# checked before the runs start, and so is the Python that draws them.
+mc: netlist gds
+	@test -s $(MC_SIGNOFF) || { echo "make mc: $(MC_SIGNOFF) is missing, so run make signoff first" \
+	    "or name the values file of a sign-off with MC_SIGNOFF" >&2; exit 1; }
+	@test -x $(CACE_PYTHON) || { echo "make mc: $(CACE_PYTHON) is missing, .ci/install makes it" >&2; exit 1; }
+	$(MAKE) --no-print-directory --output-sync=target -j$(words $(MC_RUNS)) $(MC_RUNS)
+	$(MC_REPORT) mc --limits signoff/lna.limits.toml --runs build/mc --samples $(N) --signoff $(MC_SIGNOFF) \
+	    --targets design/lna/targets.tcl --output doc/mc/lna_mc.md --plots doc/mc/lna_mc \
+	    --command "make mc" --commit $(MC_COMMIT)
+
+# signoff sim exits 1 when a sample misses a row as well as when a run
+# fails, so status 1 is left to the report. It fails on a run without
+# all its samples or its nominal figures, and counts the samples that miss.
+$(MC_RUNS): mc-%:
+	mkdir -p $(dir $(MC_FOLDER))
+	signoff sim signoff/lna.toml $(MC_BENCH) --corner $(MC_CORNER) --samples $(N) --out $(MC_FOLDER) \
+	    -j $(MC_JOBS) > $(MC_FOLDER).log 2>&1; status=$$?; cat $(MC_FOLDER).log; test $$status -le 1
+	test -s $(MC_FOLDER)/spec/values.csv
+
+# The crossings run outside CI, at the corners that the crossings
+# configuration adds, in one run of signoff sim on all the cores.
+crossings: netlist gds
+	mkdir -p build/crossings
+	corners=$$($(MC_REPORT) corners --limits signoff/lna.limits.toml --config $(CROSSING_CONFIG)) || exit 1; \
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCH) --corner $$corners --samples $(CROSSING_SAMPLES) \
+	    --out build/crossings/$(CROSSING_BENCH) -j $(MC_CORES) > build/crossings/$(CROSSING_BENCH).log 2>&1; \
+	    status=$$?; cat build/crossings/$(CROSSING_BENCH).log; test $$status -le 1
+	test -s build/crossings/$(CROSSING_BENCH)/spec/values.csv
+	$(MC_REPORT) crossings --limits signoff/lna.limits.toml --config $(CROSSING_CONFIG) --run build/crossings \
+	    --samples $(CROSSING_SAMPLES) --output doc/mc/lna_crossings.md --command "make crossings" \
+	    --commit $(MC_COMMIT)
+
 clean:
 	rm -rf build
