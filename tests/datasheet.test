@@ -453,8 +453,10 @@ test datasheet-status-copied {the status is the one of summary.md, not judged ag
     lindex [split [lindex [rows_of [read_text $output] NF] 0] |] end-1
 } -result { Fail ❌ }
 
+# Only blanks are trimmed. Without a UTF-8 locale the last byte of the
+# status mark reads as U+0085, which string trim takes for white space.
 proc status_of {text name} {
-    return [string trim [lindex [split [lindex [rows_of $text $name] 0] |] end-1]]
+    return [string trim [lindex [split [lindex [rows_of $text $name] 0] |] end-1] " "]
 }
 
 # Sleep power loses its limit in copies of the datasheet and the locked
