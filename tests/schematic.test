@@ -23,9 +23,13 @@ proc differences {reference candidate} {
 # ----------------------------------------------------------------------------
 
 # make test builds the three netlists first; a missing netlist fails here.
-test schematic-built-1 {the LNA netlist is today's circuit} -body {
+# The sizes of the LNA follow design/lna/sizes.tcl, which netlist-lna-1
+# holds the netlist to, so its reference keeps the circuit without them.
+set sized {w l ng b}
+
+test schematic-built-1 {the LNA netlist is today's circuit with the sizes of the sizes file} -body {
     ossa::netlist::differences [file join $cases lna.spice] \
-        [file join $root build netlist lna.spice]
+        [file join $root build netlist lna.spice] $sized
 } -result {}
 
 test schematic-built-2 {the rf testbench netlist is today's circuit} -body {
@@ -53,6 +57,22 @@ test schematic-same-2 {renumbering read the other way is the same circuit} -body
 test schematic-same-3 {instances in another order are the same circuit} -body {
     differences lna reordered
 } -result {}
+
+test schematic-sized-1 {a sized parameter with another value is the same circuit} -body {
+    ossa::netlist::differences [file join $cases lna.spice] [file join $cases resized.spice] $sized
+} -result {}
+
+test schematic-sized-2 {a sized parameter with another value differs when sizes are compared} -body {
+    differences lna resized
+} -result {{XM1 w is 99.40u, not 103.32u} {XM1 ng is 20, not 21} {XR1 l is 1.23u, not 1.25u}}
+
+test schematic-sized-3 {a sized parameter that the candidate lacks still differs} -body {
+    ossa::netlist::differences [file join $cases lna.spice] [file join $cases unsized.spice] $sized
+} -result {{XM1 has no w}}
+
+test schematic-sized-4 {a parameter outside the sized ones is still compared} -body {
+    ossa::netlist::differences [file join $cases lna.spice] [file join $cases multiplied.spice] $sized
+} -result {{XM2 m is 2, not 1}}
 
 test schematic-same-4 {a continuation line is joined first} -body {
     differences lna_rf.cace rf_continued

@@ -247,7 +247,10 @@ proc ossa::netlist::parse {path} {
 # Differences of the candidate netlist from the reference, empty when both
 # are the same circuit. Instances match by name and named nets by name. The
 # unnamed nets of the reference map one to one onto those of the candidate.
-proc ossa::netlist::differences {reference candidate} {
+# A parameter named in sized must be on both, and its values are not
+# compared, so that a reference can keep the circuit while the sizes file
+# moves the sizes.
+proc ossa::netlist::differences {reference candidate {sized {}}} {
     set reference [parse $reference]
     set candidate [parse $candidate]
 
@@ -299,7 +302,7 @@ proc ossa::netlist::differences {reference candidate} {
         dict for {key value} $parameters {
             if {![dict exists $other_parameters $key]} {
                 lappend differences "$name has no $key"
-            } elseif {[dict get $other_parameters $key] ne $value} {
+            } elseif {$key ni $sized && [dict get $other_parameters $key] ne $value} {
                 lappend differences "$name $key is [dict get $other_parameters $key], not $value"
             }
         }
