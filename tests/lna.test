@@ -468,7 +468,7 @@ test lna-targets-zero {a divider of zero fails} -body {
 
 test lna-targets-negative {a negative stage-1 current fails} -body {
     ossa::lna::targets [file join $cases targets_negative.tcl]
-} -returnCodes error -match glob -result {lna: targets in */targets_negative.tcl: stage1 current '-4.1e-3' is not a positive number}
+} -returnCodes error -match glob -result {lna: targets in */targets_negative.tcl: stage1 current '-3.95e-3' is not a positive number}
 
 test lna-targets-garbled-band {a band edge of 4.6GHz fails} -body {
     ossa::lna::targets [file join $cases targets_garbled_band.tcl]

@@ -109,9 +109,9 @@ set device_row {^  (M\d)\s+(sg13_lv_[np]mos)\s+([\d.]+)mA\s+([\d.]+)mA\s+([\d.]+
 set drains_row {^  VBN ([\d.]+) V, drains D1 ([\d.]+) V, D2 ([\d.]+) V, D3 ([\d.]+) V,}
 
 # The stage-1 stack at typical from the tables at the printed bias. M1 is
-# a diode at VGS = VDS = 0.748 V, 39.779 uA/um x 103.32 um = 4.110 mA. M2
-# has VGS 0.649 V and its drain at D1, 0.452 V, 37.114 uA/um x 110.66 um
-# = 4.107 mA. Both have fingers within 0.1 um of the tables' 5 um. VGS is
+# a diode at VGS = VDS = 0.748 V, 39.779 uA/um x 99.40 um = 3.954 mA. M2
+# has VGS 0.649 V and its drain at D1, 0.452 V, 37.114 uA/um x 106.68 um
+# = 3.959 mA. Both have fingers within 0.1 um of the tables' 5 um. VGS is
 # printed to 1 mV, which moves ID by at most 0.43 %, so the printed direct
 # currents are held within 1 % and a factor of 2 or 1e6 is far outside.
 test sizer-direct-current {the direct current of M1 and M2 against the tables at the printed bias} -body {
@@ -128,7 +128,7 @@ test sizer-direct-current {the direct current of M1 and M2 against the tables at
         set hand [expr {$width * [dict get $point id_w] * 1e3}]
         list $name [format %.3f $hand] [within $direct $hand [expr {0.01 * $hand}]]
     }
-} -result {{M1 4.110 ok} {M2 4.107 ok}}
+} -result {{M1 3.954 ok} {M2 3.959 ok}}
 
 # ----------------------------------------------------------------------------
 # Supply power
@@ -159,14 +159,14 @@ test sizer-power-sum {the power at each corner is the supply times the sum of th
 } -result {{typical slow_hot fast_cold} {}}
 
 # At typical the trimmed widths carry the target currents within 0.5 %:
-# 1.2 V x (0.24 + 4.10 + 1.40 + 1.75) mA = 1.2 x 7.49 = 8.988 mW.
+# 1.2 V x (0.24 + 3.95 + 1.40 + 1.65) mA = 1.2 x 7.24 = 8.688 mW.
 test sizer-power-typical {the power at typical against the target currents} -body {
     set sum [expr {[dict get $targets mirror current] + [dict get $targets stage1 current]
                    + [dict get $targets stage2 current] + [dict get $targets stage3 current]}]
     set hand [expr {[dict get $targets supply] * $sum * 1e3}]
     lassign [lindex [report_lines $current_row "supply currents"] 0] corner - - - - - power
     list $corner [format %.3f $hand] [within $power $hand [expr {0.01 * $hand}]]
-} -result {typical 8.988 ok}
+} -result {typical 8.688 ok}
 
 test sizer-power-section-6 {the powers of section 6 are those of section 7} -body {
     set apart {}
@@ -190,9 +190,9 @@ set divider_row {^  (C\d)\s+([\d.]+) um x (\d+), divider ([\d.]+) x ([\d.]+) fF,
 set drive_row {^  (C\d)\s+([\d.]+) um x (\d+), drives ([\d.]+) ohm, corner ([\d.]+) GHz$}
 
 # C3 at cap bcs, 49.7 um square: 1.35e-15 x 2470.09 + 40e-18 x 198.8
-# = 3.33462 pF + 7.952 fF = 3.34257 pF. With the printed 317.9 ohm the
-# corner is 1 / (2 pi x 317.9 x 3.34257e-12) = 0.14978 GHz. C7, 52.2 um,
-# holds 3.67851 + 0.00835 = 3.68686 pF and with 287.9 ohm gives 0.14994 GHz.
+# = 3.33462 pF + 7.952 fF = 3.34257 pF. With the printed 318.3 ohm the
+# corner is 1 / (2 pi x 318.3 x 3.34257e-12) = 0.14959 GHz. C7, 50.9 um,
+# holds 3.49759 + 0.00814 = 3.50574 pF and with 303.0 ohm gives 0.14983 GHz.
 # The corner is printed to 1 MHz, so each is compared within 1.5 MHz.
 test sizer-corner-drive {the C3 and C7 corners are 1 / (2 pi R C) of the printed R and side} -body {
     lmap row [report_lines $drive_row "the C3 and C7 corners"] {
@@ -200,7 +200,7 @@ test sizer-corner-drive {the C3 and C7 corners are 1 / (2 pi R C) of the printed
         set hand [expr {1.0 / (2.0 * acos(-1.0) * $ohm * [mim_bcs $side $count]) * 1e-9}]
         list $capacitor [format %.4f $hand] [within $corner $hand 0.0015]
     }
-} -result {{C3 0.1498 ok} {C7 0.1499 ok}}
+} -result {{C3 0.1496 ok} {C7 0.1498 ok}}
 
 # A gate capacitor's corner is (1 + A) / (2 pi Rb Cc) at the least of its
 # three printed Rb Cc, which is fast_cold. C1: 1 / (2 pi x 4.73 ns) =
@@ -221,17 +221,20 @@ test sizer-corner-divider {each gate corner is (1 + A) / (2 pi Rb Cc) of the lea
     set apart
 } -result {}
 
-# C1 needs 8 x 420.8 fF = 3.3664 pF. A 49.9 um square at cap bcs holds
-# 1.35e-15 x 2490.01 + 40e-18 x 199.6 = 3.36951 pF, a 49.8 um square
-# 3.34805 + 0.00797 = 3.35602 pF, so 49.9 um is the least side on the
-# 0.1 um grid.
+# C1 needs 8 x 400.5 fF = 3.2040 pF. A 48.7 um square at cap bcs holds
+# 1.35e-15 x 2371.69 + 40e-18 x 194.8 = 3.20957 pF, a 48.6 um square
+# 3.18865 + 0.00778 = 3.19642 pF, so 48.7 um is the least side on the
+# 0.1 um grid. The load is printed to 0.1 fF, so the side is held to the
+# load within half of that either way. C5 needs that at this sizing, whose
+# printed 130.0 fF lies just below the load that the sizer used.
 test sizer-divider-side {each gate capacitor is the least 0.1 um side that holds the divider times its load} -body {
     set apart {}
     foreach row [report_lines $divider_row "the gate capacitors"] {
         lassign $row capacitor side count divider load
-        set needed [expr {$divider * $load * 1e-15}]
+        set least [expr {$divider * ($load - 0.05) * 1e-15}]
+        set most [expr {$divider * ($load + 0.05) * 1e-15}]
         set smaller [expr {$side - 0.1}]
-        if {[mim_bcs $side $count] < $needed || [mim_bcs $smaller $count] >= $needed} {
+        if {[mim_bcs $side $count] < $least || [mim_bcs $smaller $count] >= $most} {
             lappend apart $capacitor
         }
     }

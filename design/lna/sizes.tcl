@@ -7,33 +7,33 @@
 # ng fingers, and count repeats a capacitor as separate instances.
 
 set sizes {
-    M1    {model sg13_lv_pmos  w 103.32  l 0.13  ng 21}
-    M2    {model sg13_lv_nmos  w 110.66  l 0.13  ng 22}
+    M1    {model sg13_lv_pmos  w  99.40  l 0.13  ng 20}
+    M2    {model sg13_lv_nmos  w 106.68  l 0.13  ng 21}
     M3    {model sg13_lv_pmos  w  23.80  l 0.13  ng  5}
     M4    {model sg13_lv_nmos  w  39.44  l 0.13  ng  8}
-    M5    {model sg13_lv_nmos  w  43.56  l 0.13  ng  9}
+    M5    {model sg13_lv_nmos  w  40.72  l 0.13  ng  8}
     M6    {model sg13_lv_nmos  w   5.75  l 0.13  ng  1}
     M7    {model sg13_lv_pmos  w  10.00  l 0.13  ng  2}
     M8    {model sg13_lv_nmos  w   1.00  l 0.13  ng  1}
     M9    {model sg13_lv_pmos  w   1.00  l 0.13  ng  1}
     M10   {model sg13_lv_nmos  w   0.50  l 0.13  ng  1}
 
-    R1    {model rppd          w   1.00  l   1.25  b 0}
+    R1    {model rppd          w   1.00  l   1.23  b 0}
     R2    {model rppd          w   0.50  l  15.48  b 0}
-    RD    {model rppd          w   1.00  l   0.96  b 0}
+    RD    {model rppd          w   1.00  l   1.04  b 0}
     RREF  {model rppd          w   0.50  l   3.84  b 0}
-    RB1   {model rppd          w   0.50  l   2.77  b 0}
-    RB2   {model rppd          w   0.50  l   3.24  b 0}
-    RB3   {model rppd          w   0.50  l   5.29  b 0}
-    RB4   {model rppd          w   0.50  l   9.52  b 0}
-    RB5   {model rppd          w   0.50  l  14.80  b 0}
+    RB1   {model rppd          w   0.50  l   2.92  b 0}
+    RB2   {model rppd          w   0.50  l   3.41  b 0}
+    RB3   {model rppd          w   0.50  l   5.26  b 0}
+    RB4   {model rppd          w   0.50  l   9.45  b 0}
+    RB5   {model rppd          w   0.50  l  15.79  b 0}
 
-    C1    {model cap_cmim      w   49.9  l  49.9  count 1}
-    C2    {model cap_cmim      w   46.4  l  46.4  count 1}
+    C1    {model cap_cmim      w   48.7  l  48.7  count 1}
+    C2    {model cap_cmim      w   45.3  l  45.3  count 1}
     C3    {model cap_cmim      w   49.7  l  49.7  count 1}
-    C4    {model cap_cmim      w   36.8  l  36.8  count 1}
-    C5    {model cap_cmim      w   27.7  l  27.7  count 1}
-    C6    {model cap_cmim      w   22.3  l  22.3  count 1}
-    C7    {model cap_cmim      w   52.2  l  52.2  count 1}
+    C4    {model cap_cmim      w   36.9  l  36.9  count 1}
+    C5    {model cap_cmim      w   27.8  l  27.8  count 1}
+    C6    {model cap_cmim      w   21.6  l  21.6  count 1}
+    C7    {model cap_cmim      w   50.9  l  50.9  count 1}
     C8    {model cap_cmim      w   30.0  l  30.0  count 1}
 }

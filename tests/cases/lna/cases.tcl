@@ -67,7 +67,7 @@ set cases [list \
     targets_zero.tcl           "Targets case with a divider of zero" \
         targets "dict set targets divider         8.0\n" "dict set targets divider         0.0\n" \
     targets_negative.tcl       "Targets case with a negative stage-1 current" \
-        targets "{current 4.1e-3   pmos_gm_id 5.5}" "{current -4.1e-3  pmos_gm_id 5.5}" \
+        targets "{current 3.95e-3  pmos_gm_id 5.5}" "{current -3.95e-3 pmos_gm_id 5.5}" \
     targets_garbled_band.tcl   "Targets case with a band edge that is no number" \
         targets "{0.7e9 4.6e9}" "{0.7e9 4.6GHz}" \
     limits_no_nf.toml          "Limits case without the nf entry" \

@@ -25,9 +25,9 @@ dict set targets band_points     9
 # Every NMOS gate sits at the mirror's VBN, so one gm/ID sets them all.
 # Each PMOS is diode-connected at DC, and its gm/ID sets the drain level.
 dict set targets mirror          {current 0.24e-3  gm_id 8.2}
-dict set targets stage1          {current 4.1e-3   pmos_gm_id 5.5}
+dict set targets stage1          {current 3.95e-3  pmos_gm_id 5.5}
 dict set targets stage2          {current 1.4e-3   pmos_gm_id 4.5}
-dict set targets stage3          {current 1.75e-3  drain 0.645}
+dict set targets stage3          {current 1.65e-3  drain 0.645}
 dict set targets length          0.13
 dict set targets finger          5.0
 
