@@ -35,10 +35,10 @@ says so.
    * - R2
      - Stage 1 at 3 mA and 300 fF cannot meet S11 and NF together.
      - high
-     - Stage 1 carries about 4 mA in 103 um NMOS and 104 um PMOS, R2 is
-       about 3.5 kohm so that the input resistance of stage 2 lifts the
-       stage-1 loop gain, and the input budget counts gate, overlap, Miller
-       and plate capacitance.
+     - Stage 1 carries 3.95 mA in a 107 um NMOS and a 99 um PMOS at
+       commit cd4542b, R2 is 8.0 kohm so that the input resistance of
+       stage 2 lifts the stage-1 loop gain, and the input budget counts
+       gate, overlap, Miller and plate capacitance.
      - The s11 and nf rows of sign-off at every corner, and section 5 of
        the report of ``make size``, which prints the sizer's point at
        slow_hot with its S11 and NF margins after the wiring and sample
@@ -96,9 +96,9 @@ says so.
      - tests/sizer.test, sizer-rb-cc, which compares each printed Rb Cc
        with an ngspice run of the resistor and capacitor at every corner.
        The wake bench of ``signoff run signoff/lna.toml`` at every corner,
-       run by ``.ci/run`` on commit 209f1fd, which prints wake_ns of 86.6,
-       107.1 and 67.4 ns at typical, slow_hot and fast_cold. The aim of
-       100 ns is missed at slow_hot. The wake time is set by the start of
+       run on the working tree of commit cd4542b, which prints wake_ns of
+       86.0, 106.4 and 67.1 ns at typical, slow_hot and fast_cold. The aim
+       of 100 ns is missed at slow_hot. The wake time is set by the start of
        the bias from VSS rather than by Rb Cc (README, section 6.4).
    * - R8
      - The PMOS gate resistor returns to its own drain, so its high-pass
@@ -106,7 +106,8 @@ says so.
      - medium
      - The wake rule caps Rb Cc, so the sizer cannot meet both rules on a
        PMOS gate. It reports the corner (1 + A) / (2 pi Rb Cc) at fast_cold,
-       0.20 GHz for C2 and 0.34 GHz for C5, against 0.15 GHz.
+       0.19 GHz for C2 and 0.34 GHz for C5 at commit cd4542b, against
+       0.15 GHz.
      - The s21 row at the 0.7 GHz band edge, section 3 of the report of
        ``make size``, and tests/lna.test, lna-pmos-corner, which compares
        the corner of the sizer with an .ac run of the gate network.
@@ -166,9 +167,9 @@ shortest run that shows it, and its state is given in the table.
        smaller than the case claims, and the match and the noise during the
        wake were not measured.
      - Built. The wake bench holds the largest board DC block of 100 pF,
-       and its window of 500 ns after the EN edge holds at least 6.5 of the
-       time constants with which IN decayed on the extracted layout (67.4,
-       75.7 and 59.6 ns at typical, slow_hot and fast_cold, in the run of
+       and its window of 500 ns after the EN edge holds at least 6.6 of the
+       time constants with which IN decayed on the extracted layout (66.7,
+       75.0 and 59.0 ns at typical, slow_hot and fast_cold, in the run of
        R15). The post script fails a run whose window holds fewer than five,
        and one whose tone does not settle inside it.
 
@@ -227,11 +228,11 @@ to R15 with the run that covers each.
        most 100 pF. The rf bench holds 25 pF and the wake bench 100 pF, and
        the wake bench measures the decay of IN on the extracted layout in
        place of C (R1 + 50 ohm).
-     - The rf rows of ``signoff run signoff/lna.toml``, run by ``.ci/run``
-       on commit 209f1fd with the 25 pF block, whose worst sample gives
-       S11 of -11.08 dB and S21 of 13.23 dB at slow_hot. The wake and sleep
+     - The rf rows of ``signoff run signoff/lna.toml``, run on the working
+       tree of commit cd4542b with the 25 pF block, whose worst sample gives
+       S11 of -10.98 dB and S21 of 12.99 dB at slow_hot. The wake and sleep
        rows of the same run with the 100 pF block, whose decay of IN is
-       67.4, 75.7 and 59.6 ns at typical, slow_hot and fast_cold. The pad
+       66.7, 75.0 and 59.0 ns at typical, slow_hot and fast_cold. The pad
        tests of tests/rf.test hold the 25 pF block in their hand
        calculations.
 
@@ -275,10 +276,23 @@ Every row holds at both crossings. The noise figure at the slow crossing
 keeps 0.17 dB to its limit, less than the 0.40 dB that it keeps at
 slow_hot. That crossing is the corner to watch for NF.
 
+``make crossings`` ran both crossings again, among four, with 40 mismatch
+samples on the working tree of commit cd4542b (README, section 6.6). The
+worst noise figure at ss and 85 C with res and cap bcs was 5.67 dB, 0.21 dB
+under its limit, against 0.41 dB at slow_hot in the sign-off of the same
+commit. That crossing remains the corner to watch for NF.
+
 The CACE datasheet crosses the MOS corners with the temperatures instead,
 each MOS corner with its own passives, without mismatch. Its run
-RUN_2026-12-24_16-15-06 on the RC extraction of commit c6e26ab held every
-row at all nine points (README, section 10.2). Its nominal power at mos_ff
-and 85 C is 11.40 mW against the limit of 11.7 mW, and the spread of
-fast_cold's 40 samples would take that crossing to about 12.0 mW. That
-crossing is the corner to watch for power.
+RUN_2026-12-24_16-15-06 on the RC extraction of commit c6e26ab, with the
+sizes before cd4542b, put the nominal power at mos_ff and 85 C at 11.40 mW
+against the limit of 11.7 mW. ``make crossings`` runs that point with 40
+mismatch samples as the crossing fast_hot, and before cd4542b 5 of the 40
+samples passed the limit there, the worst at 11.937 mW. Commit cd4542b
+lowers the currents of stages 1 and 3, so that the power row reaches a
+capability of at least 1.33 at fast_cold and holds at that crossing. The
+CACE run RUN_2026-12-25_00-08-05 of that commit held every row at all nine
+points (README, section 10.2) with 11.04 mW at mos_ff and 85 C, and at
+fast_hot the worst of the 40 samples drew 11.431 mW with a capability of
+1.00, the lowest of the crossings. That crossing remains the corner to
+watch for power.

@@ -21,7 +21,7 @@ The first command builds every view of the LNA and runs sign-off on it. The seco
 .ci/install && make test
 ```
 
-`.ci/run` does both, runs the CACE datasheet on the schematic (section 10) and prints the open items. `.ci/install` installs the Debian packages that the project uses, makes the CACE venv and stops when a tool that comes with the machine is missing.
+`.ci/run` does both, runs `make mutants` (section 11.2), writes the pictures again and fails when they differ from the committed ones, runs the CACE datasheet on the schematic (section 10) and prints the open items. `.ci/install` installs the Debian packages that the project uses, makes the CACE venv and stops when a tool that comes with the machine is missing.
 
 ## 3 Tools
 
@@ -54,9 +54,10 @@ The repository is laid out as the following table shows.
 | lib/ossa/ | the Tcl package: kit paths and corners, the ngspice runner, the gm/ID tables, the kit's passives, the LNA expressions and sizer, the square-law cross-check, the figure of merit, the sizes reader, the rf and wake bench figures, the bench runner with the sign-off deck and the CACE data line, the enable check and the wiring of an extracted netlist |
 | bin/ossa | command line of the package |
 | benches/ | post scripts of the sign-off benches, and the script that writes their figures as a CACE data line |
-| signoff/ | sign-off configuration, the locked specification and the open items |
+| signoff/ | sign-off configuration, the configuration of the corner crossings, the locked specification and the open items |
 | tests/ | tcltest suites, their cases and fixtures, the fault patches of sign-off and the mutants of make mutants |
 | doc/ | the generated LNA datasheet with its plots, the pictures of the schematics and the layout, the review table, the cases of the plan's reviews and the noise budget of the layout's wiring |
+| doc/mc/ | the Monte Carlo report of the LNA and the report of the corner crossings, with their histograms and lna_mc.py, which writes both |
 
 ## 5 Targets
 
@@ -77,6 +78,8 @@ The Makefile has the targets in the following table.
 | make noise-budget | doc/noise_budget/budget.md from the slow_hot folder of the last sign-off, which it does not run |
 | make pictures | doc/pictures/lna.svg, tb_rf.svg and tb_wake.svg from the schematics by xschem, and doc/pictures/lna_layout.png from the GDS by KLayout |
 | make mutants | make test in a scratch copy of the working tree under each patch of tests/mutants, failing unless each is caught (section 11.2) |
+| make mc | doc/mc/lna_mc.md and its histograms from N = 200 mismatch samples of the rf bench at each corner of the specification, beside the worst samples of the last sign-off, which it does not run. It runs outside CI (section 6.6). |
+| make crossings | doc/mc/lna_crossings.md from 40 mismatch samples of the rf bench at the four corner crossings of signoff/lna_crossings.toml. It runs outside CI (section 6.6). |
 
 ## 6 Datasheet
 
@@ -103,41 +106,41 @@ IN is DC-coupled, so the board holds a series DC-block capacitor between the sou
 | least DC block | 25 pF | 9.1 ohm or less at 0.7 GHz, so that S11 and S21 hold (design review R15). The rf bench holds this value. |
 | largest DC block | 100 pF | its decay after a wake stays inside the wake bench's window of 500 ns. The wake bench holds this value. |
 
-In sleep IN follows the stage-1 drain to about 1.14 V, and the DC block charges to that level. After EN rises, IN decays to the active level of about 0.45 V. With the largest block, the decay of IN on the extracted layout has the time constants of the following table (in_tau_ns of the wake bench), against 100 pF (R1 + 50 ohm) = 44 ns at typical. The window of 500 ns after the EN edge holds at least 6.5 of them at every corner, and the post script fails a run whose window holds fewer than five.
+In sleep IN follows the stage-1 drain to about 1.14 V, and the DC block charges to that level. After EN rises, IN decays to the active level of about 0.45 V. With the largest block, the decay of IN on the extracted layout has the time constants of the following table, against 100 pF (R1 + 50 ohm) = 44 ns at typical with the 386.0 ohm of R1. They are in_tau_ns of the wake bench in `signoff run signoff/lna.toml` on commit cd4542b (section 6.3). The window of 500 ns after the EN edge holds at least 6.6 of them at every corner, and the post script fails a run whose window holds fewer than five.
 
 | corner | typical | slow_hot | fast_cold |
 |--------|---------|----------|-----------|
-| decay of IN, 100 pF | 67.4 ns | 75.7 ns | 59.6 ns |
+| decay of IN, 100 pF | 66.7 ns | 75.0 ns | 59.0 ns |
 
 ### 6.3 Active figures
 
-The figures below come from `signoff run signoff/lna.toml`, run by `.ci/run` on a clean clone of commit 209f1fd with an empty HOME and two cores (taskset -c 0,1). The sizes are those that the sizer wrote (section 9), and the rf bench holds the least DC block of 25 pF. The benches ran on the netlist that Magic extracted from the layout with wire resistance, and sign-off judged each binding row on 40 mismatch samples at each of the three corners. Every binding row held, as the following table shows with the worst of the 40 samples at each corner.
+The figures below come from `signoff run signoff/lna.toml` on the working tree of commit cd4542b with eight cores. The sizes are those that the sizer wrote at that commit (section 9.3), and the rf bench holds the least DC block of 25 pF. The benches ran on the netlist that Magic extracted from the layout with wire resistance, and sign-off judged each binding row on 40 mismatch samples at each of the three corners. Every binding row held, as the following table shows with the worst of the 40 samples at each corner.
 
 | row | limit | typical | slow_hot | fast_cold | status |
 |-----|-------|---------|----------|-----------|--------|
-| s11 | at most -10 dB | -11.91 dB | -11.08 dB | -12.14 dB | met |
-| s21 | at least 10.8 dB | 15.90 dB | 13.23 dB | 18.40 dB | met |
-| nf | at most 5.88 dB | 4.37 dB | 5.39 dB | 3.34 dB | met |
-| power | 2 to 11.7 mW | 8.39 to 9.60 mW | 7.20 to 8.20 mW | 9.79 to 11.26 mW | met |
-| k | at least 1 | 30.7 | 34.3 | 27.5 | met |
-| delta | at most 1 | 0.160 | 0.183 | 0.146 | met |
-| s12 | at most -30 dB | -56.97 dB | -56.16 dB | -57.85 dB | met |
+| s11 | at most -10 dB | -11.91 dB | -10.98 dB | -12.35 dB | met |
+| s21 | at least 10.8 dB | 15.69 dB | 12.99 dB | 18.21 dB | met |
+| nf | at most 5.88 dB | 4.43 dB | 5.47 dB | 3.39 dB | met |
+| power | 2 to 11.7 mW | 8.12 to 9.16 mW | 6.97 to 7.82 mW | 9.48 to 10.73 mW | met |
+| k | at least 1 | 30.9 | 34.6 | 27.6 | met |
+| delta | at most 1 | 0.163 | 0.189 | 0.146 | met |
+| s12 | at most -30 dB | -56.99 dB | -56.19 dB | -57.87 dB | met |
 
 The same run printed the nominal figures of each corner, listed in the following table.
 
 | figure | typical | slow_hot | fast_cold |
 |--------|---------|----------|-----------|
-| power_mw | 9.08 | 7.77 | 10.63 |
-| s11_max_db | -12.14 | -11.38 | -12.32 |
-| s21_min_db | 16.64 | 13.94 | 19.13 |
-| s21_peak_db | 26.02 | 24.49 | 27.48 |
-| s12_max_db | -57.32 | -56.46 | -58.24 |
-| k_min | 31.4 | 35.1 | 28.1 |
-| delta_max | 0.153 | 0.175 | 0.140 |
-| nf_max_db | 4.26 | 5.27 | 3.25 |
-| fom | 61.2 | 33.6 | 115.8 |
+| power_mw | 8.80 | 7.52 | 10.30 |
+| s11_max_db | -12.25 | -11.32 | -12.64 |
+| s21_min_db | 16.35 | 13.63 | 18.87 |
+| s21_peak_db | 25.51 | 23.95 | 26.98 |
+| s12_max_db | -57.36 | -56.51 | -58.27 |
+| k_min | 31.6 | 35.3 | 28.2 |
+| delta_max | 0.156 | 0.181 | 0.141 |
+| nf_max_db | 4.32 | 5.34 | 3.29 |
+| fom | 55.5 | 30.2 | 105.9 |
 
-Against the 1 nF block that the rf bench held before (commit e0c6e0b), the 25 pF block costs 0.38 to 0.45 dB of S11 on the worst sample and up to 0.03 dB of S21 and NF. The match keeps 1.08 dB at slow_hot.
+Against the 1 nF block that the rf bench held before (commit e0c6e0b), the 25 pF block cost 0.38 to 0.45 dB of S11 on the worst sample and up to 0.03 dB of S21 and NF in the sign-off of commit 209f1fd, with the sizes before cd4542b. With the sizes of cd4542b the match keeps 0.98 dB at slow_hot.
 
 ### 6.4 Sleep and wake
 
@@ -145,22 +148,22 @@ The wake bench (design/lna/tb_wake.sch) starts from the sleep operating point wi
 
 | row | limit | typical | slow_hot | fast_cold | status |
 |-----|-------|---------|----------|-----------|--------|
-| sleep | at most 2 uW | 0.0106 uW | 0.0139 uW | 0.0024 uW | met |
-| wake | printed only | 86.6 ns | 107.1 ns | 67.4 ns | measured |
+| sleep | at most 2 uW | 0.0103 uW | 0.0135 uW | 0.0023 uW | met |
+| wake | printed only | 86.0 ns | 106.4 ns | 67.1 ns | measured |
 
-The enable check of section 6.2, run by `ossa enable` on the schematic of commit 209f1fd, gave the operating points of the following table, each the worst of the three corners. Its limits are stated in lib/ossa/enable.tcl.
+The enable check of section 6.2, run by `ossa enable` on the schematic of commit cd4542b, gave the operating points of the following table, each the worst of the three corners. Its limits are stated in lib/ossa/enable.tcl.
 
 | EN | quantity | worst | corner | limit |
 |----|----------|-------|--------|-------|
 | low | current of the switch M7 | 0.51 nA | slow_hot | at most 1 uA |
-| low | current of the pull-down M8 | 0.66 nA | slow_hot | at most 1 uA |
-| low | VBN, GN1, GN2, G5 | 0.91 uV | fast_cold | at most 10 mV |
-| low | drain current of M2, M4, M5, M6 | 6.2 nA | slow_hot | at most 1 uA each |
+| low | current of the pull-down M8 | 0.65 nA | slow_hot | at most 1 uA |
+| low | VBN, GN1, GN2, G5 | 0.90 uV | fast_cold | at most 10 mV |
+| low | drain current of M2, M4, M5, M6 | 6.0 nA | slow_hot | at most 1 uA each |
 | high | ENB | 0.48 uV | fast_cold | at most 10 mV |
 | high | current of the pull-down M8 | 21 pA | slow_hot | at most 1 uA |
 | high | current of the mirror M6 | 0.210 mA | slow_hot | at least 0.1 mA |
 
-The wake misses the architecture's aim of 1 dB of the final gain within 100 ns at slow_hot by 7 ns. The wake time is not set by the DC block. Scratch runs that are not kept gave 83.5 ns with 25 pF and 86.4 ns with 100 pF on the schematic at typical, and 112.8 ns and 122.8 ns on the extraction at slow_hot with the mismatch of sample 1. It is not set by Rb Cc either, which is at most 7 ns. In the schematic run at typical with 25 pF, VBN rose to 0.50 V within 5 ns of the edge and then crept to its final 0.65 V over about 100 ns, and the interstage node X2, which settles through R2, was still 0.15 V above its final level 100 ns after the edge. In the run of the fault reference_switch_removed, whose mirror already conducts in sleep, the tone was within 1 dB after 29 to 35 ns. A switch that holds IN near its active level in sleep was therefore not added. Most of the wake goes into bringing the bias up from VSS, and a faster start of the mirror is not built.
+The wake misses the architecture's aim of 1 dB of the final gain within 100 ns at slow_hot by 6 ns. The wake time is not set by the DC block. Scratch runs with the sizes before cd4542b, first quoted at commit d6c722c and neither kept nor repeated, gave 83.5 ns with 25 pF and 86.4 ns with 100 pF on the schematic at typical, and 112.8 ns and 122.8 ns on the extraction at slow_hot with the mismatch of sample 1. It is not set by Rb Cc either, which is at most 7 ns. In the same scratch run on the schematic at typical with 25 pF, VBN rose to 0.50 V within 5 ns of the edge and then crept to its final 0.65 V over about 100 ns, and the interstage node X2, which settles through R2, was still 0.15 V above its final level 100 ns after the edge. In the run of the fault reference_switch_removed in the sign-off of commit cd4542b, whose mirror already conducts in sleep, the tone was within 1 dB after 29 to 34 ns. A switch that holds IN near its active level in sleep was therefore not added. Most of the wake goes into bringing the bias up from VSS, and a faster start of the mirror is not built.
 
 sleep_uw and wake_ns are compared with hand calculations through the netlisted wake bench in tests/wake.test. A stand-in block (tests/cases/lna_wake_standin.spice) with 1.2 Mohm across the supply, an input decay of 50 ns and an output envelope of 1 - exp(-t / 40 ns) reads 1.2000 uW, 88.76 ns against 88.75 ns and 50.0 ns. Synthetic waveforms test the wake time just inside and just past 1 dB on either side, an overshoot, two excursions in both orders, a tone that does not settle, and missing, truncated and garbled files.
 
@@ -170,9 +173,25 @@ The layout is shown below, with VDD at the top, VSS at the bottom, IN on the lef
 
 ![Layout of the LNA](doc/pictures/lna_layout.png)
 
-The layout is 348.12 by 121.70 um (42,366 um2), clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. The same run caught each of the faults r1_past_break, m5_quarter_width, mirror_off_power, mirror_off_s21 and reference_switch_removed. r1_past_break put S11 between -9.33 and -8.38 dB on all 120 samples. reference_switch_removed shorts M7 and drew 1356 to 2086 uW in sleep. The whole `.ci/run` took 18 min 5 s of wall time. Sign-off reported 82 s for the RC extraction, 276 s for the rf and wake benches and 727 s for the faults.
+The layout of commit cd4542b is 345.53 by 119.40 um, as `make gds` printed it for the GDS that the sign-off of section 6.3 read. Sign-off gave its area as 41,256 um2. The layout is clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. The same run caught each of the faults r1_past_break, m5_quarter_width, mirror_off_power, mirror_off_s21 and reference_switch_removed. r1_past_break put S11 between -9.40 and -8.26 dB on all 120 samples. reference_switch_removed shorts M7 and drew 1329 to 2029 uW in sleep. The faults guard_ring_removed and dummies_removed stay open, because the layout check of rings and dummies that they need is not written yet (section 12). The run took 287 s of wall time on eight cores. Sign-off reported 46 s for the RC extraction, 97 s for the rf and wake benches and 188 s for the faults. The whole `.ci/run` of commit 209f1fd, with the sizes before cd4542b, took 18 min 5 s on two cores, and `.ci/run` was not repeated at cd4542b.
 
-The noise budget of the LNA wiring gives what the wiring resistance and capacitance of the layout before the sizer cost at slow_hot. The design review findings give the rf bench at the crossings of transistor and passive corners in their section 4.
+The noise budget of the LNA wiring gives what the wiring resistance and capacitance of the layout before the sizer cost at slow_hot. The design review findings give an earlier run of the rf bench at two crossings of transistor and passive corners in their section 4, and section 6.6 gives all four crossings with the sizes of cd4542b.
+
+### 6.6 Monte Carlo and crossings
+
+`make mc` runs `signoff sim` on the rf bench of the extracted netlist with 200 mismatch samples at each corner of the specification. It uses sign-off's fixed seeds, so its first 40 samples repeat those that sign-off judged. The report counts the rows and corners in which they do, 21 of 21 at cd4542b. doc/mc/lna_mc.py writes the capability of each sampled row at each corner, the sizer's mismatch allowances against three standard deviations at slow_hot and a histogram of each row and corner. The capability Cpk is the distance from the mean to the nearer limit over three standard deviations of the samples. `make crossings` runs the rf bench with 40 mismatch samples at the four crossings of transistor and passive corners that signoff/lna_crossings.toml adds, such as ff at 85 C with the resistors and capacitors at bcs, which the specification's ranges allow but its corners do not hold. Neither target judges a row for sign-off, and both run outside CI.
+
+The power row at fast_cold had the least capability of all rows and corners, and the targets of commit cd4542b lower the currents of stages 1 and 3 for it (section 9.3). The following table gives the power row before and after that change. The figures before come from `make mc` and `make crossings` on the working tree of commit 6b85994 (f93e4e1-dirty in their reports), and those after from the same two commands on the working tree of commit cd4542b (cd4542b-dirty in their reports).
+
+| figure | before cd4542b | after cd4542b |
+|--------|----------------|---------------|
+| Cpk of power at fast_cold, 200 samples | 1.22 | 1.72 |
+| worst power at fast_cold, 200 samples | 11.261 mW | 10.949 mW |
+| samples past 11.7 mW at ff and 85 C with res and cap bcs, of 40 | 5 | 0 |
+| worst power at ff and 85 C with res and cap bcs | 11.937 mW | 11.431 mW |
+| Cpk of power at ff and 85 C with res and cap bcs | 0.35 | 1.00 |
+
+After the change no sample of any row lies past its limit at a corner or a crossing. The lowest capability over the rows and corners is 1.72, of the power row at fast_cold, and over the rows and crossings 1.00, of the power row at ff and 85 C with res and cap bcs (fast_hot in the report). The report of `make mc` also finds the sizer's S11 allowance of 0.260 dB smaller than three standard deviations of mismatch at slow_hot, 0.294 dB. The full tables and the histograms are in [doc/mc/lna_mc.md](doc/mc/lna_mc.md) and [doc/mc/lna_crossings.md](doc/mc/lna_crossings.md).
 
 ## 7 gm/ID tables
 
@@ -191,7 +210,7 @@ The grid of each device is given in the following table. Every device is 100 um 
 | sg13_lv_nmos, sg13_lv_pmos | cornerMOSlv.lib | 0.13, 0.18, 0.26, 0.5, 1.0 and 2.0 um | 0 to 1.2 V in 10 mV | 0.05 to 1.2 V in 50 mV |
 | sg13_hv_nmos, sg13_hv_pmos | cornerMOShv.lib | 0.45, 0.6, 1.0, 2.0 and 5.0 um | 0 to 3.3 V in 27.5 mV | 0.1375 to 3.3 V in 137.5 mV |
 
-The width matters as well. The model's overlap capacitances hold a part per device that does not scale with W, about 1 fF in each overlap of sg13_lv_nmos and 0.5 fF in each of sg13_lv_pmos, so a narrow table device overstates the capacitance per um of a wide one. The signal devices M1 to M5 of the LNA are 24 to 104 um wide. A scratch run that is not kept gave the figures per um of sg13_lv_nmos at L = 0.13 um, VGS = VDS = 0.6 V and typical that the following table lists. ID/W was 25.733 uA/um at every width.
+The width matters as well. The model's overlap capacitances hold a part per device that does not scale with W, about 1 fF in each overlap of sg13_lv_nmos and 0.5 fF in each of sg13_lv_pmos, so a narrow table device overstates the capacitance per um of a wide one. The signal devices M1 to M5 of the LNA are 24 to 107 um wide at commit cd4542b. A scratch run that is not kept gave the figures per um of sg13_lv_nmos at L = 0.13 um, VGS = VDS = 0.6 V and typical that the following table lists. ID/W was 25.733 uA/um at every width.
 
 | W | fingers | Cgg/W | Cgd/W | Cdd/W | Cdg/W |
 |---|---------|-------|-------|-------|-------|
@@ -277,70 +296,70 @@ The model goes beyond the paper in four ways. Rb stays in the input resistance a
 
 ### 9.3 Committed sizes
 
-`make size` at commit 1c79d85 printed the figures below. The committed sizes meet S11 and NF together at slow_hot in the layout view, with 0.48 dB of S11 margin and 0.42 dB of NF margin after the allowances, at 7.71 mW. The value of R1 at which the worst in-band S11 reaches -10 dB at typical is 526.2 ohm, against the 391.1 ohm that the sizer chose. The fault r1_past_break sets R1 to 1.5 times that value, 789 ohm. Both fault patches of the sizes file are written by tests/faults/sizes_patches.tcl after `make size`.
+The targets of commit cd4542b set stage 1 to 3.95 mA and stage 3 to 1.65 mA, down from 4.1 and 1.75 mA, so that the power row reaches a capability of at least 1.33 at fast_cold (section 6.6). `make size` on the committed sizes of that commit printed the figures below. The committed sizes meet S11 and NF together at slow_hot in the layout view, with 0.37 dB of S11 margin and 0.34 dB of NF margin after the allowances, at 7.46 mW. The value of R1 at which the worst in-band S11 reaches -10 dB at typical is 515.8 ohm, against the 386.0 ohm that the sizer chose. The fault r1_past_break sets R1 to 1.5 times that value, 774 ohm. Both fault patches of the sizes file are written by tests/faults/sizes_patches.tcl after `make size`.
 
-The predicted band figures at each corner are given in the following table. Section 7 of the report gives the currents under the power, as `make size` printed them with the same sizes in `.ci/run` on a clean clone of c9080ce.
+The predicted band figures at each corner, from section 6 of the same report, are given in the following table. Section 7 of the report gives the currents under the power.
 
 | corner | view | power | S11 max | S21 min | NF max |
 |--------|------|-------|---------|---------|--------|
-| typical | schematic | 8.98 mW | -12.05 dB | 20.45 dB | 3.89 dB |
-| typical | layout | 8.98 mW | -11.73 dB | 17.45 dB | 4.24 dB |
-| slow_hot | schematic | 7.71 mW | -11.80 dB | 18.14 dB | 4.74 dB |
-| slow_hot | layout | 7.71 mW | -10.74 dB | 14.79 dB | 5.20 dB |
-| fast_cold | schematic | 10.47 mW | -11.81 dB | 22.57 dB | 3.01 dB |
-| fast_cold | layout | 10.47 mW | -12.07 dB | 19.88 dB | 3.27 dB |
+| typical | schematic | 8.69 mW | -12.31 dB | 20.18 dB | 3.95 dB |
+| typical | layout | 8.69 mW | -11.78 dB | 17.17 dB | 4.30 dB |
+| slow_hot | schematic | 7.46 mW | -11.85 dB | 17.87 dB | 4.81 dB |
+| slow_hot | layout | 7.46 mW | -10.63 dB | 14.49 dB | 5.28 dB |
+| fast_cold | schematic | 10.14 mW | -12.26 dB | 22.32 dB | 3.06 dB |
+| fast_cold | layout | 10.14 mW | -12.35 dB | 19.61 dB | 3.32 dB |
 
 The supply current at 1.2 V is the sum of the reference branch and the three stages. It is given in mA in the following table.
 
 | corner | reference | stage 1 | stage 2 | stage 3 | total | power |
 |--------|-----------|---------|---------|---------|-------|-------|
-| typical | 0.240 | 4.098 | 1.395 | 1.752 | 7.485 | 8.98 mW |
-| slow_hot | 0.210 | 3.489 | 1.182 | 1.542 | 6.423 | 7.71 mW |
-| fast_cold | 0.275 | 4.812 | 1.650 | 1.990 | 8.726 | 10.47 mW |
+| typical | 0.240 | 3.958 | 1.395 | 1.653 | 7.245 | 8.69 mW |
+| slow_hot | 0.210 | 3.369 | 1.182 | 1.454 | 6.215 | 7.46 mW |
+| fast_cold | 0.275 | 4.648 | 1.650 | 1.878 | 8.450 | 10.14 mW |
 
-The gate nodes carry the capacitances of the following table at typical, in fF. The overlap is the kit's cgsol + cgdol of the device at its bias, and the gate is the table's Cgg less the overlap. Seen from IN through both gate branches and R1, the input holds 307.7 fF at 4.6 GHz, within the 460 fF of the match budget (architecture, section 2.3).
+The gate nodes carry the capacitances of the following table at typical, in fF. The overlap is the kit's cgsol + cgdol of the device at its bias, and the gate is the table's Cgg less the overlap. Seen from IN through both gate branches and R1, the input holds 290.9 fF at 4.6 GHz, within the 460 fF of the match budget (architecture, section 2.3).
 
 | node | device | gate | overlap | Miller at 0.7 GHz | plate | wiring | total |
 |------|--------|------|---------|-------------------|-------|--------|-------|
-| GN1 | M2 | 46.6 | 96.0 | 232.0 | 23.3 | 22.6 | 420.5 |
-| GP1 | M1 | 44.2 | 84.3 | 190.0 | 20.5 | 24.3 | 363.3 |
-| GN2 | M4 | 15.7 | 35.6 | 152.6 | 13.7 | 11.6 | 229.2 |
-| GP2 | M3 | 9.7 | 20.2 | 79.7 | 8.5 | 11.4 | 129.5 |
-| G5 | M5 | 16.8 | 38.5 | 14.4 | 6.0 | 8.3 | 84.0 |
+| GN1 | M2 | 44.9 | 92.7 | 217.6 | 22.3 | 22.6 | 400.0 |
+| GP1 | M1 | 42.5 | 81.2 | 177.8 | 19.6 | 24.3 | 345.4 |
+| GN2 | M4 | 15.7 | 35.6 | 153.5 | 13.8 | 11.6 | 230.2 |
+| GP2 | M3 | 9.7 | 20.2 | 80.2 | 8.6 | 11.4 | 130.1 |
+| G5 | M5 | 15.4 | 36.2 | 13.2 | 5.7 | 8.3 | 78.9 |
 
 The high-pass corners at cap bcs are given in the following table, each with the resistance it uses. Rb Cc is given at typical, slow_hot and fast_cold. A PMOS gate returns its Rb to its own drain, so its corner is (1 + A) / (2 pi Rb Cc). With Rb Cc held to 7 ns by the wake rule, C2 and C5 stand above 0.15 GHz. That conflict is the one that section 2.2 of the architecture resolves with an Rb bypass switch, which is not built yet.
 
 | capacitor | drives | Rb Cc | corner |
 |-----------|--------|-------|--------|
-| C1 | RB1 to VBN | 5.79, 6.99, 4.73 ns | 0.034 GHz |
-| C2 | RB2 to D1, 1 + A = 5.83 | 5.78, 6.99, 4.71 ns | 0.197 GHz |
-| C4 | RB3 to VBN | 5.76, 6.99, 4.66 ns | 0.034 GHz |
-| C5 | RB4 to D2, 1 + A = 9.77 | 5.75, 7.00, 4.64 ns | 0.335 GHz |
+| C1 | RB1 to VBN | 5.79, 6.99, 4.72 ns | 0.034 GHz |
+| C2 | RB2 to D1, 1 + A = 5.71 | 5.77, 6.98, 4.70 ns | 0.193 GHz |
+| C4 | RB3 to VBN | 5.76, 6.99, 4.67 ns | 0.034 GHz |
+| C5 | RB4 to D2, 1 + A = 9.83 | 5.75, 7.00, 4.64 ns | 0.337 GHz |
 | C6 | RB5 to VBN | 5.74, 7.00, 4.62 ns | 0.034 GHz |
-| C3 | 317.9 ohm, stage-1 output and stage-2 input | | 0.150 GHz |
-| C7 | 287.9 ohm, stage-3 output and the 50 ohm load | | 0.150 GHz |
+| C3 | 318.3 ohm, stage-1 output and stage-2 input | | 0.150 GHz |
+| C7 | 303.0 ohm, stage-3 output and the 50 ohm load | | 0.150 GHz |
 
 The report also prints the square-law W/L of equations 7 to 12 beside each table width, with mu Cox from the kit's PSP cards (lib/ossa/squarelaw.tcl). The square law asks for 0.29 to 0.34 of the table width, so it serves as a cross-check only.
 
 ### 9.4 Agreement with ngspice
 
-The predicted gain, input resistance and NF were compared with ngspice on the sized schematic at typical, with the same 25 pF DC block, at the nine band points. The tolerances are those of `ossa::lna::agreement`, and the tests lna-ngspice-gain, lna-ngspice-rin and lna-ngspice-nf repeat the comparison on every `make test`. The figures of the committed sizes at commit 1c79d85, from `ossa::lna::compare`, are given in the following table. The gain of the model is at most 0.36 dB above ngspice, the input resistance within 2.0 % and the NF within 0.07 dB.
+The predicted gain, input resistance and NF were compared with ngspice on the sized schematic at typical, with the same 25 pF DC block, at the nine band points. The tolerances are those of `ossa::lna::agreement`, and the tests lna-ngspice-gain, lna-ngspice-rin and lna-ngspice-nf repeat the comparison on every `make test`. The figures of the committed sizes at commit cd4542b, from `ossa::lna::compare`, are given in the following table. The gain of the model is 0.08 to 0.40 dB above ngspice, the input resistance within 1.9 % and the NF within 0.071 dB. No figure lies outside the tolerances.
 
 | frequency | gain, model | gain, ngspice | Rin, model | Rin, ngspice | NF, model | NF, ngspice |
 |-----------|-------------|---------------|------------|--------------|-----------|-------------|
-| 0.70 GHz | 26.88 dB | 26.83 dB | 52.7 ohm | 53.8 ohm | 3.73 dB | 3.80 dB |
-| 1.19 GHz | 26.69 dB | 26.57 dB | 53.6 ohm | 53.7 ohm | 3.63 dB | 3.65 dB |
-| 1.68 GHz | 26.04 dB | 25.87 dB | 53.5 ohm | 53.4 ohm | 3.62 dB | 3.63 dB |
-| 2.16 GHz | 25.20 dB | 24.99 dB | 52.8 ohm | 52.6 ohm | 3.64 dB | 3.63 dB |
-| 2.65 GHz | 24.28 dB | 24.03 dB | 51.4 ohm | 51.3 ohm | 3.67 dB | 3.66 dB |
-| 3.14 GHz | 23.32 dB | 23.04 dB | 49.6 ohm | 49.6 ohm | 3.71 dB | 3.69 dB |
-| 3.62 GHz | 22.35 dB | 22.04 dB | 47.5 ohm | 47.6 ohm | 3.76 dB | 3.73 dB |
-| 4.11 GHz | 21.39 dB | 21.05 dB | 45.3 ohm | 45.5 ohm | 3.82 dB | 3.79 dB |
-| 4.60 GHz | 20.45 dB | 20.09 dB | 43.1 ohm | 43.4 ohm | 3.89 dB | 3.85 dB |
+| 0.70 GHz | 26.36 dB | 26.28 dB | 53.9 ohm | 54.9 ohm | 3.81 dB | 3.88 dB |
+| 1.19 GHz | 26.19 dB | 26.05 dB | 55.0 ohm | 55.1 ohm | 3.71 dB | 3.73 dB |
+| 1.68 GHz | 25.57 dB | 25.38 dB | 55.1 ohm | 55.0 ohm | 3.70 dB | 3.70 dB |
+| 2.16 GHz | 24.78 dB | 24.54 dB | 54.6 ohm | 54.4 ohm | 3.72 dB | 3.71 dB |
+| 2.65 GHz | 23.89 dB | 23.61 dB | 53.4 ohm | 53.3 ohm | 3.75 dB | 3.73 dB |
+| 3.14 GHz | 22.97 dB | 22.65 dB | 51.7 ohm | 51.7 ohm | 3.78 dB | 3.76 dB |
+| 3.62 GHz | 22.03 dB | 21.68 dB | 49.7 ohm | 49.8 ohm | 3.83 dB | 3.80 dB |
+| 4.11 GHz | 21.10 dB | 20.72 dB | 47.6 ohm | 47.7 ohm | 3.89 dB | 3.85 dB |
+| 4.60 GHz | 20.18 dB | 19.78 dB | 45.4 ohm | 45.6 ohm | 3.95 dB | 3.91 dB |
 
-The capacitance seen into IN is compared at the top of the band only, where the report gives it. At commit 4b290e7 `ossa::lna::compare` gave 321.1 fF from the schematic view and 315.4 fF from ngspice at 4.6 GHz, 1.8 % apart, and the test lna-ngspice-cin holds them within 5 %. Towards the bottom of the band the two lie further apart, 10.4 % at 0.7 GHz (327.9 and 365.9 fF). The cause of that difference has not been studied.
+The capacitance seen into IN is compared at the top of the band only, where the report gives it. At commit cd4542b `ossa::lna::compare` gave 299.3 fF from the schematic view and 294.4 fF from ngspice at 4.6 GHz, 1.6 % apart, and the test lna-ngspice-cin holds them within 5 %. Towards the bottom of the band the two lie further apart, 10.4 % at 0.7 GHz (280.7 and 313.1 fF). The cause of that difference has not been studied.
 
-The layout view is not compared here. Sign-off on the extraction of the layout gave the figures of section 6. In a scratch run that is not kept, the layout view of the committed sizes with a 1 nF DC block gave S11 -11.10 dB, S21 14.82 dB and NF 5.17 dB at slow_hot, against the nominal -11.77 dB, 13.97 dB and 5.24 dB of that sign-off. The layout view is therefore 0.67 dB pessimistic in S11 and 0.85 dB optimistic in S21 before its allowances.
+The layout view is not compared here. Sign-off on the extraction of the layout gave the figures of section 6. At slow_hot, section 6 of the report of `make size` at commit cd4542b gives the layout view of the committed sizes with the 25 pF block as S11 -10.63 dB, S21 14.49 dB and NF 5.28 dB, against the nominal -11.32 dB, 13.63 dB and 5.34 dB of the sign-off of the same commit. The layout view is therefore 0.69 dB pessimistic in S11, 0.86 dB optimistic in S21 and 0.06 dB optimistic in NF before its allowances.
 
 ### 9.5 Figure of merit
 
@@ -363,7 +382,7 @@ tests/sizer.test runs the sizer once on every `make test` and compares what it p
 
 | figure | section | compared with | test |
 |--------|---------|---------------|------|
-| supply currents and power at each corner | 6 and 7 | 1.2 V times the sum of the printed currents, and at typical the target currents (8.988 mW) within 1 % | sizer-power-sum, sizer-power-typical, sizer-power-section-6 |
+| supply currents and power at each corner | 6 and 7 | 1.2 V times the sum of the printed currents, and at typical the target currents (8.688 mW) within 1 % | sizer-power-sum, sizer-power-typical, sizer-power-section-6 |
 | side of each gate capacitor | 3 | the least 0.1 um side that holds the divider times the printed load at cap bcs | sizer-divider-side |
 | Rb Cc at each corner | 3 | an ngspice run of each Rb and Cc alone at the corner, within 10 ps and 0.3 % | sizer-rb-cc |
 | corner of each gate capacitor | 3 | (1 + A) / (2 pi Rb Cc) at the least printed Rb Cc | sizer-corner-divider |
@@ -397,21 +416,21 @@ cace/lna.yaml is the CACE datasheet of the LNA in format 5.2. Its parameter rf r
 
 `make cace` runs CACE on the schematic (`-s schematic`) and then on the extracted netlist (`-s rcx`). The extracted netlist is Magic's RC extraction that `signoff extract signoff/lna.toml lna` writes, the netlist that sign-off simulates. It is copied into both of CACE's layout netlist places, newer than the GDS, so that CACE runs no extraction of its own. A bench writes each figure in SI units (power in W, wake time in s), because CACE scales a result by the unit of its spec entry. CACE exits non-zero on a run that fails or a row that misses its limit, and `make cace` then fails.
 
-The run of `make cace CACE_JOBS=6` on commit c6e26ab took 9 s on the schematic (run RUN_2026-12-24_16-13-44) and 2 min 17 s on the extraction (run RUN_2026-12-24_16-15-06), after about 70 s for the extraction itself. Every row passed in both. doc/lna_datasheet.md holds the results of the extracted netlist at the nine points, written by `make datasheet` with its plots of S21, S11 and NF against frequency. The generator computes those curves from the sweep files of each run and fails when their extremes in the band differ from the figures of the same run's data line by more than 0.001 dB, and tests/datasheet.test holds that check against hand values of NF and S21 at either end of the band. The highest and lowest values of the nine points in that run are listed in the following table.
+The CACE run on the extracted netlist of the working tree of commit cd4542b, run RUN_2026-12-25_00-08-05, passed every row, and CACE reported 1 min 7 s for its simulations. No CACE run on the schematic of cd4542b is quoted here. Before that commit, the run of `make cace CACE_JOBS=6` on commit c6e26ab took 9 s on the schematic (run RUN_2026-12-24_16-13-44) and 2 min 17 s on the extraction (run RUN_2026-12-24_16-15-06), after about 70 s for the extraction itself, and every row passed in both. doc/lna_datasheet.md holds the results of the extracted netlist at the nine points, written by `make datasheet` with its plots of S21, S11 and NF against frequency. The generator computes those curves from the sweep files of each run and fails when their extremes in the band differ from the figures of the same run's data line by more than 0.001 dB, and tests/datasheet.test holds that check against hand values of NF and S21 at either end of the band. The highest and lowest values of the nine points in run RUN_2026-12-25_00-08-05, read from the data line of each point, are listed in the following table.
 
 | row | limit | worst of the nine points | point |
 |-----|-------|--------------------------|-------|
-| s11 | at most -10 dB | -11.38 dB | mos_ss, 85 C |
-| s21 | at least 10.8 dB | 13.94 dB | mos_ss, 85 C |
-| nf | at most 5.88 dB | 5.27 dB | mos_ss, 85 C |
-| power | 2 to 11.7 mW | 7.272 mW and 11.398 mW | mos_ss, -40 C and mos_ff, 85 C |
-| k | at least 1 | 26.97 | mos_ss, -40 C |
-| delta | at most 1 | 0.175 | mos_ss, 85 C |
-| s12 | at most -30 dB | -56.46 dB | mos_ss, 85 C |
-| sleep | at most 2 uW | 0.635 uW | mos_ff, 85 C |
-| wake | printed only | 132.8 ns | mos_ss, -40 C |
+| s11 | at most -10 dB | -11.32 dB | mos_ss, 85 C |
+| s21 | at least 10.8 dB | 13.63 dB | mos_ss, 85 C |
+| nf | at most 5.88 dB | 5.34 dB | mos_ss, 85 C |
+| power | 2 to 11.7 mW | 7.045 mW and 11.037 mW | mos_ss, -40 C and mos_ff, 85 C |
+| k | at least 1 | 27.15 | mos_ss, -40 C |
+| delta | at most 1 | 0.181 | mos_ss, 85 C |
+| s12 | at most -30 dB | -56.51 dB | mos_ss, 85 C |
+| sleep | at most 2 uW | 0.617 uW | mos_ff, 85 C |
+| wake | printed only | 131.9 ns | mos_ss, -40 C |
 
-The runs have no mismatch. Two of the worst points lie at crossings that the specification's corners do not hold. The nominal power at mos_ff and 85 C is 11.40 mW, 0.30 mW under its limit. At fast_cold the worst of the 40 samples of sign-off lies 0.63 mW above the nominal run, and the same spread at mos_ff and 85 C would reach about 12.0 mW, past the limit. The power row is therefore the one to watch at that crossing, although the specification does not judge it there. The sleep power reaches 0.635 uW at mos_ff and 85 C, 46 times its figure at slow_hot, and keeps a factor of 3 to its limit.
+The runs have no mismatch, and the points at mos_ss and -40 C and at mos_ff and 85 C lie at crossings that the specification's corners do not hold. The nominal power at mos_ff and 85 C is 11.04 mW, 0.66 mW under its limit. `make crossings` runs that point with 40 mismatch samples as the crossing fast_hot (section 6.6). With the sizes of cd4542b its worst sample drew 11.431 mW and no sample passed the limit, and the capability of 1.00 there is the lowest of the crossings. Before cd4542b the same crossing put 5 of 40 samples past 11.7 mW, the worst at 11.937 mW. The power row therefore remains the one to watch at that crossing, although the specification does not judge it there. The sleep power reaches 0.617 uW at mos_ff and 85 C, 46 times its figure at slow_hot, and keeps a factor of 3 to its limit.
 
 ### 10.3 Tcl runner
 
@@ -419,7 +438,7 @@ The runs have no mismatch. Two of the worst points lie at crossings that the spe
 
 `make cace` falls back to the runner when build/venv/cace/bin/cace is missing. Its first line of output says so, and it prints the figures of both benches at the three corners of the specification without judging them.
 
-The tests runner-signoff-rf and runner-signoff-wake of tests/runner.test run the runner and `signoff sim signoff/lna.toml BENCH --corner typical --schematic` on every `make test` and hold every figure equal within the five digits that signoff prints. A run on the working tree of this change gave the figures of the following table.
+The tests runner-signoff-rf and runner-signoff-wake of tests/runner.test run the runner and `signoff sim signoff/lna.toml BENCH --corner typical --schematic` on every `make test` and hold every figure equal within the five digits that signoff prints. A run on the working tree of commit cb6c64f, with the sizes before cd4542b, gave the figures of the following table. It was not repeated at cd4542b.
 
 | figure | runner | signoff sim |
 |--------|--------|-------------|
@@ -432,7 +451,7 @@ The tests runner-signoff-rf and runner-signoff-wake of tests/runner.test run the
 
 ### 10.4 Comparison with sign-off
 
-`make cace-compare` compares the NF of the CACE run on the extracted netlist at mos_tt and 27 C with the nominal nf_max_db of the last sign-off at typical. Both simulate the same netlist with the same deck, so the tolerance is 0.005 dB, stated in cace/datasheet.py. A larger one would pass a run some kelvin off, because NF rises by about 0.012 dB per kelvin there. The CACE run RUN_2026-12-24_16-15-06 and the sign-off run of commit c6e26ab both gave 4.26091 dB.
+`make cace-compare` compares the NF of the CACE run on the extracted netlist at mos_tt and 27 C with the nominal nf_max_db of the last sign-off at typical. Both simulate the same netlist with the same deck, so the tolerance is 0.005 dB, stated in cace/datasheet.py. A larger one would pass a run some kelvin off, because NF rises by about 0.012 dB per kelvin there. The data line of the CACE run RUN_2026-12-25_00-08-05 at that point and the post log of the sign-off of commit cd4542b at typical both hold 4.31838 dB. Before cd4542b, the CACE run RUN_2026-12-24_16-15-06 and the sign-off run of commit c6e26ab both gave 4.26091 dB.
 
 CI runs `make cace` on the schematic, the rf parameter on the extracted netlist and this comparison after sign-off. The whole CACE run on the extracted netlist stays outside CI, because its nine wake runs take about a minute each.
 
@@ -460,6 +479,6 @@ The case runner-deck-moved of tests/runner.test copies the project to another pa
 
 ## 12 Open items
 
-signoff/pending lists every row, cell and fault of the plan that is not met or not built yet, each with its reason. CI prints it.
+signoff/pending lists every row, cell and fault of the plan that is not met or not built yet, each with its reason. CI prints it. The row own:lna:mc has left it, because `make mc` and its report are built (section 6.6).
 
 The locked list also holds lna:spec:wake_small_block and lna:spec:wake_large_block, the project's own wake rows of the start-up circuit. They are not in signoff/pending, because the LNA configuration has no such rows yet and sign-off fails a pending row under which nothing fails. They come back with the rows, in the change that builds the start-up circuit. own:lna:fast_wake stands for that work until then.
