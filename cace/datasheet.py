@@ -3,14 +3,18 @@
 # ============================================================================
 
 import argparse
-import io
 import math
 import os
 import re
 import sys
-import tomllib
 
 import yaml
+
+# Pieces shared with the Monte Carlo report
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "lib", "python"))
+from ossa_report import (NUMBER_PATTERN, ReportError, check_commit, decimals, header_line, link_to, new_plot,
+                         number, palette_png, read_figures, read_text, read_toml, run_command, significant,
+                         spec_rows, table, write_report)
 
 # ----------------------------------------------------------------------------
 # Constants
@@ -18,6 +22,7 @@ import yaml
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+GENERATOR = "cace/datasheet.py"
 DEFAULT_DATASHEET = os.path.join(HERE, "lna.yaml")
 
 # A result is written in SI units and shown in the unit of its spec entry.
@@ -104,37 +109,14 @@ COMPARE_TEMPERATURE = 27.0
 SIGNOFF_FIGURE      = "nf_max_db"
 TOLERANCE_DB        = 0.005
 
-NUMBER_PATTERN = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
-FIGURE_PATTERN = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$")
 
-
-class DatasheetError(Exception):
+class DatasheetError(ReportError):
     pass
 
 
 # ----------------------------------------------------------------------------
-# Numbers and files
+# YAML and units
 # ----------------------------------------------------------------------------
-
-def number(text, where):
-    text = str(text).strip()
-    if not NUMBER_PATTERN.match(text):
-        raise DatasheetError(f"{where}: '{text}' is not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise DatasheetError(f"{where}: '{text}' is not a finite number")
-    return value
-
-
-def read_text(path, what):
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: {what} not found")
-    try:
-        with open(path, encoding="utf-8") as channel:
-            return channel.read()
-    except UnicodeDecodeError as problem:
-        raise DatasheetError(f"{path}: byte {problem.start} is not UTF-8 text") from None
-
 
 def read_yaml(path, what):
     text = read_text(path, what)
@@ -258,24 +240,9 @@ def load_passives(datasheet):
 # ----------------------------------------------------------------------------
 
 def load_limits(path):
-    text = read_text(path, "limits file")
-    try:
-        content = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as problem:
-        raise DatasheetError(f"{path}: garbled TOML, {problem}") from None
-    rows = content.get("spec")
-    if not isinstance(rows, list) or not rows:
-        raise DatasheetError(f"{path}: no [[spec]] row")
-
+    content = read_toml(path, "limits file")
     limits = []
-    for index, row in enumerate(rows, 1):
-        where = f"{path} spec row {index}"
-        if not isinstance(row, dict):
-            raise DatasheetError(f"{where}: a table is expected")
-        for key in ("name", "figure"):
-            if not isinstance(row.get(key), str):
-                raise DatasheetError(f"{where}: no {key}")
-        where = f"{path} row {row['name']}"
+    for row, where in spec_rows(content, path):
         limits.append({
             "name":    row["name"],
             "figure":  row["figure"],
@@ -586,19 +553,7 @@ def check_curves(point, curves):
 # ----------------------------------------------------------------------------
 
 def load_postlog(path):
-    text = read_text(path, "sign-off post log")
-    figures = {}
-    for index, line in enumerate(text.split("\n"), 1):
-        line = line.strip()
-        if not line:
-            continue
-        match = FIGURE_PATTERN.match(line)
-        if not match:
-            raise DatasheetError(f"{path} line {index}: unparsed line '{line}'")
-        name = match.group(1)
-        if name in figures:
-            raise DatasheetError(f"{path} line {index}: figure {name} printed twice")
-        figures[name] = number(match.group(2), f"{path} line {index}")
+    figures = read_figures(path, "sign-off post log")
     if SIGNOFF_FIGURE not in figures:
         raise DatasheetError(f"{path}: no figure {SIGNOFF_FIGURE}")
     return figures[SIGNOFF_FIGURE]
@@ -647,19 +602,12 @@ CORNER_COLOURS     = ["tab:blue", "tab:red", "tab:green", "tab:purple", "tab:ora
 TEMPERATURE_STYLES = [":", "-", "--", "-."]
 
 
-# The image is written again by Pillow with a palette and without text
-# chunks, so that it holds no version or time and the same data gives the
-# same bytes.
 def draw_plot(key, title, label, parameter, points, sweeps, row, run_name):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from PIL import Image
     from matplotlib.ticker import FixedFormatter, FixedLocator, NullFormatter, NullLocator
 
+    figure, axes = new_plot(PLOT_WIDTH_IN, PLOT_HEIGHT_IN, PLOT_DPI)
     low_ghz = BAND_LOW_HZ / 1e9
     high_ghz = BAND_HIGH_HZ / 1e9
-    figure, axes = plt.subplots(figsize=(PLOT_WIDTH_IN, PLOT_HEIGHT_IN), dpi=PLOT_DPI)
 
     # Band
     axes.axvspan(low_ghz, high_ghz, color="0.9", zorder=0, label=f"band {low_ghz:g} to {high_ghz:g} GHz")
@@ -693,50 +641,21 @@ def draw_plot(key, title, label, parameter, points, sweeps, row, run_name):
     axes.grid(True, color="0.8", linewidth=0.5)
     axes.legend(fontsize=6, ncol=3, loc="best")
     figure.tight_layout()
-
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=PLOT_DPI, metadata={"Software": None})
-    plt.close(figure)
-
-    # Palette image
-    buffer.seek(0)
-    image = Image.open(buffer).convert("RGB")
-    image = image.quantize(colors=PLOT_COLOURS, method=Image.Quantize.MEDIANCUT, dither=Image.Dither.NONE)
-    output = io.BytesIO()
-    image.save(output, format="PNG", optimize=True)
-    return output.getvalue()
+    return palette_png(figure, PLOT_DPI, PLOT_COLOURS)
 
 
 # ----------------------------------------------------------------------------
 # Document
 # ----------------------------------------------------------------------------
 
-def table(header, rows, align):
-    cells = [header] + rows
-    widths = [max(len(row[index]) for row in cells) for index in range(len(header))]
-    lines = []
-    for row in cells[:1]:
-        lines.append("| " + " | ".join(cell.ljust(width) for cell, width in zip(row, widths)) + " |")
-    rule = []
-    for side, width in zip(align, widths):
-        rule.append("-" * (width - 1) + ":" if side == "r" else "-" * width)
-    lines.append("| " + " | ".join(rule) + " |")
-    for row in cells[1:]:
-        padded = [cell.rjust(width) if side == "r" else cell.ljust(width)
-                  for cell, width, side in zip(row, widths, align)]
-        lines.append("| " + " | ".join(padded) + " |")
-    return lines
-
-
+# A value of zero keeps its decimals even where the unit asks for
+# significant digits.
 def shown(value, unit):
     scaled = value * UNIT_SCALE[unit] + 0.0
     style, count = UNIT_DIGITS[unit]
     if style == "significant" and scaled != 0.0:
-        count = max(0, count - 1 - math.floor(math.log10(abs(scaled))))
-    text = f"{scaled:.{count}f}"
-    if re.match(r"^-0\.?0*$", text):
-        text = text[1:]
-    return text
+        return significant(scaled, count)
+    return decimals(scaled, count)
 
 
 def point_label(corner, temperature):
@@ -762,11 +681,6 @@ def figure_span(first, last):
     return f"Figures {first} to {last} show"
 
 
-def link_to(path, output):
-    link = os.path.relpath(path, os.path.dirname(os.path.abspath(output)) or ".")
-    return link.replace(os.sep, "/")
-
-
 def document(args, datasheet, passives, summary, points, comparison, plot_files, pictures):
     run_name = os.path.basename(os.path.normpath(args.run))
     parameters = datasheet["parameters"]
@@ -776,8 +690,8 @@ def document(args, datasheet, passives, summary, points, comparison, plot_files,
     tables = 0
 
     lines += [
-        f"Generated file, do not edit. Written by `{args.command}` with cace/datasheet.py from the CACE run "
-        f"{run_name}, netlist source {summary['source']}, at commit {args.commit}.",
+        header_line(args.command, GENERATOR, f"the CACE run {run_name}, netlist source {summary['source']}",
+                    args.commit),
         "",
         f"# {datasheet['name'].upper()} datasheet",
         "",
@@ -888,16 +802,8 @@ def document(args, datasheet, passives, summary, points, comparison, plot_files,
 # Commands
 # ----------------------------------------------------------------------------
 
-def write_atomic(path, content):
-    temporary = f"{path}.partial"
-    with open(temporary, "wb") as channel:
-        channel.write(content)
-    os.replace(temporary, path)
-
-
 def command_write(args):
-    if not args.commit.strip():
-        raise DatasheetError("--commit is empty")
+    check_commit(args.commit)
     if not os.path.isdir(args.run):
         raise DatasheetError(f"{args.run}: run folder not found")
 
@@ -940,12 +846,7 @@ def command_write(args):
     text = document(args, datasheet, passives, summary, points, comparison, plot_files, pictures)
 
     # Files
-    os.makedirs(args.plots, exist_ok=True)
-    output_folder = os.path.dirname(os.path.abspath(args.output))
-    os.makedirs(output_folder, exist_ok=True)
-    for name, image in images:
-        write_atomic(os.path.join(args.plots, name), image)
-    write_atomic(args.output, text.encode("utf-8"))
+    write_report(args.output, text, args.plots, images)
     print(f"datasheet.py: wrote {args.output} and {len(images)} plots in {args.plots}")
     return 0
 
@@ -981,13 +882,8 @@ def main(argv):
     check.add_argument("--datasheet", default=DEFAULT_DATASHEET)
 
     args = parser.parse_args(argv)
-    try:
-        if args.command_name == "write":
-            return command_write(args)
-        return command_compare(args)
-    except DatasheetError as problem:
-        print(f"datasheet.py: {problem}", file=sys.stderr)
-        return 1
+    command = {"write": command_write, "compare": command_compare}[args.command_name]
+    return run_command(parser.prog, command, args)
 
 
 if __name__ == "__main__":

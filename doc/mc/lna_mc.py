@@ -4,13 +4,17 @@
 # ============================================================================
 
 import argparse
-import io
 import math
 import os
 import re
 import subprocess
 import sys
-import tomllib
+
+# Pieces shared with the datasheet
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, os.pardir, "lib", "python"))
+from ossa_report import (ReportError, check_commit, decimals, header_line, link_to, new_plot, number,
+                         palette_png, read_figures, read_text, read_toml, run_command, significant, spec_rows,
+                         table, write_report)
 
 # ----------------------------------------------------------------------------
 # Constants
@@ -26,8 +30,6 @@ POST_LOG       = "post.log"
 VALUES_HEADER  = ["row", "where", "value", "unit", "netlist"]
 SAMPLE_PATTERN = re.compile(r"^(\S+) sample ([1-9][0-9]*)$")
 CORNER_PATTERN = re.compile(r"^\S+$")
-NUMBER_PATTERN = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
-FIGURE_PATTERN = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$")
 
 # Capability is taken against three standard deviations, and the mismatch
 # allowances of the sizer are compared with the same at their own corner.
@@ -57,59 +59,6 @@ PLOT_MARGIN    = 0.08
 LIMIT_REACH    = 3.0
 
 
-class ReportError(Exception):
-    pass
-
-
-# ----------------------------------------------------------------------------
-# Numbers and files
-# ----------------------------------------------------------------------------
-
-def number(text, where):
-    text = str(text).strip()
-    if not NUMBER_PATTERN.match(text):
-        raise ReportError(f"{where}: '{text}' is not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise ReportError(f"{where}: '{text}' is not a finite number")
-    return value
-
-
-def read_text(path, what):
-    if not os.path.isfile(path):
-        raise ReportError(f"{path}: {what} not found")
-    try:
-        with open(path, encoding="utf-8") as channel:
-            return channel.read()
-    except UnicodeDecodeError as problem:
-        raise ReportError(f"{path}: byte {problem.start} is not UTF-8 text") from None
-
-
-def read_toml(path, what):
-    text = read_text(path, what)
-    try:
-        return tomllib.loads(text)
-    except tomllib.TOMLDecodeError as problem:
-        raise ReportError(f"{path}: garbled TOML, {problem}") from None
-
-
-def read_figures(path):
-    text = read_text(path, "post log of the nominal run")
-    figures = {}
-    for index, line in enumerate(text.split("\n"), 1):
-        line = line.strip()
-        if not line:
-            continue
-        match = FIGURE_PATTERN.match(line)
-        if not match:
-            raise ReportError(f"{path} line {index}: unparsed line '{line}'")
-        name = match.group(1)
-        if name in figures:
-            raise ReportError(f"{path} line {index}: figure {name} printed twice")
-        figures[name] = number(match.group(2), f"{path} line {index}")
-    return figures
-
-
 # ----------------------------------------------------------------------------
 # Limits and corners
 # ----------------------------------------------------------------------------
@@ -135,19 +84,10 @@ def load_limits(path):
     corners = [entry["name"] for entry in corner_entries(content, path)]
     if not corners:
         raise ReportError(f"{path}: no [[corner]]")
-    rows = content.get("spec")
-    if not isinstance(rows, list) or not rows:
-        raise ReportError(f"{path}: no [[spec]] row")
 
     names = {}
     sampled = []
-    for index, row in enumerate(rows, 1):
-        if not isinstance(row, dict):
-            raise ReportError(f"{path} spec row {index}: a table is expected")
-        for key in ("name", "figure"):
-            if not isinstance(row.get(key), str):
-                raise ReportError(f"{path} spec row {index}: no {key}")
-        where = f"{path} row {row['name']}"
+    for row, where in spec_rows(content, path):
         if row["name"] in names:
             raise ReportError(f"{where}: the row is given twice")
         if row["figure"].count(".") != 1:
@@ -283,7 +223,7 @@ def load_values(path, limits, rows, corners, samples):
 
 def load_nominal(folder, bench, corner, rows):
     path = os.path.join(folder, "spec", bench, corner, POST_LOG)
-    figures = read_figures(path)
+    figures = read_figures(path, "post log of the nominal run")
     nominal = {}
     for row in rows:
         if row["figure"] not in figures:
@@ -372,23 +312,6 @@ def load_allowances(path, limits):
 # Text
 # ----------------------------------------------------------------------------
 
-def plain(text):
-    if re.match(r"^-0\.?0*$", text):
-        return text[1:]
-    return text
-
-
-def decimals(value, count):
-    return plain(f"{value + 0.0:.{count}f}")
-
-
-def significant(value, count):
-    if value == 0.0:
-        return "0"
-    count = max(0, count - 1 - math.floor(math.log10(abs(value))))
-    return plain(f"{value + 0.0:.{count}f}")
-
-
 def shown(value, unit):
     style, count = UNIT_DIGITS[unit]
     return decimals(value, count) if style == "decimals" else significant(value, count)
@@ -402,28 +325,10 @@ def limit_text(row):
     return f"at least {row['min']:g}"
 
 
-def table(header, rows, align):
-    cells = [header] + rows
-    widths = [max(len(row[index]) for row in cells) for index in range(len(header))]
-    lines = ["| " + " | ".join(cell.ljust(width) for cell, width in zip(header, widths)) + " |"]
-    rule = ["-" * (width - 1) + ":" if side == "r" else "-" * width for side, width in zip(align, widths)]
-    lines.append("| " + " | ".join(rule) + " |")
-    for row in cells[1:]:
-        padded = [cell.rjust(width) if side == "r" else cell.ljust(width)
-                  for cell, width, side in zip(row, widths, align)]
-        lines.append("| " + " | ".join(padded) + " |")
-    return lines
-
-
 def listing(items):
     if len(items) <= 2:
         return " and ".join(items)
     return ", ".join(items[:-1]) + " and " + items[-1]
-
-
-def header_line(args, what):
-    return (f"Generated file, do not edit. Written by `{args.command}` with {GENERATOR} from {what}, "
-            f"at commit {args.commit}.")
 
 
 # Capability rows of every sampled row at every corner, with the last
@@ -475,23 +380,11 @@ def past_sentence(results, where):
     return text[0].upper() + text[1:] + "."
 
 
-def link_to(path, output):
-    link = os.path.relpath(path, os.path.dirname(os.path.abspath(output)) or ".")
-    return link.replace(os.sep, "/")
-
-
 # ----------------------------------------------------------------------------
 # Histograms
 # ----------------------------------------------------------------------------
 
-# The image is written again by Pillow with a palette and without text
-# chunks, so that it holds no version or time and the same data gives the
-# same bytes.
 def draw_histogram(result, run_name):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from PIL import Image
     from matplotlib.ticker import MaxNLocator
 
     row, corner = result["row"], result["corner"]
@@ -516,7 +409,7 @@ def draw_histogram(result, run_name):
         low, high = min(low, limit), max(high, limit)
     margin = PLOT_MARGIN * (high - low)
 
-    figure, axes = plt.subplots(figsize=(PLOT_WIDTH_IN, PLOT_HEIGHT_IN), dpi=PLOT_DPI)
+    figure, axes = new_plot(PLOT_WIDTH_IN, PLOT_HEIGHT_IN, PLOT_DPI)
     axes.hist(values, bins=PLOT_BINS, range=(min(values), max(values)), color="tab:blue", alpha=0.8,
               label=f"{len(values)} samples")
     axes.axvline(result["nominal"], color="0.4", linestyle=":", linewidth=1.2, label="nominal")
@@ -540,18 +433,7 @@ def draw_histogram(result, run_name):
     axes.set_title(f"{row['name']} at {corner}, {run_name}", fontsize=7)
     axes.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.02, 1.0), borderaxespad=0.0)
     figure.tight_layout()
-
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=PLOT_DPI, metadata={"Software": None})
-    plt.close(figure)
-
-    # Palette image
-    buffer.seek(0)
-    image = Image.open(buffer).convert("RGB")
-    image = image.quantize(colors=PLOT_COLOURS, method=Image.Quantize.MEDIANCUT, dither=Image.Dither.NONE)
-    output = io.BytesIO()
-    image.save(output, format="PNG", optimize=True)
-    return output.getvalue()
+    return palette_png(figure, PLOT_DPI, PLOT_COLOURS)
 
 
 # ----------------------------------------------------------------------------
@@ -582,7 +464,8 @@ def mc_document(args, limits, runs, results, allowances):
     for run in runs:
         if run["corner"] not in corners:
             corners.append(run["corner"])
-    lines = [header_line(args, f"N = {args.samples} mismatch samples of each sampled row at each corner"), "",
+    lines = [header_line(args.command, GENERATOR,
+                         f"N = {args.samples} mismatch samples of each sampled row at each corner", args.commit), "",
              "# Monte Carlo yield of the LNA", ""]
 
     # Runs
@@ -674,10 +557,7 @@ def mc_document(args, limits, runs, results, allowances):
 
 
 def command_mc(args):
-    if not args.commit.strip():
-        raise ReportError("--commit is empty")
-    if args.samples < 2:
-        raise ReportError(f"--samples {args.samples}: two or more are needed for a standard deviation")
+    check_arguments(args)
     limits = load_limits(args.limits)
     allowances = load_allowances(args.targets, limits)
 
@@ -718,11 +598,7 @@ def command_mc(args):
     images = [(result["plot"], draw_histogram(result, run_name)) for result in results]
     text = mc_document(args, limits, runs, results, allowances)
 
-    os.makedirs(args.plots, exist_ok=True)
-    os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
-    for name, image in images:
-        write_atomic(os.path.join(args.plots, name), image)
-    write_atomic(args.output, text.encode("utf-8"))
+    write_report(args.output, text, args.plots, images)
     print(f"lna_mc.py: wrote {args.output} and {len(images)} histograms in {args.plots}")
     return 0
 
@@ -733,7 +609,8 @@ def command_mc(args):
 
 def crossings_document(args, limits, crossings, bench, netlist, results):
     names = [entry["name"] for entry in crossings]
-    lines = [header_line(args, f"{args.samples} mismatch samples of each sampled row at each crossing"), "",
+    lines = [header_line(args.command, GENERATOR,
+                         f"{args.samples} mismatch samples of each sampled row at each crossing", args.commit), "",
              "# LNA at the crossings of the corners", ""]
 
     # Crossings
@@ -761,10 +638,7 @@ def crossings_document(args, limits, crossings, bench, netlist, results):
 
 
 def command_crossings(args):
-    if not args.commit.strip():
-        raise ReportError("--commit is empty")
-    if args.samples < 2:
-        raise ReportError(f"--samples {args.samples}: two or more are needed for a standard deviation")
+    check_arguments(args)
     limits = load_limits(args.limits)
     crossings = load_crossings(args.config, limits)
     names = [entry["name"] for entry in crossings]
@@ -787,8 +661,7 @@ def command_crossings(args):
                             "stats": statistics(row, corner, samples), "nominal": nominal[row["name"]]})
     text = crossings_document(args, limits, crossings, bench, loaded["netlist"], results)
 
-    os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
-    write_atomic(args.output, text.encode("utf-8"))
+    write_report(args.output, text)
     print(f"lna_mc.py: wrote {args.output}")
     return 0
 
@@ -803,11 +676,10 @@ def command_corners(args):
 # Commands
 # ----------------------------------------------------------------------------
 
-def write_atomic(path, content):
-    temporary = f"{path}.partial"
-    with open(temporary, "wb") as channel:
-        channel.write(content)
-    os.replace(temporary, path)
+def check_arguments(args):
+    check_commit(args.commit)
+    if args.samples < 2:
+        raise ReportError(f"--samples {args.samples}: two or more are needed for a standard deviation")
 
 
 def main(argv):
@@ -839,15 +711,8 @@ def main(argv):
     corners.add_argument("--config", required=True)
 
     args = parser.parse_args(argv)
-    try:
-        if args.command_name == "mc":
-            return command_mc(args)
-        if args.command_name == "crossings":
-            return command_crossings(args)
-        return command_corners(args)
-    except ReportError as problem:
-        print(f"lna_mc.py: {problem}", file=sys.stderr)
-        return 1
+    command = {"mc": command_mc, "crossings": command_crossings, "corners": command_corners}[args.command_name]
+    return run_command(parser.prog, command, args)
 
 
 if __name__ == "__main__":

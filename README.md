@@ -53,6 +53,7 @@ The repository is laid out as the following table shows.
 | layout/ | KLayout Python layout scripts, and the layout picture |
 | lib/ossa/ | the Tcl package: kit paths and corners, the ngspice runner, the gm/ID tables, the kit's passives, the LNA expressions and sizer, the square-law cross-check, the figure of merit, the sizes reader, the rf and wake bench figures, the bench runner with the sign-off deck and the CACE data line, the enable check and the wiring of an extracted netlist |
 | bin/ossa | command line of the package |
+| lib/python/ | the Python module that the datasheet generator and the Monte Carlo report share |
 | benches/ | post scripts of the sign-off benches, and the script that writes their figures as a CACE data line |
 | signoff/ | sign-off configuration, the configuration of the corner crossings, the locked specification and the open items |
 | tests/ | tcltest suites, their cases and fixtures, the fault patches of sign-off and the mutants of make mutants |
