@@ -180,9 +180,9 @@ The noise budget of the LNA wiring gives what the wiring resistance and capacita
 
 ### 6.6 Monte Carlo and crossings
 
-`make mc` runs `signoff sim` on the rf bench of the extracted netlist with 200 mismatch samples at each corner of the specification. It uses sign-off's fixed seeds, so its first 40 samples repeat those that sign-off judged. The report counts the rows and corners in which they do, 21 of 21 at cd4542b. doc/mc/lna_mc.py writes the capability of each sampled row at each corner, the sizer's mismatch allowances against three standard deviations at slow_hot and a histogram of each row and corner. The capability Cpk is the distance from the mean to the nearer limit over three standard deviations of the samples. `make crossings` runs the rf bench with 40 mismatch samples at the four crossings of transistor and passive corners that signoff/lna_crossings.toml adds, such as ff at 85 C with the resistors and capacitors at bcs, which the specification's ranges allow but its corners do not hold. Neither target judges a row for sign-off, and both run outside CI.
+`make mc` runs `signoff sim` on the rf bench of the extracted netlist with 200 mismatch samples at each corner of the specification. It uses sign-off's fixed seeds, so its first 40 samples repeat those that sign-off judged. The report counts the rows and corners in which they do, 21 of 21 at 6733374. doc/mc/lna_mc.py writes the capability of each sampled row at each corner, the sizer's mismatch allowances against three standard deviations at slow_hot and a histogram of each row and corner. The capability Cpk is the distance from the mean to the nearer limit over three standard deviations of the samples. `make crossings` runs the rf bench with 40 mismatch samples at the four crossings of transistor and passive corners that signoff/lna_crossings.toml adds, such as ff at 85 C with the resistors and capacitors at bcs, which the specification's ranges allow but its corners do not hold. Neither target judges a row for sign-off, and both run outside CI.
 
-The power row at fast_cold had the least capability of all rows and corners, and the targets of commit cd4542b lower the currents of stages 1 and 3 for it (section 9.3). The following table gives the power row before and after that change. The figures before come from `make mc` and `make crossings` on the working tree of commit 6b85994 (f93e4e1-dirty in their reports), and those after from the same two commands on the working tree of commit cd4542b (cd4542b-dirty in their reports).
+The power row at fast_cold had the least capability of all rows and corners, and the targets of commit cd4542b lower the currents of stages 1 and 3 for it (section 9.3). The following table gives the power row before and after that change. The figures before come from `make mc` and `make crossings` on the working tree of commit 6b85994 (f93e4e1-dirty in their reports), and those after from the same two commands on a clean clone of commit 6733374, which has the sizes of cd4542b (6733374 in the report of `make mc`, and 6733374-dirty in that of `make crossings`, which ran after `make mc` had rewritten doc/mc). There `make mc` took 146 s of wall time on six cores and `make crossings` 88 s, beside a CI run on two other cores. The committed reports are those of that clone.
 
 | figure | before cd4542b | after cd4542b |
 |--------|----------------|---------------|

@@ -1,4 +1,4 @@
-Generated file, do not edit. Written by `make crossings` with doc/mc/lna_mc.py from 40 mismatch samples of each sampled row at each crossing, at commit cd4542b-dirty.
+Generated file, do not edit. Written by `make crossings` with doc/mc/lna_mc.py from 40 mismatch samples of each sampled row at each crossing, at commit 6733374-dirty.
 
 # LNA at the crossings of the corners
 

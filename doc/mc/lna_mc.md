@@ -1,4 +1,4 @@
-Generated file, do not edit. Written by `make mc` with doc/mc/lna_mc.py from N = 200 mismatch samples of each sampled row at each corner, at commit cd4542b-dirty.
+Generated file, do not edit. Written by `make mc` with doc/mc/lna_mc.py from N = 200 mismatch samples of each sampled row at each corner, at commit 6733374.
 
 # Monte Carlo yield of the LNA
 
@@ -16,7 +16,7 @@ Samples 1 to 40 of the runs equal the 40 samples of the last sign-off, read from
 
 ## 2 Capability
 
-Table 2 gives each sampled row at each corner from the 200 samples of `make mc` at commit cd4542b-dirty, beside the specification's limit and the worst of the 40 samples that the last sign-off judged, read from build/signoff/lna/spec/values.csv. Sigma is the sample standard deviation, with n - 1 in the divisor. Cpk is (max - mean) / (3 sigma) for a row with a maximum, (mean - min) / (3 sigma) for a row with a minimum, and the lesser of the two for a row with both. The worst sample is the one nearest to its limit or furthest past it, and Past counts the samples outside the limit. A value on the limit holds, as sign-off judges it.
+Table 2 gives each sampled row at each corner from the 200 samples of `make mc` at commit 6733374, beside the specification's limit and the worst of the 40 samples that the last sign-off judged, read from build/signoff/lna/spec/values.csv. Sigma is the sample standard deviation, with n - 1 in the divisor. Cpk is (max - mean) / (3 sigma) for a row with a maximum, (mean - min) / (3 sigma) for a row with a minimum, and the lesser of the two for a row with both. The worst sample is the one nearest to its limit or furthest past it, and Past counts the samples outside the limit. A value on the limit holds, as sign-off judges it.
 
 | Row   | Corner    | Limit         | Unit | Nominal | Mean    | Sigma   | Worst   | Worst at   | Sign-off worst | Cpk    | Past |
 | ----- | --------- | ------------- | ---- | ------: | ------: | ------: | ------: | ---------- | -------------: | -----: | ---: |
@@ -58,7 +58,7 @@ The allowance of s11 is smaller than three standard deviations at slow_hot. The 
 
 ## 4 Histograms
 
-Each histogram shows the 200 samples of one row at one corner from `make mc` at commit cd4542b-dirty. The red line is the limit, the dashed line the worst of the last sign-off and the dotted line the nominal run. A limit far from the samples is named beside the plot instead. Table 4 places the histograms by row and corner.
+Each histogram shows the 200 samples of one row at one corner from `make mc` at commit 6733374. The red line is the limit, the dashed line the worst of the last sign-off and the dotted line the nominal run. A limit far from the samples is named beside the plot instead. Table 4 places the histograms by row and corner.
 
 | Row   | typical                                       | slow_hot                                        | fast_cold                                         |
 | ----- | --------------------------------------------- | ----------------------------------------------- | ------------------------------------------------- |
