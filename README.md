@@ -460,9 +460,9 @@ CI runs `make cace` on the schematic, the rf parameter on the extracted netlist 
 
 ### 11.1 Schematics
 
-design/lna/lna.sch is written by design/lna/lna_schematic.py, which holds the placement, the wires and the property block of every device, and checks the drawing before it writes anything. A wire that runs diagonally, crosses another, passes through a device or ends in the air fails, and so does a pin on a net other than the one that the script's device table names. The schematic is changed in the script and written again with `python3 design/lna/lna_schematic.py design/lna/lna.sch`. The testbenches tb_rf.sch and tb_wake.sch are drawn in xschem. Every schematic has its devices joined by wires, and lna.sch holds three lab_pin labels besides its ports, VBN at the three bias resistors, so that the signal can be followed in the pictures.
+design/lna/lna.sch is written by design/lna/lna_schematic.py, which holds the placement, the wires and the property block of every device, and checks the drawing before it writes anything. A wire that runs diagonally, crosses another, passes through a device or ends in the air fails, and so does a pin on a net other than the one that the script's device table names. The schematic is changed in the script and written again with `python3 design/lna/lna_schematic.py design/lna/lna.sch`. The testbenches tb_rf.sch and tb_wake.sch have no generator and are edited as xschem files. Every schematic has its devices joined by wires, and lna.sch holds three lab_pin labels besides its ports, VBN at the three bias resistors, so that the signal can be followed in the pictures.
 
-tests/cases/schematic holds the netlists that xschem wrote from the three schematics before they were redrawn, at commit 5e3e575. `ossa::netlist::differences` (lib/ossa/netlist.tcl) compares two netlists instance by instance, with the model, every parameter and the node order of each instance. A named net must keep its name, and xschem's unnamed nets (net1, net2) are matched by connectivity, one to one. tests/schematic.test holds each built netlist to its reference on every `make test`. Its cases fail on one extra or one missing instance, two nodes swapped, a changed parameter, a renamed net, two unnamed nets merged or split, and a changed line of a code block, and a missing, empty or garbled netlist raises an error. The test schematic-generated-1 holds the committed lna.sch to the output of its generator byte for byte.
+tests/cases/schematic holds the netlists that xschem wrote from the three schematics before they were redrawn, at commit 5e3e575. `ossa::netlist::differences` (lib/ossa/netlist.tcl) compares two netlists instance by instance, with the model, every parameter and the node order of each instance. A named net must keep its name, and xschem's unnamed nets (net1, net2) are matched by connectivity, one to one. tests/schematic.test holds each built netlist to its reference on every `make test`. The LNA's reference keeps the sizes of 5e3e575, so its built netlist is held to it with the values of w, l, ng and b left out, which the test netlist-lna-1 holds to design/lna/sizes.tcl. Each of those parameters must still be on every instance that has it in the reference. Its cases fail on one extra or one missing instance, two nodes swapped, a changed parameter, a renamed net, two unnamed nets merged or split, and a changed line of a code block, and a missing, empty or garbled netlist raises an error. The test schematic-generated-1 holds the committed lna.sch to the output of its generator byte for byte.
 
 ### 11.2 Mutants
 
