@@ -20,11 +20,11 @@ TABLES    := $(CORNERS:%=build/tables/%.tbl)
 # the sizes file and keeps the undo buffer in memory for parallel runs.
 XSCHEM     = mkdir -p "$$HOME/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all netlist sizes-json gds tables table-files bench-tables size test signoff pictures clean
+.PHONY: all netlist sizes-json gds lef check-layout tables table-files bench-tables size test signoff pictures clean
 .DELETE_ON_ERROR:
 .SECONDARY: build/bench/lna_rf.cace.spice build/bench/lna_wake.cace.spice
 
-all: netlist gds
+all: netlist gds lef
 
 # ----------------------------------------------------------------------------
 # gm/ID tables
@@ -98,11 +98,36 @@ gds: build/gds/lna.gds
 # The kit's PCell library writes its preprocessed modules under fixed names
 # in the temporary folder and deletes them after loading, so two KLayout runs
 # at once can lose a module. Each run gets a temporary folder of its own.
-build/gds/lna.gds: layout/lna.py build/sizes/lna.json $(filter-out layout/picture.py,$(wildcard layout/*.py))
+build/gds/lna.gds: layout/lna.py layout/draw.py layout/gds.py build/sizes/lna.json
 	mkdir -p $(@D)
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/lna.py \
 	    -rd sizes=build/sizes/lna.json -rd output=$@; status=$$?; rm -rf "$$scratch"; exit $$status
 	test -s $@
+
+# ----------------------------------------------------------------------------
+# LEF
+# ----------------------------------------------------------------------------
+
+# lef/lna.lef is the committed copy, which sign-off compares with this one.
+lef: build/lef/lna.lef
+
+build/lef/lna.lef: layout/lef.py build/gds/lna.gds
+	mkdir -p $(@D)
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/lef.py \
+	    -rd gds=build/gds/lna.gds -rd output=$@ -rd cell=lna; status=$$?; rm -rf "$$scratch"; exit $$status
+	test -s $@
+
+# ----------------------------------------------------------------------------
+# Own layout checks
+# ----------------------------------------------------------------------------
+
+# Rings, dummies and matched groups first, then the kit's rules LU.b and
+# wide-metal spacing as measured by the project's own scripts.
+check-layout: build/gds/lna.gds build/sizes/lna.json
+	$(KLAYOUT) -zz -r layout/check_layout.py -rd gds=build/gds/lna.gds \
+	    -rd groups=layout/matched.toml -rd sizes=build/sizes/lna.json
+	$(KLAYOUT) -zz -r layout/latchup.py -rd gds=build/gds/lna.gds
+	$(KLAYOUT) -zz -r layout/wide_space.py -rd gds=build/gds/lna.gds
 
 # ----------------------------------------------------------------------------
 # Pictures
@@ -145,10 +170,10 @@ doc/pictures/lna_layout.png: layout/picture.py build/gds/lna.gds
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: netlist tables
+test: netlist tables gds
 	$(TCLSH) tests/all.tcl
 
-signoff: netlist gds
+signoff: netlist gds lef
 	signoff run signoff/lna.toml
 
 # ----------------------------------------------------------------------------

@@ -4,33 +4,19 @@
 # Coordinates are in um. Every value that reaches the layout is snapped to
 # the 5 nm grid of the kit.
 
+import os
+import sys
+
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gds  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Layers and rules
 # ----------------------------------------------------------------------------
 
-LAYERS = {
-    "Activ":     (1, 0),
-    "GatPoly":   (5, 0),
-    "Cont":      (6, 0),
-    "pSD":       (14, 0),
-    "NWell":     (31, 0),
-    "Metal1":    (8, 0),
-    "Via1":      (19, 0),
-    "Metal2":    (10, 0),
-    "Via2":      (29, 0),
-    "Metal3":    (30, 0),
-    "Via3":      (49, 0),
-    "Metal4":    (50, 0),
-    "Via4":      (66, 0),
-    "Metal5":    (67, 0),
-    "TopVia1":   (125, 0),
-    "TopMetal1": (126, 0),
-    "MIM":       (36, 0),
-    "Vmim":      (129, 0),
-    "PolyRes":   (128, 0),
-}
+LAYERS = gds.LAYERS
 
 PIN_PURPOSE  = 2
 TEXT_PURPOSE = 25
@@ -56,12 +42,15 @@ RING_RAIL_GAP = 0.60
 RING_SIDE_GAP = 0.50
 EXIT_REACH    = 1.20
 
-# Rows with a source band split their diffusion at this share of the
-# lowest finger. Sources leave below the split on Metal2 and drains above
-# it, so each Metal1 stripe carries only part of its current.
-SOURCE_SHARE  = 0.52
+# Rows with source sheets split their diffusion between Metal2 sheets of
+# sources and a drain band, so that each Metal1 stripe carries only the
+# part of its current that it collects beyond its own vias. The lowest
+# sheet joins the wide strap to the rail, and M2.f then asks 0.6 um
+# between it and the drain band.
+SHEET_SPACE   = 0.60
+BAND_SPACE    = 0.30
 SOURCE_STRIPE = 0.30     # M1.b holds 0.18 um beside lines up to 0.3 um
-DRAIN_STRIPE  = 0.26
+DRAIN_STRIPE  = 0.30
 
 SG13 = "SG13_dev"
 
@@ -292,7 +281,7 @@ def check_finger(name, finger):
 
 
 def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=None, wide_gates=(),
-              source_band=False):
+              source_sheets=0):
     """One row of MOS islands inside its tap ring, drawn with gates up.
 
     islands is a list of lists of devices {name, ng, finger, gate, drain};
@@ -300,19 +289,24 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
     ring on the rail side. Gates leave across the top of the ring and
     drains across a side, both on Metal2; gate_reach gives the length of a
     gate exit past the ring by net. The exit of a net in wide_gates spans
-    its whole strap. With source_band, the sources also join a Metal2
+    its whole strap. With one source sheet, the sources also join a Metal2
     sheet that covers the lower part of the row and the rail side of the
-    ring. Returns the cell and its ports in the cell's coordinates.
+    ring. With two, a second sheet over the upper part of the row returns
+    over the side of the ring away from the drain exit. Returns the cell and its ports in the cell's coordinates.
     """
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"{name}: no MOS kind {kind}")
     gate_reach = gate_reach or {}
     cell = layout.create_cell(name)
 
-    # Diffusion pieces
+    # Diffusion pieces. Islands of unequal finger width are centred on
+    # the middle of the narrowest, so that a device between the halves of
+    # another shares their centroid in y as well as in x.
+    shortest = min(island[0]["finger"] for island in islands)
     x = 0.0
     columns = []      # (x centre, net, Metal1 box)
     ends = set()      # x centres of the outer columns of each piece
+    outers = []       # the first and last column of each piece, left to right
     groups = []       # (net, finger x centres, tie column or None, diffusion top, columns of the piece)
     actives = []
     for island in islands:
@@ -324,7 +318,8 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
             ng = len(fingers)
             inst = pcell(cell, kind, {"w": um(finger * ng), "l": um(length), "ng": str(ng)})
             activ = instance_boxes(inst, "Activ")[0]
-            inst.transform(db.DTrans(db.DVector(snap(x - activ.left), snap(-activ.bottom))))
+            lift = snap((shortest - finger) / 2)
+            inst.transform(db.DTrans(db.DVector(snap(x - activ.left), snap(lift - activ.bottom))))
             activ = instance_boxes(inst, "Activ")[0]
             stripes = instance_boxes(inst, "Metal1")
             polys = instance_boxes(inst, "GatPoly")
@@ -333,6 +328,7 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
             for box, net in zip(stripes, nets):
                 columns.append((box.center().x, net, box))
             ends.update((stripes[0].center().x, stripes[-1].center().x))
+            outers.append((columns[-ng - 1], columns[-1]))
             start = 0
             for index in range(1, ng + 1):
                 if index == ng or index in dummies or start in dummies or fingers[index] != fingers[start]:
@@ -347,9 +343,10 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
     w_min = min(a.top for a in actives)
     x_left = min(a.left for a in actives)
     x_right = max(a.right for a in actives)
+    y_low = min(a.bottom for a in actives)
 
     # Ring
-    inner = db.DBox(x_left - RING_SIDE_GAP, -RING_RAIL_GAP, x_right + RING_SIDE_GAP, w_max + RING_GATE_GAP)
+    inner = db.DBox(x_left - RING_SIDE_GAP, y_low - RING_RAIL_GAP, x_right + RING_SIDE_GAP, w_max + RING_GATE_GAP)
     if kind == "pmos" and inner.height() < 2.0:
         # The hole of the nBuLay ring must stay wider than NBL.b.
         inner = db.DBox(inner.left, inner.bottom, inner.right, inner.bottom + 2.0)
@@ -360,23 +357,61 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
     for xc, net, box in columns:
         if net == rail:
             left, right = box.left, box.right
-            if source_band and xc not in ends:
+            if source_sheets and xc not in ends:
                 left, right = xc - SOURCE_STRIPE / 2, xc + SOURCE_STRIPE / 2
             rect(cell, "Metal1", left, inner.bottom, right, box.top)
 
-    # Source band
+    # Rail columns of neighbouring pieces. Where two face each other, the
+    # gap between them is filled, so that the last source of an odd device
+    # gets vias to the sheets; a lone outer column cannot take them.
+    joints = []
+    if source_sheets:
+        for (_, left), (right, _) in zip(outers, outers[1:]):
+            if left[1] == rail and right[1] == rail:
+                rect(cell, "Metal1", left[2].left, inner.bottom, right[2].right, min(left[2].top, right[2].top))
+                joints.append(snap((left[0] + right[0]) / 2))
+    sources = [xc for xc, net, box in columns if net == rail and xc not in ends] + joints
+
+    # Source sheets. One sheet balances the stripes: a source stripe
+    # carries what it collects above the sheet and a drain stripe what it
+    # collects below the split. Two sheets put the drain band in the middle,
+    # with a height that gives both stripes the same share.
     split = None
-    if source_band:
-        split = snap(SOURCE_SHARE * w_min)
-        if split < 0.6:
-            raise ValueError(f"{name}: fingers of {w_min} um are too short for a source band")
-        # The sheet joins the wide strap to the rail, so M2.f asks 0.6 um
-        # between it and the drain band.
-        sheet_top = split - 0.6
-        rect(cell, "Metal2", x_left, outer.bottom, x_right, sheet_top)
-        for xc, net, box in columns:
-            if net == rail and xc not in ends:
-                via_column(cell, "Via1", xc, inner.bottom + 0.05, sheet_top - 0.05)
+    if source_sheets not in (0, 1, 2):
+        raise ValueError(f"{name}: {source_sheets} source sheets cannot be drawn")
+    if source_sheets:
+        if source_sheets == 1:
+            # Short fingers keep a drain band of one via, 0.3 um high.
+            band_top = w_min - 0.1
+            split = snap(min((w_min + SHEET_SPACE) / 2, band_top - 0.3))
+        else:
+            height = (w_min - SHEET_SPACE - BAND_SPACE) / 2
+            split = snap((w_min - height) / 2)
+            band_top = snap(split + height)
+        sheet_top = split - SHEET_SPACE
+        if sheet_top < 0 or band_top - split < 0.3 - 1e-9 or (source_sheets == 2 and w_min - band_top < 0.7):
+            raise ValueError(f"{name}: fingers of {w_min} um are too short for {source_sheets} source sheets")
+        sides = set(drain_exit.values())
+        if source_sheets == 2 and len(sides) != 1:
+            raise ValueError(f"{name}: two source sheets need every drain to leave on one side")
+        return_left = source_sheets == 2 and sides == {"right"}
+        return_right = source_sheets == 2 and sides == {"left"}
+        rect(cell, "Metal2", outer.left if return_left else x_left, outer.bottom,
+             outer.right if return_right else x_right, sheet_top)
+        for xc in sources:
+            via_column(cell, "Via1", xc, inner.bottom + 0.05, sheet_top - 0.05)
+
+    # Upper sheet, returned over the side of the ring
+    if source_sheets == 2:
+        upper = band_top + BAND_SPACE
+        rect(cell, "Metal2", outer.left if return_left else x_left, upper,
+             outer.right if return_right else x_right, w_min - 0.1)
+        if return_left:
+            rect(cell, "Metal2", outer.left, outer.bottom, x_left - BAND_SPACE, upper)
+        else:
+            rect(cell, "Metal2", x_right + BAND_SPACE, outer.bottom, outer.right, upper)
+        for xc in sources:
+            via_column(cell, "Via1", xc, upper + 0.05, w_min - 0.15)
 
     # Gate straps
     ports = {"gate": {}, "drain": {}, "ring": outer}
@@ -430,7 +465,7 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
             drains.append(net)
     if drains:
         band_space = 0.3
-        band_low, band_high = (-0.3 if split is None else split), w_min - 0.1
+        band_low, band_high = (-0.3, w_min - 0.1) if split is None else (split, band_top)
         stripe = 0.21 if split is None else DRAIN_STRIPE
         height = (band_high - band_low - band_space * (len(drains) - 1)) / len(drains)
         if height < 0.3 - 1e-9:
@@ -442,9 +477,19 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
             xa = outer.left - EXIT_REACH if side == "left" else x_left
             xb = outer.right + EXIT_REACH if side == "right" else x_right
             rect(cell, "Metal2", xa, ya, xb, yb)
+            if split is not None:
+                # The band of a signal row carries the whole drain current
+                # to its exit, more than Metal2 alone takes, so Metal3
+                # doubles it. Its cuts stay over the diffusion, clear of
+                # the via stack that takes the exit.
+                rect(cell, "Metal3", xa, ya, xb, yb)
+                via_grid(cell, "Via2", db.DBox(x_left, ya, x_right, yb))
             for xc, dnet, box in columns:
                 if dnet == net:
-                    rect(cell, "Metal1", xc - stripe / 2, ya, xc + stripe / 2, yb)
+                    # With source sheets the drain stripe is widened over the
+                    # whole diffusion, since below the split it carries current.
+                    ylow, yhigh = (ya, yb) if split is None else (box.bottom, box.top)
+                    rect(cell, "Metal1", xc - stripe / 2, ylow, xc + stripe / 2, yhigh)
                     via_column(cell, "Via1", xc, ya + 0.05, yb - 0.05)
             edge = outer.left if side == "left" else outer.right
             ports["drain"][net] = db.DBox(min(edge, xa if side == "left" else xb), ya,

@@ -126,10 +126,13 @@ def head_stack(head, direction, top_layer):
     return x, y
 
 
-def drain_stack(port, x_centre, width):
-    """Metal2 drain exit out to a column of width about x_centre, stacked to Metal4."""
+def drain_stack(port, x_centre, width, doubled=False):
+    """Metal2 drain exit out to a column of width about x_centre, stacked to
+    Metal4. The exit of a band that Metal3 doubles is doubled as well."""
     x1, x2 = x_centre - width / 2, x_centre + width / 2
     draw.rect(top, "Metal2", min(port.left, x1), port.bottom, max(port.right, x2), port.top)
+    if doubled:
+        draw.rect(top, "Metal3", min(port.left, x1), port.bottom, max(port.right, x2), port.top)
     draw.stack_grid(top, db.DBox(x1, port.bottom, x2, port.top), "Metal2", "Metal4")
 
 
@@ -177,12 +180,12 @@ def strap(net, x1, x2, y):
 groups = {}
 
 
-def group(key, kind, name_list, islands, rail, drain_exit, reach=None, wide=(), band=False):
+def group(key, kind, name_list, islands, rail, drain_exit, reach=None, wide=(), sheets=0):
     lengths = {sizes[n]["l"] for n in name_list}
     if len(lengths) != 1:
         raise RuntimeError(f"group {key}: {' '.join(name_list)} differ in length")
     cell, ports = draw.mos_group(layout, f"lna_{key}", kind, lengths.pop(),
-                                 islands, rail, drain_exit, reach, wide, band)
+                                 islands, rail, drain_exit, reach, wide, sheets)
     groups[key] = (cell, ports)
     return cell, ports
 
@@ -191,10 +194,12 @@ def group(key, kind, name_list, islands, rail, drain_exit, reach=None, wide=(), 
 # the far edge of the gate feed, so that their current crosses many cuts.
 reach_trunk = {"EN": 1.3, "ENB": 1.3}
 reach_feed = {net: 1.0 + FEED for net in ("GN1", "GP1", "GN2", "GP2")}
-group("m1", "pmos", ["M1"], [[device("M1", "GP1", "D1")]], "VDD", {"D1": "right"}, reach_feed, {"GP1"}, True)
-group("m2", "nmos", ["M2"], [[device("M2", "GN1", "D1")]], "VSS", {"D1": "right"}, reach_feed, {"GN1"}, True)
-group("m3", "pmos", ["M3"], [[device("M3", "GP2", "D2")]], "VDD", {"D2": "right"}, reach_feed, {"GP2"}, True)
-group("m4", "nmos", ["M4"], [[device("M4", "GN2", "D2")]], "VSS", {"D2": "right"}, reach_feed, {"GN2"}, True)
+# M3 carries the current of M4 in few fingers, so its row takes two
+# source sheets to keep its Metal1 stripes under 1 mA/um.
+group("m1", "pmos", ["M1"], [[device("M1", "GP1", "D1")]], "VDD", {"D1": "right"}, reach_feed, {"GP1"}, 1)
+group("m2", "nmos", ["M2"], [[device("M2", "GN1", "D1")]], "VSS", {"D1": "right"}, reach_feed, {"GN1"}, 1)
+group("m3", "pmos", ["M3"], [[device("M3", "GP2", "D2")]], "VDD", {"D2": "right"}, reach_feed, {"GP2"}, 2)
+group("m4", "nmos", ["M4"], [[device("M4", "GN2", "D2")]], "VSS", {"D2": "right"}, reach_feed, {"GN2"}, 1)
 
 # The mirror reference M6 sits between the halves of M5 wherever M5 has
 # an even finger count. The three share one diffusion where every part
@@ -210,7 +215,7 @@ if ng5 % 2 == 0:
         cc_islands = [[half], [m6], [dict(half)]]
 else:
     cc_islands = [[device("M5", "G5", "D3")], [m6]]
-group("cc", "nmos", ["M5", "M6"], cc_islands, "VSS", {"D3": "right"}, {"G5": 2.1, "VBN": 0.9}, band=True)
+group("cc", "nmos", ["M5", "M6"], cc_islands, "VSS", {"D3": "right"}, {"G5": 2.1, "VBN": 0.9}, sheets=1)
 
 group("m9", "pmos", ["M9"], [[device("M9", "EN", "ENB")]], "VDD", {"ENB": "right"}, reach_trunk)
 group("m10", "nmos", ["M10"], [[device("M10", "EN", "ENB")]], "VSS", {"ENB": "right"}, reach_trunk)
@@ -317,12 +322,13 @@ def stage(pair, upper, lower, res, rbn, rbp, pkey, nkey, gn, gp, d):
     vwire(x_rb, y_vbn_head, Y_VBN)
     drops["VBN"].append(x_rb)
 
-    # Transistors
+    # Transistors, the PMOS and NMOS rings centred on one vertical axis
     x_group = x_rb + wn / 2 + 1.5
     ncell, nports = groups[nkey]
     pcell, pports = groups[pkey]
-    n = draw.place_group(top, ncell, nports, x_group, top=y_gn - 1.0)
-    p = draw.place_group(top, pcell, pports, x_group, bottom=y_gp + 1.0, mirror=True)
+    x_axis = x_group + max(nports["ring"].width(), pports["ring"].width()) / 2
+    n = draw.place_group(top, ncell, nports, x_axis - nports["ring"].width() / 2, top=y_gn - 1.0)
+    p = draw.place_group(top, pcell, pports, x_axis - pports["ring"].width() / 2, bottom=y_gp + 1.0, mirror=True)
     strap("VSS", n["ring"].left, n["ring"].right, n["ring"].bottom + 0.5)
     strap("VDD", p["ring"].left, p["ring"].right, p["ring"].top - 0.5)
     extent.extend([n["ring"], p["ring"]])
@@ -341,8 +347,8 @@ def stage(pair, upper, lower, res, rbn, rbp, pkey, nkey, gn, gp, d):
     # Drain column
     wd = current_width(sizes[pkey.replace("m", "M")]["w"])
     x_d = draw.snap(max(n["ring"].right, p["ring"].right) + 0.6 + wd / 2)
-    drain_stack(n["drain"][d], x_d, wd)
-    drain_stack(p["drain"][d], x_d, wd)
+    drain_stack(n["drain"][d], x_d, wd, doubled=True)
+    drain_stack(p["drain"][d], x_d, wd, doubled=True)
     y_top = p["drain"][d].top
     draw.rect(top, "Metal4", x_d - wd / 2, n["drain"][d].bottom, x_d + wd / 2, y_top)
     stack(x_d, y_in, "Metal3", "Metal4")
@@ -469,7 +475,7 @@ for box in cc["gate"]["VBN"]:
 
 wd3 = current_width(sizes["M5"]["w"])
 x_d3 = draw.snap(cc["ring"].right + 0.6 + wd3 / 2)
-drain_stack(cc["drain"]["D3"], x_d3, wd3)
+drain_stack(cc["drain"]["D3"], x_d3, wd3, doubled=True)
 
 wrd, lrd = sizes["RD"]["w"], sizes["RD"]["l"]
 x_rd = cc["ring"].center().x
