@@ -11,16 +11,17 @@ XSCHEMRC  := design/lna/xschemrc
 TCLSH     := tclsh
 KLAYOUT   := klayout
 
-BLOCKS    := lna
-CORNERS   := typical slow_hot fast_cold
-TABLES    := $(CORNERS:%=build/tables/%.tbl)
+BLOCKS       := lna
+CORNERS      := typical slow_hot fast_cold
+TABLES       := $(CORNERS:%=build/tables/%.tbl)
+TARGETS_JSON := build/targets/lna.json
 
 # xschem exits without a netlist where HOME has no .xschem folder. The LNA
 # folder's xschemrc, which CACE reads as well, loads the kit's settings and
 # the sizes file and keeps the undo buffer in memory for parallel runs.
 XSCHEM     = mkdir -p "$$HOME/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all netlist sizes-json gds lef check-layout tables table-files bench-tables size test signoff pictures clean
+.PHONY: all netlist sizes-json targets-json gds lef check-layout tables table-files bench-tables size test signoff pictures clean
 .DELETE_ON_ERROR:
 .SECONDARY: build/bench/lna_rf.cace.spice build/bench/lna_wake.cace.spice
 
@@ -73,15 +74,17 @@ build/netlist/lna.spice: design/lna/lna.sch design/lna/sizes.tcl lib/ossa/sizes.
 	! grep -q 'IS MISSING' $@
 
 # Each testbench is drawn once, as a CACE template. Its netlist keeps the
-# CACE placeholders, and the sign-off deck is written from it.
+# CACE placeholders, and the sign-off deck is written from it with the band,
+# the ports and the DC blocks of the targets as ngspice parameters.
 build/bench/lna_%.cace.spice: design/lna/tb_%.sch design/lna/lna.sym $(XSCHEMRC)
 	mkdir -p $(@D)
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	test -s $@
 	! grep -q 'IS MISSING' $@
 
-build/bench/lna_%.spice: build/bench/lna_%.cace.spice lib/ossa/bench.tcl bin/ossa
-	$(TCLSH) bin/ossa deck --template $< --output $@
+build/bench/lna_%.spice: build/bench/lna_%.cace.spice design/lna/targets.tcl lib/ossa/bench.tcl lib/ossa/targets.tcl \
+    lib/ossa/lna.tcl bin/ossa
+	$(TCLSH) bin/ossa deck --template $< --output $@ --targets design/lna/targets.tcl
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -92,6 +95,15 @@ sizes-json: build/sizes/lna.json
 build/sizes/%.json: design/%/sizes.tcl lib/ossa/sizes.tcl bin/ossa
 	mkdir -p $(@D)
 	$(TCLSH) bin/ossa sizes $< > $@.tmp && mv $@.tmp $@
+
+# The band, the supply, the ports and the DC blocks of the targets, for the
+# CACE datasheet and the datasheet generator. The rule names the targets
+# file rather than a pattern, so that make names it when it is missing.
+targets-json: $(TARGETS_JSON)
+
+$(TARGETS_JSON): design/lna/targets.tcl lib/ossa/lna.tcl lib/ossa/sizes.tcl lib/ossa/targets.tcl bin/ossa
+	mkdir -p $(@D)
+	$(TCLSH) bin/ossa targets $< > $@.tmp && mv $@.tmp $@
 
 gds: build/gds/lna.gds
 
@@ -205,6 +217,7 @@ mutants: netlist tables
 CACE_VENV       := build/venv/cace
 CACE            := $(CACE_VENV)/bin/cace
 CACE_PYTHON     := $(CACE_VENV)/bin/python
+CACE_DATASHEET  := build/cace/lna.yaml
 CACE_JOBS       ?= $(shell env -u OMP_NUM_THREADS nproc)
 CACE_SOURCES    ?= schematic extracted
 CACE_PARAMETERS ?=
@@ -226,20 +239,26 @@ cace:
 	    $(MAKE) --no-print-directory cace-fallback; \
 	fi
 
-cace-schematic: netlist
+# CACE runs the datasheet that cace/lna.yaml becomes with the values of the
+# targets.
+$(CACE_DATASHEET): cace/lna.yaml $(TARGETS_JSON) cace/datasheet.py lib/python/ossa_report.py
+	mkdir -p $(@D)
+	$(CACE_PYTHON) cace/datasheet.py cace --datasheet cace/lna.yaml --targets $(TARGETS_JSON) --output $@
+
+cace-schematic: netlist $(CACE_DATASHEET)
 	rm -rf build/cace/schematic
-	COLUMNS=160 $(CACE) cace/lna.yaml -s schematic $(CACE_FLAGS) --run-path build/cace/schematic
+	COLUMNS=160 $(CACE) $(CACE_DATASHEET) -s schematic $(CACE_FLAGS) --run-path build/cace/schematic
 
 # CACE extracts with Magic whenever its rcx or layout netlist is older than
 # the GDS. The sign-off extraction is copied into both places, so that CACE
 # simulates the netlist that sign-off judges and runs no extraction itself.
 # No parameter here runs LVS, which is all that the layout netlist serves.
-cace-extracted: netlist build/extracted/lna.spice
+cace-extracted: netlist build/extracted/lna.spice $(CACE_DATASHEET)
 	rm -rf build/cace/extracted build/cace/netlist/rcx build/cace/netlist/layout
 	mkdir -p build/cace/netlist/rcx build/cace/netlist/layout
 	cp build/extracted/lna.spice build/cace/netlist/rcx/lna.spice
 	cp build/extracted/lna.spice build/cace/netlist/layout/lna.spice
-	COLUMNS=160 $(CACE) cace/lna.yaml -s rcx $(CACE_FLAGS) --run-path build/cace/extracted
+	COLUMNS=160 $(CACE) $(CACE_DATASHEET) -s rcx $(CACE_FLAGS) --run-path build/cace/extracted
 
 build/extracted/lna.spice: build/gds/lna.gds build/netlist/lna.spice signoff/lna.toml
 	signoff extract signoff/lna.toml lna
@@ -265,13 +284,14 @@ cace-fallback: netlist $(if $(filter extracted,$(CACE_SOURCES)),build/extracted/
 # last sign-off, are read and not run again.
 EXTRACTED_RUN = $(lastword $(sort $(wildcard build/cace/extracted/RUN_*)))
 
-cace-compare:
+cace-compare: $(TARGETS_JSON)
 	@test -n "$(EXTRACTED_RUN)" || { echo "$@: no CACE run on the extracted netlist" >&2; exit 1; }
-	$(CACE_PYTHON) cace/datasheet.py compare --run $(EXTRACTED_RUN) --signoff $(SIGNOFF_LOG)
+	$(CACE_PYTHON) cace/datasheet.py compare --run $(EXTRACTED_RUN) --signoff $(SIGNOFF_LOG) --targets $(TARGETS_JSON)
 
-datasheet:
+datasheet: $(TARGETS_JSON)
 	@test -n "$(EXTRACTED_RUN)" || { echo "$@: no CACE run on the extracted netlist" >&2; exit 1; }
 	$(CACE_PYTHON) cace/datasheet.py write --datasheet cace/lna.yaml --limits signoff/lna.limits.toml \
+	    --targets $(TARGETS_JSON) \
 	    --run $(EXTRACTED_RUN) --output doc/lna_datasheet.md --plots doc/lna_datasheet --command "make datasheet" \
 	    --commit $$(git describe --always --dirty) --signoff $(SIGNOFF_LOG)
 

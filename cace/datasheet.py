@@ -1,8 +1,9 @@
 # ============================================================================
-# datasheet.py    LNA datasheet and NF comparison from CACE runs
+# datasheet.py    LNA datasheet, its CACE datasheet and the NF comparison
 # ============================================================================
 
 import argparse
+import json
 import math
 import os
 import re
@@ -24,6 +25,13 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 GENERATOR = "cace/datasheet.py"
 DEFAULT_DATASHEET = os.path.join(HERE, "lna.yaml")
+DEFAULT_TARGETS = os.path.join(ROOT, "build", "targets", "lna.json")
+
+# The targets that `ossa targets` writes from design/lna/targets.tcl, and
+# the place of a target in the text of the datasheet, TARGETS{supply}.
+TARGET_NUMBERS = ["supply", "band_low_hz", "band_high_hz", "band_points", "port_ohm", "dc_block_least",
+                  "dc_block_largest"]
+TARGET_PATTERN = re.compile(r"TARGETS\{([^{}]*)\}")
 
 # A result is written in SI units and shown in the unit of its spec entry.
 # The limits file writes uW where the datasheet writes µW.
@@ -65,10 +73,8 @@ PICTURES = [
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 SVG_ELEMENT   = b"<svg"
 
-# Band and plots of the rf parameter
+# Plots of the rf parameter, whose band is that of the targets
 PLOT_PARAMETER = "rf"
-BAND_LOW_HZ    = 0.7e9
-BAND_HIGH_HZ   = 4.6e9
 SWEEP_LOW_HZ   = 0.1e9
 SWEEP_HIGH_HZ  = 20e9
 PLOT_WIDTH_IN  = 6.4
@@ -91,10 +97,10 @@ EDGE_HZ            = 1.0
 CURVE_TOLERANCE_DB = 0.001
 CURVE_EXTREMES     = [("s21", min), ("s11", max), ("nf", max)]
 
-# Noise figure from the input-referred density, as lib/ossa/rf.tcl has it.
+# Noise figure from the input-referred density, as lib/ossa/rf.tcl has it,
+# with the source impedance of the targets.
 BOLTZMANN        = 1.380649e-23
 REFERENCE_KELVIN = 290.0
-SOURCE_OHM       = 50.0
 FLOOR_MAGNITUDE  = 1e-15
 
 # Comparison with sign-off. Both runs simulate the same extracted netlist
@@ -119,7 +125,10 @@ class DatasheetError(ReportError):
 # ----------------------------------------------------------------------------
 
 def read_yaml(path, what):
-    text = read_text(path, what)
+    return parse_yaml(read_text(path, what), path)
+
+
+def parse_yaml(text, path):
     try:
         content = yaml.safe_load(text)
     except yaml.YAMLError as problem:
@@ -131,6 +140,62 @@ def read_yaml(path, what):
     if not isinstance(content, dict):
         raise DatasheetError(f"{path}: a YAML mapping is expected")
     return content
+
+
+# ----------------------------------------------------------------------------
+# Targets
+# ----------------------------------------------------------------------------
+
+def load_targets(path):
+    text = read_text(path, "targets file of `make targets-json`")
+    try:
+        content = json.loads(text)
+    except json.JSONDecodeError as problem:
+        raise DatasheetError(f"{path} line {problem.lineno}: garbled JSON") from None
+    if not isinstance(content, dict):
+        raise DatasheetError(f"{path}: a JSON object is expected")
+    targets = {}
+    for key in TARGET_NUMBERS:
+        if key not in content:
+            raise DatasheetError(f"{path}: no target {key}")
+        value = content[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise DatasheetError(f"{path}: target {key} is '{value}', which is not a positive number")
+        targets[key] = value
+    low, high = targets["band_low_hz"], targets["band_high_hz"]
+    if low >= high:
+        raise DatasheetError(f"{path}: the band from {low:g} to {high:g} Hz does not rise")
+    return {**targets, "band": (low, high), "path": path}
+
+
+# A number as YAML reads it back as a number: PyYAML takes 1e-10 as text
+# and 1.0e-10 as a number.
+def yaml_number(value):
+    text = repr(value)
+    mantissa, mark, exponent = text.partition("e")
+    if mark and "." not in mantissa:
+        text = f"{mantissa}.0e{exponent}"
+    return text
+
+
+# The text of the datasheet with each TARGETS{name} replaced by the number
+# of that target. Comment lines are left as they are.
+def resolve_targets(text, targets, path):
+    lines = []
+    for number, line in enumerate(text.split("\n"), 1):
+        if line.lstrip().startswith("#"):
+            lines.append(line)
+            continue
+
+        def value_of(match):
+            name = match.group(1)
+            if name not in TARGET_NUMBERS:
+                raise DatasheetError(f"{path} line {number}: TARGETS{{{name}}} names no number of "
+                                     f"{targets['path']}, whose numbers are {', '.join(TARGET_NUMBERS)}")
+            return yaml_number(targets[name])
+        lines.append(TARGET_PATTERN.sub(value_of, line))
+    return "\n".join(lines)
 
 
 def unit_of(text, where):
@@ -157,8 +222,8 @@ def limit_of(entry, key, where):
     return {"value": value, "binding": bound.get("fail", True) is not False}
 
 
-def load_datasheet(path):
-    sheet = read_yaml(path, "datasheet")
+def load_datasheet(path, targets):
+    sheet = parse_yaml(resolve_targets(read_text(path, "datasheet"), targets, path), path)
     for key in ("name", "pins", "parameters"):
         if key not in sheet:
             raise DatasheetError(f"{path}: no '{key}' entry")
@@ -515,7 +580,7 @@ def decibel(real, imaginary):
     return 20.0 * math.log10(max(math.hypot(real, imaginary), FLOOR_MAGNITUDE))
 
 
-def load_sweeps(folder):
+def load_sweeps(folder, targets):
     table = read_table(os.path.join(folder, SPARAMETER_FILE))
     curves = {}
     for key, name in (("s11", "S_1_1"), ("s21", "S_2_1")):
@@ -528,17 +593,18 @@ def load_sweeps(folder):
     for index, value in enumerate(inoise):
         if value < 0.0:
             raise DatasheetError(f"{table['path']} line {index + 2}: negative noise density")
-        factor = 1.0 + value ** 2 / (4.0 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM)
+        factor = 1.0 + value ** 2 / (4.0 * BOLTZMANN * REFERENCE_KELVIN * targets["port_ohm"])
         nf.append(10.0 * math.log10(factor))
     curves["nf"] = (table["frequency"], nf)
     return curves
 
 
-def check_curves(point, curves):
+def check_curves(point, curves, targets):
+    low, high = targets["band"]
     for key, extreme in CURVE_EXTREMES:
         frequency, values = curves[key]
         band = [value for hertz, value in zip(frequency, values)
-                if BAND_LOW_HZ - EDGE_HZ <= hertz <= BAND_HIGH_HZ + EDGE_HZ]
+                if low - EDGE_HZ <= hertz <= high + EDGE_HZ]
         if not band:
             raise DatasheetError(f"{point['folder']}: no frequency of the sweep lies in the band")
         found = extreme(band)
@@ -602,12 +668,11 @@ CORNER_COLOURS     = ["tab:blue", "tab:red", "tab:green", "tab:purple", "tab:ora
 TEMPERATURE_STYLES = [":", "-", "--", "-."]
 
 
-def draw_plot(key, title, label, parameter, points, sweeps, row, run_name):
+def draw_plot(key, title, label, parameter, points, sweeps, row, run_name, targets):
     from matplotlib.ticker import FixedFormatter, FixedLocator, NullFormatter, NullLocator
 
     figure, axes = new_plot(PLOT_WIDTH_IN, PLOT_HEIGHT_IN, PLOT_DPI)
-    low_ghz = BAND_LOW_HZ / 1e9
-    high_ghz = BAND_HIGH_HZ / 1e9
+    low_ghz, high_ghz = (hertz / 1e9 for hertz in targets["band"])
 
     # Band
     axes.axvspan(low_ghz, high_ghz, color="0.9", zorder=0, label=f"band {low_ghz:g} to {high_ghz:g} GHz")
@@ -681,7 +746,7 @@ def figure_span(first, last):
     return f"Figures {first} to {last} show"
 
 
-def document(args, datasheet, passives, summary, points, comparison, plot_files, pictures):
+def document(args, datasheet, passives, summary, points, comparison, plot_files, pictures, targets):
     run_name = os.path.basename(os.path.normpath(args.run))
     parameters = datasheet["parameters"]
     first = parameters[0]
@@ -772,7 +837,8 @@ def document(args, datasheet, passives, summary, points, comparison, plot_files,
     lines += ["## 5 Plots", "",
               f"{figure_span(figures + 1, figures + len(plot_files))} S21, S11 and the noise figure of the "
               f"nine points of the CACE run {run_name} against frequency. The grey span is the band from "
-              f"{BAND_LOW_HZ / 1e9:g} to {BAND_HIGH_HZ / 1e9:g} GHz, and the black line in it is the locked limit.",
+              f"{targets['band'][0] / 1e9:g} to {targets['band'][1] / 1e9:g} GHz, and the black line in it is the "
+              "locked limit.",
               ""]
     for key, title, name in plot_files:
         figures += 1
@@ -809,7 +875,8 @@ def command_write(args):
 
     # Inputs
     summary = load_summary(args.run)
-    datasheet = load_datasheet(args.datasheet)
+    targets = load_targets(args.targets)
+    datasheet = load_datasheet(args.datasheet, targets)
     limits = load_limits(args.limits)
     match_limits(datasheet, limits)
     match_statuses(datasheet, summary)
@@ -819,9 +886,9 @@ def command_write(args):
 
     # Sweeps of the plotted parameter
     plotted = parameter_named(datasheet, PLOT_PARAMETER)
-    sweeps = {key: load_sweeps(point["folder"]) for key, point in points[PLOT_PARAMETER].items()}
+    sweeps = {key: load_sweeps(point["folder"], targets) for key, point in points[PLOT_PARAMETER].items()}
     for key, point in points[PLOT_PARAMETER].items():
-        check_curves(point, sweeps[key])
+        check_curves(point, sweeps[key], targets)
     rows = {entry["name"]: entry["row"] for entry in plotted["spec"]}
 
     # Comparison
@@ -841,9 +908,9 @@ def command_write(args):
         if key not in rows:
             raise DatasheetError(f"{args.datasheet}: parameter {PLOT_PARAMETER} has no spec entry {key} to plot")
         images.append((f"{key}.png", draw_plot(key, title, label, plotted, points[PLOT_PARAMETER], sweeps,
-                                               rows[key], run_name)))
+                                               rows[key], run_name, targets)))
         plot_files.append((key, title, f"{key}.png"))
-    text = document(args, datasheet, passives, summary, points, comparison, plot_files, pictures)
+    text = document(args, datasheet, passives, summary, points, comparison, plot_files, pictures, targets)
 
     # Files
     write_report(args.output, text, args.plots, images)
@@ -852,13 +919,41 @@ def command_write(args):
 
 
 def command_compare(args):
-    datasheet = load_datasheet(args.datasheet)
+    datasheet = load_datasheet(args.datasheet, load_targets(args.targets))
     if not os.path.isdir(args.run):
         raise DatasheetError(f"{args.run}: run folder not found")
     comparison = compare(datasheet, args.run, args.signoff)
     for line in comparison_lines(comparison, args.run):
         print(line)
     return 0 if comparison["within"] else 1
+
+
+# The datasheet that CACE runs, with the targets in place and its root
+# moved to the folder of the output. Both must read as the same datasheet
+# but for the root.
+def command_cace(args):
+    targets = load_targets(args.targets)
+    text = resolve_targets(read_text(args.datasheet, "datasheet"), targets, args.datasheet)
+    sheet = parse_yaml(text, args.datasheet)
+    root = (sheet.get("paths") or {}).get("root")
+    if not isinstance(root, str):
+        raise DatasheetError(f"{args.datasheet}: no paths root")
+    project = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(args.datasheet)), root))
+    moved = os.path.relpath(project, os.path.dirname(os.path.abspath(args.output)))
+    text, count = re.subn(r"(?m)^([ \t]+root:[ \t]*)" + re.escape(root) + r"[ \t]*$",
+                          lambda match: match.group(1) + moved, text)
+    if count != 1:
+        raise DatasheetError(f"{args.datasheet}: {count} lines give the root {root}, one is expected")
+    written = parse_yaml(text, args.output)
+    written["paths"]["root"] = root
+    if written != sheet:
+        raise DatasheetError(f"{args.datasheet}: the datasheet changed beyond its root when the root was moved")
+
+    header = (f"# Generated file, do not edit. Written by `make` with {GENERATOR} from {args.datasheet} "
+              f"and {args.targets}.\n")
+    write_report(args.output, header + text)
+    print(f"datasheet.py: wrote {args.output}")
+    return 0
 
 
 def main(argv):
@@ -875,14 +970,21 @@ def main(argv):
     write.add_argument("--commit",    required=True)
     write.add_argument("--signoff")
     write.add_argument("--pictures",  default=PICTURE_FOLDER)
+    write.add_argument("--targets",   default=DEFAULT_TARGETS)
 
     check = commands.add_parser("compare")
     check.add_argument("--run",       required=True)
     check.add_argument("--signoff",   required=True)
     check.add_argument("--datasheet", default=DEFAULT_DATASHEET)
+    check.add_argument("--targets",   default=DEFAULT_TARGETS)
+
+    cace = commands.add_parser("cace")
+    cace.add_argument("--datasheet",  default=DEFAULT_DATASHEET)
+    cace.add_argument("--targets",    default=DEFAULT_TARGETS)
+    cace.add_argument("--output",     required=True)
 
     args = parser.parse_args(argv)
-    command = {"write": command_write, "compare": command_compare}[args.command_name]
+    command = {"write": command_write, "compare": command_compare, "cace": command_cace}[args.command_name]
     return run_command(parser.prog, command, args)
 
 

@@ -2,6 +2,11 @@
 # lna.yaml    CACE datasheet of the wideband LNA
 # ============================================================================
 
+# The supply, the port impedance, the DC blocks and the band stand in
+# design/lna/targets.tcl. `make` writes the datasheet that CACE runs,
+# build/cace/lna.yaml, with each TARGETS{name} replaced by that target of
+# build/targets/lna.json.
+
 name: lna
 description: Inductorless current-reuse wideband LNA, 0.7 to 4.6 GHz at 1.2 V, with enable
 PDK: ihp-sg13g2
@@ -30,13 +35,13 @@ pins:
     type: digital
     direction: input
     Vmin: 0
-    Vmax: 1.2
+    Vmax: TARGETS{supply}
   VDD:
     description: Supply
     type: power
     direction: inout
-    Vmin: 1.2
-    Vmax: 1.2
+    Vmin: TARGETS{supply}
+    Vmax: TARGETS{supply}
   VSS:
     description: Ground
     type: ground
@@ -47,7 +52,27 @@ default_conditions:
     display: VDD
     description: Supply voltage
     unit: V
-    typical: 1.2
+    typical: TARGETS{supply}
+  port_ohm:
+    display: Port impedance
+    description: Impedance of both ports of the rf bench, and of the source and the load of the wake bench
+    unit: Ω
+    typical: TARGETS{port_ohm}
+  dc_block_least:
+    display: Least DC block
+    description: The board's least DC block, which the rf bench holds
+    unit: F
+    typical: TARGETS{dc_block_least}
+  dc_block_largest:
+    display: Largest DC block
+    description: The board's largest DC block, which the wake bench holds
+    unit: F
+    typical: TARGETS{dc_block_largest}
+  band_low_hz:
+    display: Wake tone
+    description: Frequency of the tone of the wake bench, the lower band edge
+    unit: Hz
+    typical: TARGETS{band_low_hz}
   corner:
     display: Corner
     description: MOS corner, with the resistor and capacitor corners beside it

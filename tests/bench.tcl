@@ -75,7 +75,8 @@ proc netlist_bench {folder bench} {
 
     set template [netlist_template $root $folder $bench]
     set deck [file join $folder lna_$bench.spice]
-    write_text $deck [ossa::bench::signoff_deck [read_text $template] $template]
+    set parameters [ossa::targets::parameters [ossa::lna::targets [file join $root design lna targets.tcl]]]
+    write_text $deck [ossa::bench::signoff_deck [read_text $template] $template $parameters]
     return $deck
 }
 

@@ -27,8 +27,8 @@ if {[info exists env(TMPDIR)] && $env(TMPDIR) ne ""} {
 file delete -force $scratch
 file mkdir $scratch
 
-proc supply {} {
-    return [dict get [ossa::lna::targets $::targets] supply]
+proc design_targets {} {
+    return [ossa::lna::targets $::targets]
 }
 
 proc structure_of {case} {
@@ -98,7 +98,7 @@ proc worst_of {points level quantity} {
 
 # make test builds the netlist first; a missing netlist fails here.
 test enable-schematic {the LNA schematic meets every limit at every corner and EN level} -body {
-    set result [ossa::enable::check $netlist [file join $scratch schematic] [supply]]
+    set result [ossa::enable::check $netlist [file join $scratch schematic] [design_targets]]
     set levels {}
     dict for {corner by_level} [dict get $result points] {
         lappend levels $corner [dict keys $by_level]
@@ -276,7 +276,7 @@ test enable-case-no-ends {a subcircuit without .ends fails} -body {
 } -returnCodes error -match glob -result {enable: */no_ends.spice: the subcircuit lna has no .ends}
 
 test enable-check-missing {the whole check of a missing netlist fails before any run} -body {
-    ossa::enable::check [file join $cases no_such_case.spice] [file join $scratch missing] 1.2
+    ossa::enable::check [file join $cases no_such_case.spice] [file join $scratch missing] [design_targets]
 } -returnCodes error -match glob -result {enable: */no_such_case.spice: file not found}
 
 # ----------------------------------------------------------------------------
@@ -284,19 +284,19 @@ test enable-check-missing {the whole check of a missing netlist fails before any
 # ----------------------------------------------------------------------------
 
 test enable-corner-unknown {an unknown corner fails} -body {
-    ossa::enable::operating_point $netlist [file join $scratch corner] nocorner low 1.2
+    ossa::enable::operating_point $netlist [file join $scratch corner] nocorner low [design_targets]
 } -returnCodes error -match glob -result {kit: unknown corner 'nocorner'*}
 
 test enable-kit-unknown {an unknown kit fails} -body {
-    ossa::enable::check $netlist [file join $scratch kit] 1.2 nokit
+    ossa::enable::check $netlist [file join $scratch kit] [design_targets] nokit
 } -returnCodes error -match glob -result {kit: unknown kit 'nokit'*}
 
 test enable-kit-unknown-point {an unknown kit fails at one operating point} -body {
-    ossa::enable::operating_point $netlist [file join $scratch kit] typical low 1.2 nokit
+    ossa::enable::operating_point $netlist [file join $scratch kit] typical low [design_targets] nokit
 } -returnCodes error -match glob -result {kit: unknown kit 'nokit'*}
 
 test enable-level-unknown {an unknown EN level fails at one operating point} -body {
-    ossa::enable::operating_point $netlist [file join $scratch level] typical middle 1.2
+    ossa::enable::operating_point $netlist [file join $scratch level] typical middle [design_targets]
 } -returnCodes error -result {enable: unknown EN level 'middle', known levels are low, high}
 
 # ----------------------------------------------------------------------------

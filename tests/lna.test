@@ -86,6 +86,7 @@ set amplifier [dict create \
         G5   20e-15  D3   20e-15  OUT  20e-15
     } \
     dc_block 25e-12 \
+    port_ohm 50.0 \
     kelvin   300.15]
 
 # The amplifier with every capacitance tiny, every coupling capacitor and
@@ -450,9 +451,9 @@ test lna-targets-not-dictionary {targets that are no dictionary fail} -body {
     ossa::lna::targets [file join $cases targets_not_dictionary.tcl]
 } -returnCodes error -match glob -result {lna: targets in */targets_not_dictionary.tcl are not a dictionary}
 
-test lna-targets-missing-key {targets without dc_block fail} -body {
+test lna-targets-missing-key {targets without dc_block_range fail} -body {
     ossa::lna::targets [file join $cases targets_missing_key.tcl]
-} -returnCodes error -match glob -result {lna: targets in */targets_missing_key.tcl have no 'dc_block'}
+} -returnCodes error -match glob -result {lna: targets in */targets_missing_key.tcl have no 'dc_block_range'}
 
 test lna-targets-unknown-key {targets with an unknown key fail} -body {
     ossa::lna::targets [file join $cases targets_unknown_key.tcl]

@@ -250,16 +250,21 @@ test rf-bench-runs {the netlisted testbench runs with the pad as the block} -bod
     lsort [glob -tails -directory $pad_folder rf_*.txt]
 } -result {rf_noise.txt rf_op.txt rf_sp.txt}
 
+# The hand values below take the ports and the block that the targets give
+# the deck as its only two parameters.
 test rf-bench-deck {the deck instantiates the block by name and holds no definition of it} -body {
     set deck [read_text [file join $pad_folder lna_rf.spice]]
     list [regexp {(?m)^xdut IN OUT EN VDD VSS lna$} $deck] \
         [regexp {(?mi)^\.subckt} $deck] \
         [regexp {(?m)^Vvdd VDD 0 \{vdd\}$} $deck] \
-        [regexp {(?mi)^\.(temp|include|param)} $deck] \
-        [regexp {(?m)^V1 p1 0 dc 0 ac 1 portnum 1 z0 50$} $deck] \
-        [regexp {(?m)^V2 OUT 0 dc 0 ac 1 portnum 2 z0 50$} $deck] \
-        [regexp {(?m)^C1 p1 IN 25p } $deck]
-} -result {1 0 1 0 1 1 1}
+        [regexp {(?mi)^\.(temp|include)} $deck] \
+        [regexp -all {(?mi)^\.param} $deck] \
+        [regexp {(?m)^\.param port_ohm=50\.0$} $deck] \
+        [regexp {(?m)^\.param dc_block_least=25e-12$} $deck] \
+        [regexp {(?m)^V1 p1 0 dc 0 ac 1 portnum 1 z0 \{port_ohm\}$} $deck] \
+        [regexp {(?m)^V2 OUT 0 dc 0 ac 1 portnum 2 z0 \{port_ohm\}$} $deck] \
+        [regexp {(?m)^C1 p1 IN \{dc_block_least\} } $deck]
+} -result {1 0 1 0 2 1 1 1 1 1}
 
 # The 25 pF block in series with port 1 reads X = -j9.0946 ohm at 0.7 GHz,
 # z = X / 50 = -j0.18189, and -j1.3841 ohm at 4.6 GHz. In front of the

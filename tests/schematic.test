@@ -144,7 +144,7 @@ test schematic-instance-5 {a changed model is found} -body {
 
 test schematic-instance-6 {a changed capacitor value is found} -body {
     differences lna_rf.cace rf_value
-} -result {{C1 value is '27p', not '25p'}}
+} -result {{C1 value is '27p', not 'CACE{dc_block_least}'}}
 
 test schematic-instance-7 {a changed source waveform is found} -body {
     differences lna_wake.cace wake_source

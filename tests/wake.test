@@ -597,19 +597,25 @@ test wake-bench-runs {the netlisted testbench runs with the stand-in as the bloc
     lsort [glob -tails -directory $standin_folder wake_*.txt]
 } -result {wake_op.txt wake_tran.txt}
 
+# The tone, the ports and the block are the targets', set as the deck's only
+# three parameters.
 test wake-bench-deck {the deck holds the largest DC block, the tone and the EN step} -body {
     set deck [read_text [file join $standin_folder lna_wake.spice]]
     list [regexp {(?m)^xdut IN OUT EN VDD VSS lna$} $deck] \
         [regexp {(?mi)^\.subckt} $deck] \
-        [regexp {(?mi)^\.(temp|include|param)} $deck] \
+        [regexp {(?mi)^\.(temp|include)} $deck] \
+        [regexp -all {(?mi)^\.param} $deck] \
+        [regexp {(?m)^\.param band_low_hz=0\.7e9$} $deck] \
+        [regexp {(?m)^\.param port_ohm=50\.0$} $deck] \
+        [regexp {(?m)^\.param dc_block_largest=100e-12$} $deck] \
         [regexp {(?m)^Vvdd VDD 0 \{vdd\}$} $deck] \
         [regexp {(?m)^Ven EN 0 pwl\(0 0 5n 0 5\.1n \{vdd\}\)$} $deck] \
-        [regexp {(?m)^Vsrc src 0 sin\(0 1m 0\.7G\)$} $deck] \
-        [regexp {(?m)^Rsrc src p1 50 } $deck] \
-        [regexp {(?m)^C1 p1 IN 100p } $deck] \
-        [regexp {(?m)^Rload OUT 0 50 } $deck] \
+        [regexp {(?m)^Vsrc src 0 sin\(0 1m \{band_low_hz\}\)$} $deck] \
+        [regexp {(?m)^Rsrc src p1 \{port_ohm\} } $deck] \
+        [regexp {(?m)^C1 p1 IN \{dc_block_largest\} } $deck] \
+        [regexp {(?m)^Rload OUT 0 \{port_ohm\} } $deck] \
         [regexp {(?m)^tran 20p 505n$} $deck]
-} -result {1 0 0 1 1 1 1 1 1 1}
+} -result {1 0 0 3 1 1 1 1 1 1 1 1 1 1}
 
 test wake-bench-sleep {sleep power of the stand-in through ngspice against a hand calculation} -body {
     format %.4f [dict get [dict get [ossa::wake::figures $standin_folder] figures] sleep_uw]

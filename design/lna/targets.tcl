@@ -11,11 +11,20 @@ set targets {}
 # Corners and band
 # ----------------------------------------------------------------------------
 
+# The band, the supply, the port impedance and the board's DC block stand
+# here alone. The benches, the testbenches and the CACE datasheet read them
+# from this file, the Python scripts from build/targets/lna.json. The supply
+# must equal the vdd of every corner of the locked specification.
 dict set targets supply          1.2
 dict set targets sizing_corner   typical
 dict set targets check_corner    slow_hot
 dict set targets band            {0.7e9 4.6e9}
 dict set targets band_points     9
+dict set targets port_ohm        50.0
+
+# The board's DC block, least and largest. The sizer and the rf bench hold
+# the least, the wake bench the largest.
+dict set targets dc_block_range  {25e-12 100e-12}
 
 # ----------------------------------------------------------------------------
 # Bias
@@ -45,9 +54,6 @@ dict set targets wake_ns         7.0
 # 50 kohm, while R2 times the capacitance of X2 sets how fast X2 settles
 # after a wake.
 dict set targets feedback_range  {R1 {200 800}  R2 {1000 8000}}
-
-# The board's smallest DC block, which the rf bench holds.
-dict set targets dc_block        25e-12
 
 # Devices that the sizer does not size.
 dict set targets fixed {

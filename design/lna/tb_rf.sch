@@ -27,9 +27,9 @@ C {lna.sym} 600 -220 0 0 {name=xdut}
 C {vsource.sym} -160 -70 0 0 {name=Vvdd value=CACE\{vdd\} savecurrent=false}
 C {vsource.sym} -40 -290 0 0 {name=Ven value=0 savecurrent=false}
 C {vsource.sym} 600 -70 0 0 {name=Vvss value=0 savecurrent=false}
-C {vsource.sym} 200 -70 0 0 {name=V1 value="dc 0 ac 1 portnum 1 z0 50" savecurrent=false}
-C {vsource.sym} 820 -70 0 0 {name=V2 value="dc 0 ac 1 portnum 2 z0 50" savecurrent=false}
-C {capa.sym} 370 -240 3 0 {name=C1 m=1 value=25p footprint=0402 device="ceramic capacitor"}
+C {vsource.sym} 200 -70 0 0 {name=V1 value="dc 0 ac 1 portnum 1 z0 CACE\{port_ohm\}" savecurrent=false}
+C {vsource.sym} 820 -70 0 0 {name=V2 value="dc 0 ac 1 portnum 2 z0 CACE\{port_ohm\}" savecurrent=false}
+C {capa.sym} 370 -240 3 0 {name=C1 m=1 value=CACE\{dc_block_least\} footprint=0402 device="ceramic capacitor"}
 C {gnd.sym} -160 -40 0 0 {name=l1 lab=0}
 C {gnd.sym} 600 -40 0 0 {name=l2 lab=0}
 C {gnd.sym} 200 -40 0 0 {name=l3 lab=0}

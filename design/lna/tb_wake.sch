@@ -26,10 +26,10 @@ C {lna.sym} 600 -220 0 0 {name=xdut}
 C {vsource.sym} -40 -70 0 0 {name=Vvdd value=CACE\{vdd\} savecurrent=false}
 C {vsource.sym} 300 -70 0 0 {name=Ven value="pwl(0 0 5n 0 5.1n CACE\{vdd\})" savecurrent=false}
 C {vsource.sym} 600 -70 0 0 {name=Vvss value=0 savecurrent=false}
-C {vsource.sym} 120 -70 0 0 {name=Vsrc value="sin(0 1m 0.7G)" savecurrent=false}
-C {res.sym} 200 -240 3 0 {name=Rsrc value=50 footprint=1206 device=resistor m=1}
-C {capa.sym} 330 -240 3 0 {name=C1 m=1 value=100p footprint=0402 device="ceramic capacitor"}
-C {res.sym} 820 -70 0 0 {name=Rload value=50 footprint=1206 device=resistor m=1}
+C {vsource.sym} 120 -70 0 0 {name=Vsrc value="sin(0 1m CACE\{band_low_hz\})" savecurrent=false}
+C {res.sym} 200 -240 3 0 {name=Rsrc value=CACE\{port_ohm\} footprint=1206 device=resistor m=1}
+C {capa.sym} 330 -240 3 0 {name=C1 m=1 value=CACE\{dc_block_largest\} footprint=0402 device="ceramic capacitor"}
+C {res.sym} 820 -70 0 0 {name=Rload value=CACE\{port_ohm\} footprint=1206 device=resistor m=1}
 C {gnd.sym} -40 -40 0 0 {name=l1 lab=0}
 C {gnd.sym} 300 -40 0 0 {name=l2 lab=0}
 C {gnd.sym} 600 -40 0 0 {name=l3 lab=0}

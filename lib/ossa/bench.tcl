@@ -76,26 +76,43 @@ proc ossa::bench::root_forms {} {
 }
 
 # The sign-off deck of a testbench drawn as a CACE template. The supply
-# becomes {vdd}, and every line that still holds a CACE placeholder is
-# dropped with its label, because sign-off supplies the corner, the
-# temperature and the cell itself. The placeholders are found with string
-# first, because string match takes the bracket of CACE[ as a set.
+# becomes {vdd}, and each placeholder of a target, such as CACE{port_ohm},
+# becomes the ngspice parameter of that name, which a .param line after the
+# title sets to the value of the parameters given. Every line that still
+# holds a CACE placeholder is then dropped with its label, because sign-off
+# supplies the corner, the temperature and the cell itself. The placeholders
+# are found with string first, because string match takes the bracket of
+# CACE[ as a set.
 #
 # xschem's title names the schematic by its absolute path, which may be
 # that of another checkout when a copy keeps the built netlist, as the
 # copies of sign-off's faults do. The title therefore names the schematic
 # by its file name alone, and a line that still holds the root fails, so
 # that every place of a checkout writes the same deck.
-proc ossa::bench::signoff_deck {text where} {
+proc ossa::bench::signoff_deck {text where parameters} {
     if {[string first "CACE\{vdd\}" $text] < 0} {
         error "bench: $where holds no CACE\{vdd\}, so it is not a CACE template"
     }
 
+    # Supply and targets
+    set map [list "CACE\{vdd\}" "\{vdd\}"]
+    set settings {}
+    dict for {name value} $parameters {
+        if {$name eq "vdd"} {
+            error "bench: $where: vdd is no target parameter, sign-off supplies it"
+        }
+        if {[string first "CACE\{$name\}" $text] >= 0} {
+            lappend map "CACE\{$name\}" "\{$name\}"
+            lappend settings ".param $name=$value"
+        }
+    }
+
     # Title
-    set lines [split [string map [list "CACE\{vdd\}" "\{vdd\}"] $text] \n]
+    set lines [split [string map $map $text] \n]
     if {[regexp {^(\*\*\s*sch_path:\s*)(\S+)\s*$} [lindex $lines 0] -> lead path]} {
         lset lines 0 "$lead[file tail $path]"
     }
+    set lines [linsert $lines 1 {*}$settings]
 
     # Placeholders
     set kept {}

@@ -60,7 +60,6 @@ namespace eval ossa::enable {
     # ------------------------------------------------------------------------
 
     variable subcircuit  lna
-    variable load_ohm    50.0
 
     # Testbench net at each port. IN gets no source, because the board's
     # DC block leaves it open at DC.
@@ -328,14 +327,16 @@ proc ossa::enable::level_volts {level supply} {
     }
 }
 
-# Deck of the schematic at one corner and EN level, for its operating point.
-proc ossa::enable::deck {design corner level supply} {
+# Deck of the schematic at one corner and EN level, for its operating point,
+# with the supply and the port impedance of the targets.
+proc ossa::enable::deck {design corner level targets} {
     variable subcircuit
-    variable load_ohm
     variable bench_nets
     variable voltages
     variable currents
 
+    set supply [dict get $targets supply]
+    set load_ohm [dict get $targets port_ohm]
     set entry [ossa::kit::corner $corner]
     set volts [level_volts $level $supply]
     set path [dict get $design path]
@@ -389,10 +390,10 @@ proc ossa::enable::deck {design corner level supply} {
 }
 
 # Measured values of one corner and EN level, in a run folder of its own.
-proc ossa::enable::operating_point {netlist folder corner level supply {kit ihp-sg13g2}} {
+proc ossa::enable::operating_point {netlist folder corner level targets {kit ihp-sg13g2}} {
     ossa::kit::check $kit
     ossa::kit::corner $corner
-    set deck [deck [read_netlist $netlist] $corner $level $supply]
+    set deck [deck [read_netlist $netlist] $corner $level $targets]
     return [ossa::ngspice::run $folder enable [dict get $deck text] [dict get $deck names] -kit $kit -seed 1]
 }
 
@@ -476,7 +477,7 @@ proc ossa::enable::worst {points} {
 
 # Structure of the netlist, then the operating points of every corner at
 # both EN levels, each run in a folder of its own under the folder given.
-proc ossa::enable::check {netlist folder supply {kit ihp-sg13g2}} {
+proc ossa::enable::check {netlist folder targets {kit ihp-sg13g2}} {
     variable levels
     ossa::kit::check $kit
     set design [read_netlist $netlist]
@@ -484,7 +485,7 @@ proc ossa::enable::check {netlist folder supply {kit ihp-sg13g2}} {
     foreach corner [ossa::kit::corners] {
         foreach level $levels {
             dict set result points $corner $level \
-                [operating_point $netlist [file join $folder ${corner}_$level] $corner $level $supply $kit]
+                [operating_point $netlist [file join $folder ${corner}_$level] $corner $level $targets $kit]
         }
     }
     return $result

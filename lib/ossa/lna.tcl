@@ -6,8 +6,6 @@ namespace eval ossa::lna {
     variable folder             build/runs/lna
     variable boltzmann          1.380649e-23
     variable reference_kelvin   290.0
-    variable source_ohm         50.0
-    variable load_ohm           50.0
 }
 
 # ----------------------------------------------------------------------------
@@ -310,13 +308,13 @@ proc ossa::lna::node {design omega name} {
 
 # Small-signal figures of the three stages at one frequency in Hz. The
 # design is a dict of devices (gm gds cgg cgd cdd cdg gamma), resistors in ohm,
-# capacitors in F, node capacitances in F, the board's DC block and the
-# device temperature in K.
+# capacitors in F, node capacitances in F, the board's DC block, the port
+# impedance in ohm and the device temperature in K.
 proc ossa::lna::network {design frequency} {
     variable boltzmann
     variable reference_kelvin
-    variable source_ohm
-    variable load_ohm
+    set source_ohm [dict get $design port_ohm]
+    set load_ohm [dict get $design port_ohm]
 
     set omega [expr {2.0 * acos(-1.0) * $frequency}]
     set resistors [dict get $design resistors]
@@ -421,9 +419,9 @@ proc ossa::lna::channel {design thermal args} {
 
 namespace eval ossa::lna {
     variable target_keys {
-        supply sizing_corner check_corner band band_points mirror stage1 stage2
-        stage3 length finger gamma resistor_width corner_hz divider wake_ns
-        feedback_range dc_block fixed wiring allowance
+        supply sizing_corner check_corner band band_points port_ohm dc_block_range
+        mirror stage1 stage2 stage3 length finger gamma resistor_width corner_hz
+        divider wake_ns feedback_range fixed wiring allowance
     }
     variable nodes {IN GN1 GP1 D1 X2 GN2 GP2 D2 G5 D3 OUT}
 
@@ -467,7 +465,7 @@ proc ossa::lna::targets {path} {
         }
     }
     foreach path_keys {
-        supply band_points length finger corner_hz divider wake_ns dc_block
+        supply band_points port_ohm length finger corner_hz divider wake_ns
         {mirror current} {mirror gm_id} {stage1 current} {stage1 pmos_gm_id}
         {stage2 current} {stage2 pmos_gm_id} {stage3 current} {stage3 drain}
     } {
@@ -476,18 +474,38 @@ proc ossa::lna::targets {path} {
             error "lna: targets in $path: [join $path_keys { }] '$value' is not a positive number"
         }
     }
-    foreach {key count} {band 2 feedback_range 4 gamma 2 resistor_width 5 allowance 3} {
+    foreach {key count} {
+        band 2  dc_block_range 2  feedback_range 4  gamma 2  resistor_width 5  allowance 3
+    } {
         set values [dict get $targets $key]
-        if {[catch {dict size $values}] && $key ne "band"} {
+        set range [expr {$key in {band dc_block_range}}]
+        if {!$range && [catch {dict size $values}]} {
             error "lna: targets in $path: $key is not a dictionary"
         }
         set leaves [expr {$key eq "feedback_range" ? [concat {*}[dict values $values]] :
-            ($key eq "band" ? $values : [dict values $values])}]
+            ($range ? $values : [dict values $values])}]
+        if {[llength $leaves] != $count} {
+            error "lna: targets in $path: $key holds [llength $leaves] numbers, $count are expected"
+        }
         foreach value $leaves {
             if {![string is double -strict $value] || $value <= 0} {
                 error "lna: targets in $path: $key '$value' is not a positive number"
             }
         }
+    }
+
+    # Band and DC block in order
+    lassign [dict get $targets band] low high
+    if {$low >= $high} {
+        error "lna: targets in $path: band from $low to $high Hz does not rise"
+    }
+    lassign [dict get $targets dc_block_range] least largest
+    if {$least > $largest} {
+        error "lna: targets in $path: dc_block_range least $least F is above the largest $largest F"
+    }
+    set points [dict get $targets band_points]
+    if {![string is entier -strict $points] || $points < 2} {
+        error "lna: targets in $path: band_points '$points' is not a whole count of at least 2"
     }
     dict for {node farad} [dict get $targets wiring] {
         if {![string is double -strict $farad] || $farad < 0} {
@@ -738,8 +756,8 @@ proc ossa::lna::design {sizes targets point view} {
         error "lna: unknown view '$view', known views are layout and schematic"
     }
     return [dict create devices [dict get $point devices] resistors [dict get $point resistors] \
-        capacitors $capacitors nodes $node_capacitance dc_block [dict get $targets dc_block] \
-        kelvin [dict get $point kelvin]]
+        capacitors $capacitors nodes $node_capacitance dc_block [lindex [dict get $targets dc_block_range] 0] \
+        port_ohm [dict get $targets port_ohm] kelvin [dict get $point kelvin]]
 }
 
 # Capacitance seen into IN through both gate branches and R1, from the
@@ -789,6 +807,26 @@ proc ossa::lna::limits {path} {
     foreach {name bound} {s11 max s21 min nf max power max} {
         if {![dict exists $found $name $bound]} {
             error "lna: $path has no $bound of spec $name"
+        }
+    }
+    return $found
+}
+
+# Every bound of the locked limits that the limits given loosen or leave
+# out, one line each. A min may not fall below the locked min, a max may not
+# rise above the locked max.
+proc ossa::lna::looser {limits locked} {
+    set found {}
+    dict for {name bounds} $locked {
+        dict for {bound value} $bounds {
+            if {![dict exists $limits $name $bound]} {
+                lappend found "spec $name has no $bound, the locked $bound is $value"
+                continue
+            }
+            set given [dict get $limits $name $bound]
+            if {($bound eq "min" && $given < $value) || ($bound eq "max" && $given > $value)} {
+                lappend found "spec $name $bound $given is looser than the locked $value"
+            }
         }
     }
     return $found
@@ -1015,8 +1053,8 @@ proc ossa::lna::largest_time_constant {width capacitor length} {
 # their high-pass corners at cap bcs with the resistance that they drive.
 proc ossa::lna::coupling_rules {sizes targets} {
     variable gate_branches
-    variable load_ohm
-    variable source_ohm
+    set load_ohm [dict get $targets port_ohm]
+    set source_ohm [dict get $targets port_ohm]
     set corner [dict get $targets sizing_corner]
     set point [operating_point $sizes $targets $corner]
     set design [design $sizes $targets $point layout]
@@ -1475,10 +1513,13 @@ proc ossa::lna::band_frequencies {targets} {
     return $result
 }
 
-# Deck of the sized schematic between 50 ohm ports, with the board's DC
-# block of the targets, for S-parameters and noise at the band points.
+# Deck of the sized schematic between the ports of the targets, with the
+# least DC block of the targets, for S-parameters and noise at the band
+# points.
 proc ossa::lna::deck {netlist targets corner} {
     set entry [ossa::kit::corner $corner]
+    set port [format %.12g [dict get $targets port_ohm]]
+    set block [lindex [dict get $targets dc_block_range] 0]
     set frequencies [band_frequencies $targets]
     set count [llength $frequencies]
     set lines [list "* LNA schematic against the expressions, $corner"]
@@ -1490,19 +1531,19 @@ proc ossa::lna::deck {netlist targets corner} {
     lappend lines ""
     lappend lines "xdut in out vdd vdd 0 lna"
     lappend lines "vvdd vdd 0 [dict get $targets supply]"
-    lappend lines "v1 p1 0 dc 0 ac 1 portnum 1 z0 50"
-    lappend lines "v2 out 0 dc 0 ac 1 portnum 2 z0 50"
-    lappend lines "cblock p1 in [dict get $targets dc_block]"
+    lappend lines "v1 p1 0 dc 0 ac 1 portnum 1 z0 $port"
+    lappend lines "v2 out 0 dc 0 ac 1 portnum 2 z0 $port"
+    lappend lines "cblock p1 in $block"
     lappend lines ""
     lappend lines ".control"
     lappend lines "sp lin $count [lindex $frequencies 0] [lindex $frequencies end]"
     lappend lines "let gain = db(s_2_1)"
-    lappend lines "let rin = real(50 * (1 + s_1_1) / (1 - s_1_1))"
-    lappend lines "let zin = 50 * (1 + s_1_1) / (1 - s_1_1) + j(1 / (2 * pi * frequency * [dict get $targets dc_block]))"
+    lappend lines "let rin = real($port * (1 + s_1_1) / (1 - s_1_1))"
+    lappend lines "let zin = $port * (1 + s_1_1) / (1 - s_1_1) + j(1 / (2 * pi * frequency * $block))"
     lappend lines "let cin = real(imag(1 / zin) / (2 * pi * frequency))"
     lappend lines "noise v(out) v1 lin $count [lindex $frequencies 0] [lindex $frequencies end]"
     lappend lines "setplot noise1"
-    lappend lines "let nf = 10 * log10(1 + inoise_spectrum * inoise_spectrum / (4 * 1.380649e-23 * 290 * 50))"
+    lappend lines "let nf = 10 * log10(1 + inoise_spectrum * inoise_spectrum / (4 * 1.380649e-23 * 290 * $port))"
     set names {}
     for {set index 0} {$index < $count} {incr index} {
         lappend lines "let gain_$index = sp1.gain\[$index\]"

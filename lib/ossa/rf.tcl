@@ -11,10 +11,8 @@ namespace eval ossa::rf {
 
     variable boltzmann         1.380649e-23
     variable reference_kelvin  290.0
-    variable source_ohm        50.0
 
-    variable band_low_hz       0.7e9
-    variable band_high_hz      4.6e9
+    # The band and the source impedance come from the design's targets.
     variable edge_hz           1.0
 
     # A magnitude below 1e-15 reads as -300 dB, so that an exact match
@@ -133,9 +131,8 @@ proc ossa::rf::complex_column {table name} {
 # ----------------------------------------------------------------------------
 
 proc ossa::rf::check_grid {table frequency} {
-    variable band_low_hz
-    variable band_high_hz
     variable edge_hz
+    lassign [dict get [ossa::targets::design] band] band_low_hz band_high_hz
 
     set path [dict get $table path]
     set lines [dict get $table lines]
@@ -162,9 +159,8 @@ proc ossa::rf::check_grid {table frequency} {
 
 # Grid points within 1 Hz of the band or inside it.
 proc ossa::rf::band_indices {frequency} {
-    variable band_low_hz
-    variable band_high_hz
     variable edge_hz
+    lassign [dict get [ossa::targets::design] band] band_low_hz band_high_hz
 
     set indices {}
     set index 0
@@ -227,12 +223,12 @@ proc ossa::rf::stability {s11 s21 s12 s22} {
     return [list $k $determinant]
 }
 
-# Noise factor of a noiseless 50 ohm source referred to 290 K, from the
-# input-referred noise density in V per root hertz.
+# Noise factor of a noiseless source of the port impedance referred to
+# 290 K, from the input-referred noise density in V per root hertz.
 proc ossa::rf::noise_factor {inoise} {
     variable boltzmann
     variable reference_kelvin
-    variable source_ohm
+    set source_ohm [dict get [ossa::targets::design] port_ohm]
     return [expr {1.0 + $inoise ** 2 / (4.0 * $boltzmann * $reference_kelvin * $source_ohm)}]
 }
 

@@ -59,7 +59,7 @@ set cases [list \
     targets_not_dictionary.tcl "Targets case whose targets are no dictionary" \
         targets "set targets {}\n" "set targets {supply 1.2 sizing_corner}\nreturn\n" \
     targets_missing_key.tcl    "Targets case without the board's DC block" \
-        targets "dict set targets dc_block        25e-12\n" "" \
+        targets "dict set targets dc_block_range  {25e-12 100e-12}\n" "" \
     targets_unknown_key.tcl    "Targets case with a key the sizer does not know" \
         targets "dict set targets supply          1.2\n" "dict set targets supply          1.2\ndict set targets temperature     27\n" \
     targets_garbled.tcl        "Targets case with a supply that is no number" \
@@ -73,7 +73,9 @@ set cases [list \
     limits_no_nf.toml          "Limits case without the nf entry" \
         limits $nf_entry "" \
     limits_garbled.toml        "Limits case with an NF limit that is no number" \
-        limits "max     = 5.88\n" "max     = 5.8.8\n"]
+        limits "max     = 5.88\n" "max     = 5.8.8\n" \
+    limits_looser_nf.toml      "Limits case with an NF limit looser than the locked one" \
+        limits "max     = 5.88\n" "max     = 5.89\n"]
 
 set folder [expr {[llength $argv] ? [lindex $argv 0] : $here}]
 file mkdir $folder

@@ -11,11 +11,20 @@ set goals {}
 # Corners and band
 # ----------------------------------------------------------------------------
 
+# The band, the supply, the port impedance and the board's DC block stand
+# here alone. The benches, the testbenches and the CACE datasheet read them
+# from this file, the Python scripts from build/targets/lna.json. The supply
+# must equal the vdd of every corner of the locked specification.
 dict set goals supply          1.2
 dict set goals sizing_corner   typical
 dict set goals check_corner    slow_hot
 dict set goals band            {0.7e9 4.6e9}
 dict set goals band_points     9
+dict set goals port_ohm        50.0
+
+# The board's DC block, least and largest. The sizer and the rf bench hold
+# the least, the wake bench the largest.
+dict set goals dc_block_range  {25e-12 100e-12}
 
 # ----------------------------------------------------------------------------
 # Bias
@@ -45,9 +54,6 @@ dict set goals wake_ns         7.0
 # 50 kohm, while R2 times the capacitance of X2 sets how fast X2 settles
 # after a wake.
 dict set goals feedback_range  {R1 {200 800}  R2 {1000 8000}}
-
-# The board's smallest DC block, which the rf bench holds.
-dict set goals dc_block        25e-12
 
 # Devices that the sizer does not size.
 dict set goals fixed {

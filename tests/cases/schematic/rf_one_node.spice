@@ -4,8 +4,8 @@ xdut IN OUT EN VDD VSS lna
 Vvdd VDD 0 CACE{vdd}
 Ven VDD EN 0
 Vvss VSS 0 0
-V1 p1 0 dc 0 ac 1 portnum 1 z0 50
-V2 OUT 0 dc 0 ac 1 portnum 2 z0 50
+V1 p1 0 dc 0 ac 1 portnum 1 z0 CACE{port_ohm}
+V2 OUT 0 dc 0 ac 1 portnum 2 z0 CACE{port_ohm}
 C1 p1
 **** begin user architecture code
 

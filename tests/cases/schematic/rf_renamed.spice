@@ -4,9 +4,9 @@ xdut IN OUT EN VDD VSS lna
 Vvdd VDD 0 CACE{vdd}
 Ven VDD EN 0
 Vvss VSS 0 0
-V1 p2 0 dc 0 ac 1 portnum 1 z0 50
-V2 OUT 0 dc 0 ac 1 portnum 2 z0 50
-C1 p2 IN 25p m=1
+V1 p2 0 dc 0 ac 1 portnum 1 z0 CACE{port_ohm}
+V2 OUT 0 dc 0 ac 1 portnum 2 z0 CACE{port_ohm}
+C1 p2 IN CACE{dc_block_least} m=1
 **** begin user architecture code
 
 

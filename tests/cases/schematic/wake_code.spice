@@ -4,10 +4,10 @@ xdut IN OUT EN VDD VSS lna
 Vvdd VDD 0 CACE{vdd}
 Ven EN 0 pwl(0 0 5n 0 5.1n CACE{vdd})
 Vvss VSS 0 0
-Vsrc src 0 sin(0 1m 0.7G)
-Rsrc src p1 50 m=1
-C1 p1 IN 100p m=1
-Rload OUT 0 50 m=1
+Vsrc src 0 sin(0 1m CACE{band_low_hz})
+Rsrc src p1 CACE{port_ohm} m=1
+C1 p1 IN CACE{dc_block_largest} m=1
+Rload OUT 0 CACE{port_ohm} m=1
 **** begin user architecture code
 
 

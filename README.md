@@ -47,11 +47,12 @@ The repository is laid out as the following table shows.
 
 | path | contents |
 |------|----------|
-| design/lna/ | schematic with its generator, symbol, sizing targets, generated sizes file, the rf and wake testbenches of the LNA drawn as CACE templates, and the xschemrc that xschem and CACE read there |
+| design/lna/ | schematic with its generator, symbol, the targets, which alone hold the band, the supply, the port impedance and the DC-block range (section 9.1), generated sizes file, the rf and wake testbenches of the LNA drawn as CACE templates, and the xschemrc that xschem and CACE read there |
 | design/picture.tcl | the SVG export of a schematic that `make pictures` runs inside xschem |
-| cace/ | the CACE datasheet of the LNA (lna.yaml), the resistor and capacitor corners beside each MOS corner, and the generator of the datasheet document |
-| layout/ | KLayout Python layout scripts, and the layout picture |
-| lib/ossa/ | the Tcl package: kit paths and corners, the ngspice runner, the gm/ID tables, the kit's passives, the LNA expressions and sizer, the square-law cross-check, the figure of merit, the sizes reader, the rf and wake bench figures, the bench runner with the sign-off deck and the CACE data line, the enable check and the wiring of an extracted netlist |
+| cace/ | the CACE datasheet of the LNA (lna.yaml), which `make` writes with the supply of the targets into build/cace/lna.yaml for CACE, the resistor and capacitor corners beside each MOS corner, and the generator of the datasheet document |
+| layout/ | KLayout Python layout scripts, the LEF writer, the project's own layout checks with the matched groups, and the layout picture |
+| lef/ | the committed LEF abstract of the LNA |
+| lib/ossa/ | the Tcl package: kit paths and corners, the ngspice runner, the gm/ID tables, the kit's passives, the LNA expressions and sizer, the targets by the names that the testbenches and the datasheets give them, the square-law cross-check, the figure of merit, the sizes reader, the rf and wake bench figures, the bench runner with the sign-off deck and the CACE data line, the enable check and the wiring of an extracted netlist |
 | bin/ossa | command line of the package |
 | lib/python/ | the Python module that the datasheet generator and the Monte Carlo report share |
 | benches/ | post scripts of the sign-off benches, and the script that writes their figures as a CACE data line |
@@ -67,12 +68,15 @@ The Makefile has the targets in the following table.
 | target | result |
 |--------|--------|
 | make netlist | build/netlist/lna.spice from xschem, and the sign-off decks build/bench/lna_rf.spice and build/bench/lna_wake.spice from the netlists of the CACE templates (section 10.1) |
+| make targets-json | build/targets/lna.json, the band, its points, the supply, the port impedance and the DC-block range of design/lna/targets.tcl, for the CACE datasheet and the datasheet generator |
 | make gds | build/gds/lna.gds from layout/lna.py |
+| make lef | build/lef/lna.lef from the GDS, which sign-off compares with the committed lef/lna.lef |
+| make check-layout | the project's own layout checks on the GDS: guard rings, dummies, matched groups, LU.b and the metal space beside wide lines (layout/README.md, section 5) |
 | make tables | build/tables/typical.tbl, slow_hot.tbl and fast_cold.tbl, one ngspice session each, the corners as parallel jobs |
 | make size | design/lna/sizes.tcl from the targets and the tables, failing when the committed file differs |
 | make bench-tables | the table build timed as one session per corner and as one ngspice run per length |
-| make test | the tables, then every tcltest suite, ending with a line 'N passed, N failed' |
-| make signoff | `signoff run signoff/lna.toml` after the netlists and the layout |
+| make test | the tables and the GDS, then every tcltest suite, ending with a line 'N passed, N failed' |
+| make signoff | `signoff run signoff/lna.toml` after the netlists, the layout and the LEF |
 | make cace | the CACE datasheet on the schematic, then on the extracted netlist (CACE_SOURCES picks either), or the Tcl runner when CACE is missing (section 10) |
 | make cace-compare | the NF of the CACE run on the extracted netlist at typical against the last sign-off's (section 10.4) |
 | make datasheet | doc/lna_datasheet.md and its plots from the last CACE run on the extracted netlist and the last sign-off |
@@ -100,7 +104,7 @@ The LNA has the pins of the following table.
 
 With EN high the mirror sets the current of all three stages. With EN low the series switch M7 opens the reference branch, M8 pulls the mirror line VBN to VSS, and the NMOS gates of the three stages follow it through their bias resistors, so each stack carries only leakage. A small inverter inside the block makes the complement of EN. `tclsh bin/ossa enable --netlist build/netlist/lna.spice --run FOLDER` checks the schematic at the three corners and both levels of EN, and tests/enable.test repeats it on every `make test`. Its figures and limits are in section 6.4.
 
-IN is DC-coupled, so the board holds a series DC-block capacitor between the source and IN, in the range that the following table gives.
+IN is DC-coupled, so the board holds a series DC-block capacitor between the source and IN, in the range that the following table gives. The range stands in design/lna/targets.tcl as dc_block_range, from which the sizer and both testbenches take it (section 9.1).
 
 | figure | value | reason |
 |--------|-------|--------|
@@ -115,33 +119,35 @@ In sleep IN follows the stage-1 drain to about 1.14 V, and the DC block charges 
 
 ### 6.3 Active figures
 
-The figures below come from `signoff run signoff/lna.toml` on the working tree of commit cd4542b with eight cores. The sizes are those that the sizer wrote at that commit (section 9.3), and the rf bench holds the least DC block of 25 pF. The benches ran on the netlist that Magic extracted from the layout with wire resistance, and sign-off judged each binding row on 40 mismatch samples at each of the three corners. Every binding row held, as the following table shows with the worst of the 40 samples at each corner.
+The figures below come from the sign-off in `.ci/run` on a clean clone of commit cda7a56 with six cores, beside other jobs. The sizes are those that the sizer wrote at commit cd4542b (section 9.3), and the layout has the source sheets and widened stripes of the layout notes, section 6. The rf bench holds the least DC block of 25 pF. The benches ran on the netlist that Magic extracted from the layout with wire resistance, and sign-off judged each binding row on 40 mismatch samples at each of the three corners. Every binding row held, as the following table shows with the worst of the 40 samples at each corner.
 
 | row | limit | typical | slow_hot | fast_cold | status |
 |-----|-------|---------|----------|-----------|--------|
-| s11 | at most -10 dB | -11.91 dB | -10.98 dB | -12.35 dB | met |
-| s21 | at least 10.8 dB | 15.69 dB | 12.99 dB | 18.21 dB | met |
-| nf | at most 5.88 dB | 4.43 dB | 5.47 dB | 3.39 dB | met |
-| power | 2 to 11.7 mW | 8.12 to 9.16 mW | 6.97 to 7.82 mW | 9.48 to 10.73 mW | met |
-| k | at least 1 | 30.9 | 34.6 | 27.6 | met |
+| s11 | at most -10 dB | -12.00 dB | -11.03 dB | -12.45 dB | met |
+| s21 | at least 10.8 dB | 15.25 dB | 12.55 dB | 17.77 dB | met |
+| nf | at most 5.88 dB | 4.48 dB | 5.53 dB | 3.43 dB | met |
+| power | 2 to 11.7 mW | 8.01 to 9.25 mW | 6.88 to 7.89 mW | 9.34 to 10.85 mW | met |
+| k | at least 1 | 31.5 | 35.1 | 28.1 | met |
 | delta | at most 1 | 0.163 | 0.189 | 0.146 | met |
-| s12 | at most -30 dB | -56.99 dB | -56.19 dB | -57.87 dB | met |
+| s12 | at most -30 dB | -56.93 dB | -56.18 dB | -57.75 dB | met |
 
 The same run printed the nominal figures of each corner, listed in the following table.
 
 | figure | typical | slow_hot | fast_cold |
 |--------|---------|----------|-----------|
-| power_mw | 8.80 | 7.52 | 10.30 |
-| s11_max_db | -12.25 | -11.32 | -12.64 |
-| s21_min_db | 16.35 | 13.63 | 18.87 |
+| power_mw | 8.79 | 7.51 | 10.29 |
+| s11_max_db | -12.34 | -11.36 | -12.77 |
+| s21_min_db | 16.13 | 13.38 | 18.67 |
 | s21_peak_db | 25.51 | 23.95 | 26.98 |
-| s12_max_db | -57.36 | -56.51 | -58.27 |
-| k_min | 31.6 | 35.3 | 28.2 |
-| delta_max | 0.156 | 0.181 | 0.141 |
-| nf_max_db | 4.32 | 5.34 | 3.29 |
-| fom | 55.5 | 30.2 | 105.9 |
+| s12_max_db | -57.42 | -56.60 | -58.30 |
+| k_min | 32.3 | 36.1 | 28.8 |
+| delta_max | 0.155 | 0.180 | 0.139 |
+| nf_max_db | 4.34 | 5.37 | 3.31 |
+| fom | 54.4 | 29.6 | 104.1 |
 
-Against the 1 nF block that the rf bench held before (commit e0c6e0b), the 25 pF block cost 0.38 to 0.45 dB of S11 on the worst sample and up to 0.03 dB of S21 and NF in the sign-off of commit 209f1fd, with the sizes before cd4542b. With the sizes of cd4542b the match keeps 0.98 dB at slow_hot.
+Against the layout of commit cd4542b, whose sign-off gave the worst samples -10.98 dB of S11, 12.99 dB of S21, 5.47 dB of NF and 10.73 mW at fast_cold, the source sheets, the widened stripes and the Metal3 over the drain bands cost 0.44 dB of S21 and 0.06 dB of NF on the worst sample at slow_hot, and the nominal S21 at slow_hot fell from 13.63 to 13.38 dB. The wider drain stripes under the Metal2 source sheets add capacitance to D1 and D2. The worst power at fast_cold rose by 0.12 mW on the same mismatch samples, while the nominal power fell by 0.01 mW.
+
+Against the 1 nF block that the rf bench held before (commit e0c6e0b), the 25 pF block cost 0.38 to 0.45 dB of S11 on the worst sample and up to 0.03 dB of S21 and NF in the sign-off of commit 209f1fd, with the sizes before cd4542b. With the sizes of cd4542b and the layout of cda7a56 the match keeps 1.03 dB at slow_hot.
 
 ### 6.4 Sleep and wake
 
@@ -150,7 +156,7 @@ The wake bench (design/lna/tb_wake.sch) starts from the sleep operating point wi
 | row | limit | typical | slow_hot | fast_cold | status |
 |-----|-------|---------|----------|-----------|--------|
 | sleep | at most 2 uW | 0.0103 uW | 0.0135 uW | 0.0023 uW | met |
-| wake | printed only | 86.0 ns | 106.4 ns | 67.1 ns | measured |
+| wake | printed only | 86.6 ns | 107.1 ns | 67.6 ns | measured |
 
 The enable check of section 6.2, run by `ossa enable` on the schematic of commit cd4542b, gave the operating points of the following table, each the worst of the three corners. Its limits are stated in lib/ossa/enable.tcl.
 
@@ -164,7 +170,7 @@ The enable check of section 6.2, run by `ossa enable` on the schematic of commit
 | high | current of the pull-down M8 | 21 pA | slow_hot | at most 1 uA |
 | high | current of the mirror M6 | 0.210 mA | slow_hot | at least 0.1 mA |
 
-The wake misses the architecture's aim of 1 dB of the final gain within 100 ns at slow_hot by 6 ns. The wake time is not set by the DC block. Scratch runs with the sizes before cd4542b, first quoted at commit d6c722c and neither kept nor repeated, gave 83.5 ns with 25 pF and 86.4 ns with 100 pF on the schematic at typical, and 112.8 ns and 122.8 ns on the extraction at slow_hot with the mismatch of sample 1. It is not set by Rb Cc either, which is at most 7 ns. In the same scratch run on the schematic at typical with 25 pF, VBN rose to 0.50 V within 5 ns of the edge and then crept to its final 0.65 V over about 100 ns, and the interstage node X2, which settles through R2, was still 0.15 V above its final level 100 ns after the edge. In the run of the fault reference_switch_removed in the sign-off of commit cd4542b, whose mirror already conducts in sleep, the tone was within 1 dB after 29 to 34 ns. A switch that holds IN near its active level in sleep was therefore not added. Most of the wake goes into bringing the bias up from VSS, and a faster start of the mirror is not built.
+The wake misses the architecture's aim of 1 dB of the final gain within 100 ns at slow_hot by 7.1 ns. The wake time is not set by the DC block. Scratch runs with the sizes before cd4542b, first quoted at commit d6c722c and neither kept nor repeated, gave 83.5 ns with 25 pF and 86.4 ns with 100 pF on the schematic at typical, and 112.8 ns and 122.8 ns on the extraction at slow_hot with the mismatch of sample 1. It is not set by Rb Cc either, which is at most 7 ns. In the same scratch run on the schematic at typical with 25 pF, VBN rose to 0.50 V within 5 ns of the edge and then crept to its final 0.65 V over about 100 ns, and the interstage node X2, which settles through R2, was still 0.15 V above its final level 100 ns after the edge. In the run of the fault reference_switch_removed in the sign-off of commit cd4542b, whose mirror already conducts in sleep, the tone was within 1 dB after 29 to 34 ns. A switch that holds IN near its active level in sleep was therefore not added. Most of the wake goes into bringing the bias up from VSS, and a faster start of the mirror is not built.
 
 sleep_uw and wake_ns are compared with hand calculations through the netlisted wake bench in tests/wake.test. A stand-in block (tests/cases/lna_wake_standin.spice) with 1.2 Mohm across the supply, an input decay of 50 ns and an output envelope of 1 - exp(-t / 40 ns) reads 1.2000 uW, 88.76 ns against 88.75 ns and 50.0 ns. Synthetic waveforms test the wake time just inside and just past 1 dB on either side, an overshoot, two excursions in both orders, a tone that does not settle, and missing, truncated and garbled files.
 
@@ -174,7 +180,7 @@ The layout is shown below, with VDD at the top, VSS at the bottom, IN on the lef
 
 ![Layout of the LNA](doc/pictures/lna_layout.png)
 
-The layout of commit cd4542b is 345.53 by 119.40 um, as `make gds` printed it for the GDS that the sign-off of section 6.3 read. Sign-off gave its area as 41,256 um2. The layout is clean in the kit's full KLayout DRC deck and matched by LVS with pins and device sizes. The same run caught each of the faults r1_past_break, m5_quarter_width, mirror_off_power, mirror_off_s21 and reference_switch_removed. r1_past_break put S11 between -9.40 and -8.26 dB on all 120 samples. reference_switch_removed shorts M7 and drew 1329 to 2029 uW in sleep. The faults guard_ring_removed and dummies_removed stay open, because the layout check of rings and dummies that they need is not written yet (section 12). The run took 287 s of wall time on eight cores. Sign-off reported 46 s for the RC extraction, 97 s for the rf and wake benches and 188 s for the faults. The whole `.ci/run` of commit 209f1fd, with the sizes before cd4542b, took 18 min 5 s on two cores, and `.ci/run` was not repeated at cd4542b.
+The layout of commit cda7a56 is 345.53 by 119.40 um, as `make gds` printed it for the GDS that the sign-off of section 6.3 read. Sign-off gave its area as 41,256 um2. The layout is clean in the kit's full KLayout DRC deck, matched by LVS with pins and device sizes, and its LEF equals the committed lef/lna.lef. The layout notes give its matched groups, the project's own layout checks with their figures and the current density of its Metal1 stripes (layout/README.md, sections 4 to 6). The same run caught all seven faults of signoff/lna.toml and ended with SIGNOFF PASS. r1_past_break put S11 between -9.49 and -8.31 dB on all 120 samples, m5_quarter_width put S21 between 2.85 and 9.59 dB, and reference_switch_removed shorts M7 and drew 1329 to 2029 uW in sleep. guard_ring_removed and dummies_removed were caught by `make check-layout`, which printed guard ring and dummy lines naming lna_m4. Sign-off reported 75 s for the RC extraction, 206 s for the rf and wake benches and 405 s for the faults. The whole `.ci/run` took 32 min of wall time on six cores, beside other jobs of this project.
 
 The noise budget of the LNA wiring gives what the wiring resistance and capacitance of the layout before the sizer cost at slow_hot. The design review findings give an earlier run of the rf bench at two crossings of transistor and passive corners in their section 4, and section 6.6 gives all four crossings with the sizes of cd4542b.
 
@@ -268,7 +274,7 @@ The ratio is near 2.6, short of the aim of 5, because the sweep itself, which bo
 
 ### 9.1 Flow
 
-`tclsh bin/ossa size lna` sizes the LNA from the hand-written targets in design/lna/targets.tcl, the gm/ID tables and the locked limits, and writes design/lna/sizes.tcl with a header that says so. `make size` writes the file anew under build/size, prints the report and fails when the committed file differs, which it then replaces. CI runs it after the tables.
+`tclsh bin/ossa size lna` sizes the LNA from the hand-written targets in design/lna/targets.tcl, the gm/ID tables and the locked limits, and writes design/lna/sizes.tcl with a header that says so. `--limits` may name a file with tighter limits than signoff/lna.limits.toml. A file that loosens or leaves out any bound of the locked file is refused before any sizing. `make size` writes the file anew under build/size, prints the report and fails when the committed file differs, which it then replaces. CI runs it after the tables.
 
 The sizer works in the following steps.
 
@@ -280,6 +286,20 @@ The sizer works in the following steps.
 6. Prediction. The sizer predicts the band figures, the supply currents and the power at each corner in both views. It fails when a predicted power is not positive or exceeds the power limit of the specification.
 
 Resistor lengths and capacitor sides come from the kit's rppd and cap_cmim models, fitted by ngspice at each corner (lib/ossa/passives.tcl). The Metal5 bottom plate of each capacitor is counted on its MINUS node with the area and perimeter capacitance of the kit's Magic extraction rules. The layout view of the model adds those plates and the wiring capacitance of each node, taken from the noise budget of the layout before the sizer less its plates. At every corner the model scales each device's table current by the ratio of the kit's current to the table's at the sizing bias, which carries the finger-width effect of step 1. The schematic view has neither, as the netlist that xschem writes. Both views hold the board's smallest DC block of 25 pF from the targets.
+
+The band of 0.7 to 4.6 GHz, its nine points, the supply of 1.2 V, the port impedance of 50 ohm and the DC-block range of 25 to 100 pF stand in the section Corners and band of design/lna/targets.tcl, and in no other source file. The parts of the project read them as the following table shows.
+
+| reader | values | read through |
+|--------|--------|--------------|
+| the sizer, lib/ossa/lna.tcl | all of them | `ossa::lna::targets` |
+| the post scripts of the rf bench, through lib/ossa/rf.tcl | band and port impedance | `ossa::targets::design`, which reads design/lna/targets.tcl on first use |
+| the enable check | supply and port impedance | the targets file that `ossa enable` names |
+| the testbenches tb_rf.sch and tb_wake.sch | port impedance, least and largest DC block, and the tone of the wake bench at the lower band edge | the placeholders CACE{port_ohm}, CACE{dc_block_least}, CACE{dc_block_largest} and CACE{band_low_hz} (section 10.1) |
+| the sign-off decks | the targets that the testbench names | a .param line after the title for each placeholder, which `ossa deck` writes from the targets |
+| the CACE datasheet | supply and the conditions of the placeholders | TARGETS{name} in cace/lna.yaml, which `make` replaces in build/cace/lna.yaml from build/targets/lna.json |
+| the datasheet generator, cace/datasheet.py | band, supply and port impedance | build/targets/lna.json, which `ossa targets` writes |
+
+tests/band.test fails when any other file under bin, lib, benches, cace, design or layout, or the Makefile, writes a band edge as a number in hertz or with a SPICE or frequency unit. Prose such as the titles of the testbenches keeps its words. The supply of the sign-off corners stands in the locked specification, and the test band-targets-supply-locked holds the supply of the targets equal to it.
 
 ### 9.2 Expressions
 
@@ -399,7 +419,7 @@ The Miller part of G5 has no printed gain to compare with, and the sizer's VBN, 
 
 ### 10.1 Benches drawn once
 
-Each testbench of the LNA, design/lna/tb_rf.sch and design/lna/tb_wake.sch, is drawn once in xschem as a CACE template. Its supply is CACE{vdd}, and its code block loads the MOS corner CACE{corner}, the resistor and capacitor corners that cace/passives holds beside it, the temperature CACE{temperature} and the cell netlist CACE{DUT_path}. Its last control line writes the bench's figures as one CACE data line through benches/cace_data.tcl, which runs the post script that sign-off runs. CACE maps the values of that line to the parameter's variables by their order alone, so the test runner-cace-columns holds the figures that each template writes to the locked rows that the datasheet's variables name, in the same order. `make netlist` netlists each template with design/lna/xschemrc, and `ossa deck` writes the sign-off deck from that netlist. xschem's title line names the schematic by its absolute path, which in a copy of the project (as sign-off makes for each fault) is still that of the original checkout. The deck therefore names the schematic by its file name alone, and a deck that would keep the root's path anywhere fails. A clone at another path therefore writes the same deck. CACE{vdd} becomes {vdd}, and every line that still holds a placeholder is dropped, because sign-off supplies the corner, the temperature and the cell. A deck that would keep a .lib, .include or .temp line or a .param of vdd fails.
+Each testbench of the LNA, design/lna/tb_rf.sch and design/lna/tb_wake.sch, is drawn once in xschem as a CACE template. Its supply is CACE{vdd}, its ports, DC block and wake tone are the placeholders of the targets (section 9.1), and its code block loads the MOS corner CACE{corner}, the resistor and capacitor corners that cace/passives holds beside it, the temperature CACE{temperature} and the cell netlist CACE{DUT_path}. Its last control line writes the bench's figures as one CACE data line through benches/cace_data.tcl, which runs the post script that sign-off runs. CACE maps the values of that line to the parameter's variables by their order alone, so the test runner-cace-columns holds the figures that each template writes to the locked rows that the datasheet's variables name, in the same order. `make netlist` netlists each template with design/lna/xschemrc, and `ossa deck` writes the sign-off deck from that netlist. xschem's title line names the schematic by its absolute path, which in a copy of the project (as sign-off makes for each fault) is still that of the original checkout. The deck therefore names the schematic by its file name alone, and a deck that would keep the root's path anywhere fails. A clone at another path therefore writes the same deck. CACE{vdd} becomes {vdd}, and each placeholder of a target, such as CACE{port_ohm}, becomes the ngspice parameter {port_ohm}, which a .param line after the title sets to the value in design/lna/targets.tcl. Every line that still holds a placeholder is dropped, because sign-off supplies the corner, the temperature and the cell. A deck that would keep a .lib, .include or .temp line or a .param of vdd fails.
 
 Each bench sets one ngspice thread. ngspice otherwise takes two, and CACE runs that shared fewer cores than threads stalled in OpenMP. A wake run on the extraction had used 13 minutes of processor time without finishing, where the same deck alone took 75 s.
 
@@ -407,7 +427,7 @@ Each bench sets one ngspice thread. ngspice otherwise takes two, and CACE runs t
 
 ### 10.2 CACE runs
 
-cace/lna.yaml is the CACE datasheet of the LNA in format 5.2. Its parameter rf runs the rf bench and parameter wake runs the wake bench, and each has one spec entry for every row of the locked specification that its bench serves, with the specification's limits. The stretch rows s21_peak and fom carry `fail: false`, and wake has no limit. Both parameters run at nine points, the MOS corners mos_tt, mos_ss and mos_ff against -40, 27 and 85 C at 1.2 V, with the passives that the following table gives beside each MOS corner, as the specification's corners pair them.
+cace/lna.yaml is the CACE datasheet of the LNA in format 5.2. It writes the supply as TARGETS{supply} and gives the placeholders of the testbenches as conditions of one value each, written the same way, and `make` writes build/cace/lna.yaml from it with the values of the targets and its root moved to that folder, which CACE runs. Its parameter rf runs the rf bench and parameter wake runs the wake bench, and each has one spec entry for every row of the locked specification that its bench serves, with the specification's limits. The stretch rows s21_peak and fom carry `fail: false`, and wake has no limit. Both parameters run at nine points, the MOS corners mos_tt, mos_ss and mos_ff against -40, 27 and 85 C at 1.2 V, with the passives that the following table gives beside each MOS corner, as the specification's corners pair them.
 
 | MOS corner | resistor | capacitor |
 |------------|----------|-----------|
@@ -462,7 +482,7 @@ CI runs `make cace` on the schematic, the rf parameter on the extracted netlist 
 
 design/lna/lna.sch is written by design/lna/lna_schematic.py, which holds the placement, the wires and the property block of every device, and checks the drawing before it writes anything. A wire that runs diagonally, crosses another, passes through a device or ends in the air fails, and so does a pin on a net other than the one that the script's device table names. The schematic is changed in the script and written again with `python3 design/lna/lna_schematic.py design/lna/lna.sch`. The testbenches tb_rf.sch and tb_wake.sch have no generator and are edited as xschem files. Every schematic has its devices joined by wires, and lna.sch holds three lab_pin labels besides its ports, VBN at the three bias resistors, so that the signal can be followed in the pictures.
 
-tests/cases/schematic holds the netlists that xschem wrote from the three schematics before they were redrawn, at commit 5e3e575. `ossa::netlist::differences` (lib/ossa/netlist.tcl) compares two netlists instance by instance, with the model, every parameter and the node order of each instance. A named net must keep its name, and xschem's unnamed nets (net1, net2) are matched by connectivity, one to one. tests/schematic.test holds each built netlist to its reference on every `make test`. The LNA's reference keeps the sizes of 5e3e575, so its built netlist is held to it with the values of w, l, ng and b left out, which the test netlist-lna-1 holds to design/lna/sizes.tcl. Each of those parameters must still be on every instance that has it in the reference. Its cases fail on one extra or one missing instance, two nodes swapped, a changed parameter, a renamed net, two unnamed nets merged or split, and a changed line of a code block, and a missing, empty or garbled netlist raises an error. The test schematic-generated-1 holds the committed lna.sch to the output of its generator byte for byte.
+tests/cases/schematic holds the netlists that xschem wrote from the three schematics before they were redrawn, at commit 5e3e575. In the references of the testbenches and in their cases, the ports, the DC blocks and the wake tone have since become the placeholders of the targets, such as CACE{port_ohm} (section 9.1). `ossa::netlist::differences` (lib/ossa/netlist.tcl) compares two netlists instance by instance, with the model, every parameter and the node order of each instance. A named net must keep its name, and xschem's unnamed nets (net1, net2) are matched by connectivity, one to one. tests/schematic.test holds each built netlist to its reference on every `make test`. The LNA's reference keeps the sizes of 5e3e575, so its built netlist is held to it with the values of w, l, ng and b left out, which the test netlist-lna-1 holds to design/lna/sizes.tcl. Each of those parameters must still be on every instance that has it in the reference. Its cases fail on one extra or one missing instance, two nodes swapped, a changed parameter, a renamed net, two unnamed nets merged or split, and a changed line of a code block, and a missing, empty or garbled netlist raises an error. The test schematic-generated-1 holds the committed lna.sch to the output of its generator byte for byte.
 
 ### 11.2 Mutants
 
@@ -470,7 +490,7 @@ A mutation score over 30 mutants of 13 files left five survivors that no test to
 
 | patch | mutation | case |
 |-------|----------|------|
-| band_high_doubled | the upper band edge of the datasheet's curves at 9.2 GHz instead of 4.6 GHz | datasheet-curve-band-high |
+| band_high_doubled | the datasheet generator doubles the upper band edge that it reads from the targets, 9.2 GHz instead of 4.6 GHz | datasheet-curve-band-high |
 | report_direct_current | the direct-current column of the sizer's report divided by 1e3 instead of multiplied | sizer-direct-current |
 | blend_zero | the log-scale blend of the tables also takes a value of zero | tables-small-16 |
 | invert_peak_start | the peak search of the gm/ID inversion starts at the second point | tables-invert-11 |
@@ -480,6 +500,6 @@ The case runner-deck-moved of tests/runner.test copies the project to another pa
 
 ## 12 Open items
 
-signoff/pending lists every row, cell and fault of the plan that is not met or not built yet, each with its reason. CI prints it. The row own:lna:mc has left it, because `make mc` and its report are built (section 6.6).
+signoff/pending lists every row, cell and fault of the plan that is not met or not built yet, each with its reason. CI prints it. The row own:lna:mc has left it, because `make mc` and its report are built (section 6.6). The rows lna:lef, lna:rebuilt, own:lna:rule_scripts, own:lna:em and the faults guard_ring_removed and dummies_removed have left it with the LEF, the own layout checks and the source sheets of the layout notes, sections 3 to 6. M6 sets M2 and M4 from other columns of the floorplan, so those two ratios are not common-centroid (layout notes, section 4). The locked list has no row for it, so it is not in signoff/pending.
 
 The locked list also holds lna:spec:wake_small_block and lna:spec:wake_large_block, the project's own wake rows of the start-up circuit. They are not in signoff/pending, because the LNA configuration has no such rows yet and sign-off fails a pending row under which nothing fails. They come back with the rows, in the change that builds the start-up circuit. own:lna:fast_wake stands for that work until then.

@@ -33,3 +33,5 @@ Each result has its own range and each point its own value, as the next table gi
 | wake | 50 + 7.3 p ns |
 
 The summary.md gives every result the status Pass except S12, which reads Fail although every value passes, so that the tests show the status is copied from the summary and not judged again. Its netlist source is case.
+
+targets.json holds the targets as `ossa targets` writes them from design/lna/targets.tcl, with the band of 0.7 to 4.6 GHz and the supply of 1.2 V. The tests give it to the generator, so that the cases keep that band whatever the design's targets become.
