@@ -21,7 +21,7 @@ TARGETS_JSON := build/targets/lna.json
 # the sizes file and keeps the undo buffer in memory for parallel runs.
 XSCHEM     = mkdir -p "$$HOME/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all netlist sizes-json targets-json gds lef check-layout tables table-files bench-tables size test signoff pictures clean
+.PHONY: all netlist sizes-json targets-json gds lef check-layout tables table-files bench-tables size search frontier test signoff pictures clean
 .DELETE_ON_ERROR:
 .SECONDARY: build/bench/lna_rf.cace.spice build/bench/lna_wake.cace.spice
 
@@ -60,6 +60,14 @@ size: tables
 	    echo "design/lna/sizes.tcl differed from the sizer and is rewritten"; \
 	    exit 1; \
 	fi
+
+# The operating-point search and its frontier, on two worker processes.
+# Both only report for now and run outside CI (README, section 9.7).
+search: tables
+	$(TCLSH) bin/ossa search lna --report build/search/lna_search.txt --run build/runs/search
+
+frontier: tables
+	$(TCLSH) bin/ossa search lna --frontier --report doc/search/lna_frontier.txt --run build/runs/frontier
 
 # ----------------------------------------------------------------------------
 # Netlists

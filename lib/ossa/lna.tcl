@@ -419,9 +419,18 @@ proc ossa::lna::channel {design thermal args} {
 
 namespace eval ossa::lna {
     variable target_keys {
-        supply sizing_corner check_corner band band_points port_ohm dc_block_range
-        mirror stage1 stage2 stage3 length finger gamma resistor_width corner_hz
-        divider wake_ns feedback_range fixed wiring allowance
+        supply sizing_corner check_corner fast_corner band band_points port_ohm
+        dc_block_range mirror stage1 stage2 stage3 length finger gamma
+        resistor_width corner_hz divider wake_ns feedback_range fixed wiring
+        allowance search search_counts aim wake frontier_mw
+    }
+
+    # Keys of the dictionaries of the search targets
+    variable search_keys {
+        aim            {s11_db s21_db nf_db power_share}
+        wake           {aim_ns charge_share}
+        search_counts  {passes refinements jobs}
+        allowance      {s11_db s21_db nf_db power_mw}
     }
     variable nodes {IN GN1 GP1 D1 X2 GN2 GP2 D2 G5 D3 OUT}
 
@@ -475,7 +484,7 @@ proc ossa::lna::targets {path} {
         }
     }
     foreach {key count} {
-        band 2  dc_block_range 2  feedback_range 4  gamma 2  resistor_width 5  allowance 3
+        band 2  dc_block_range 2  feedback_range 4  gamma 2  resistor_width 5  allowance 4
     } {
         set values [dict get $targets $key]
         set range [expr {$key in {band dc_block_range}}]
@@ -511,6 +520,40 @@ proc ossa::lna::targets {path} {
         if {![string is double -strict $farad] || $farad < 0} {
             error "lna: targets in $path: wiring of $node '$farad' is not a capacitance"
         }
+    }
+
+    # Search targets
+    variable search_keys
+    foreach corner {sizing_corner check_corner fast_corner} {
+        if {[catch {ossa::kit::corner [dict get $targets $corner]} message]} {
+            error "lna: targets in $path: $corner: $message"
+        }
+    }
+    dict for {key names} $search_keys {
+        set values [dict get $targets $key]
+        if {[catch {dict size $values}] || [lsort [dict keys $values]] ne [lsort $names]} {
+            error "lna: targets in $path: $key must give [join $names {, }] and nothing else"
+        }
+        dict for {name value} $values {
+            set whole [expr {$key eq "search_counts"}]
+            if {![string is double -strict $value] || $value < ($whole && $name eq "refinements" ? 0 : 1e-300)
+                    || ($whole && ![string is entier -strict $value])} {
+                error "lna: targets in $path: $key $name '$value' is not a [expr {$whole ? {whole count} : {positive number}}]"
+            }
+        }
+    }
+    set previous 0.0
+    foreach level [dict get $targets frontier_mw] {
+        if {![string is double -strict $level] || $level <= $previous} {
+            error "lna: targets in $path: frontier_mw must rise through positive levels, '$level' does not"
+        }
+        set previous $level
+    }
+    if {$previous == 0.0} {
+        error "lna: targets in $path: frontier_mw holds no level"
+    }
+    if {[catch {ossa::search::ranges $targets} message]} {
+        error "lna: targets in $path: $message"
     }
     return $targets
 }
@@ -576,12 +619,12 @@ proc ossa::lna::switch_ohm {switch corner supply} {
         [dict get $switch w] $supply $near]}]
 }
 
-# Target drain current of each sized device.
-proc ossa::lna::device_currents {targets} {
+# Target drain current of each sized device at an operating point.
+proc ossa::lna::device_currents {point} {
     return [dict create \
-        M1 [dict get $targets stage1 current]  M2 [dict get $targets stage1 current] \
-        M3 [dict get $targets stage2 current]  M4 [dict get $targets stage2 current] \
-        M5 [dict get $targets stage3 current]  M6 [dict get $targets mirror current]]
+        M1 [dict get $point stage1 current]  M2 [dict get $point stage1 current] \
+        M3 [dict get $point stage2 current]  M4 [dict get $point stage2 current] \
+        M5 [dict get $point stage3 current]  M6 [dict get $point mirror current]]
 }
 
 # Small-signal figures of a device of width um at a bias and current.
@@ -904,62 +947,24 @@ proc ossa::lna::mim {farad cap} {
     return [dict create model cap_cmim w $side l $side count $count]
 }
 
-# Device sizes of the amplifier from the targets, at the sizing corner.
-# Returns a dict of the sizes and of what the reports print.
-proc ossa::lna::size {targets limits} {
+# Device sizes of the amplifier at an operating point, at the sizing
+# corner. Returns a dict of the sizes and of what the reports print.
+proc ossa::lna::size {targets limits point} {
     set corner [dict get $targets sizing_corner]
-    set length [dict get $targets length]
     set finger [dict get $targets finger]
-    set supply [dict get $targets supply]
-    set nmos sg13_lv_nmos
-    set pmos sg13_lv_pmos
-
-    # Mirror and VBN
-    set mirror [dict get $targets mirror]
-    set reference [diode $nmos $corner $length [dict get $mirror gm_id]]
-    set vbn [dict get $reference vgs]
-    set sizes [dict create M6 [mos $nmos [expr {[dict get $mirror current] / [dict get $reference id_w]}] $length $finger]]
-    set bias [dict create M6 $reference]
-
-    # Stacks, each PMOS at its diode bias and each NMOS at VBN
-    set drains {}
-    foreach {stage upper lower drain} {stage1 M1 M2 D1 stage2 M3 M4 D2} {
-        set current [dict get $targets $stage current]
-        set top [diode $pmos $corner $length [dict get $targets $stage pmos_gm_id]]
-        set level [expr {$supply - [dict get $top vgs]}]
-        set bottom [ossa::tables::bias $nmos $corner $length $vbn $level]
-        dict set sizes $upper [mos $pmos [expr {$current / [dict get $top id_w]}] $length $finger]
-        dict set sizes $lower [mos $nmos [expr {$current / [dict get $bottom id_w]}] $length $finger]
-        dict set bias $upper $top
-        dict set bias $lower [dict replace $bottom vds $level]
-        dict set drains $drain $level
-    }
-
-    # Stage 3 and its load
-    set stage3 [dict get $targets stage3]
-    set level [dict get $stage3 drain]
-    set point5 [ossa::tables::bias $nmos $corner $length $vbn $level]
-    dict set sizes M5 [mos $nmos [expr {[dict get $stage3 current] / [dict get $point5 id_w]}] $length $finger]
-    dict set bias M5 [dict replace $point5 vds $level]
-    dict set drains D3 $level
-    set widths [dict get $targets resistor_width]
-    dict set sizes RD [rppd $targets [dict get $widths RD] \
-        [expr {($supply - $level) / [dict get $stage3 current]}]]
-
-    # Reference resistor, less the switch M7 in its linear region
-    dict for {name device} [dict get $targets fixed] {
-        dict set sizes $name $device
-    }
-    set on [switch_ohm [dict get $sizes M7] $corner $supply]
-    dict set sizes RREF [rppd $targets [dict get $widths RREF] \
-        [expr {($supply - $vbn) / [dict get $mirror current] - $on}]]
+    set drawn [devices $targets $point]
+    set sizes [dict get $drawn sizes]
+    set bias [dict get $drawn bias]
+    set vbn [dict get $drawn vbn]
+    set drains [dict get $drawn drains]
+    set on [dict get $drawn switch_ohm]
 
     # Trim each width to the kit's current at its bias, because the kit's
     # ID/W moves with the finger width and the tables hold 5 um fingers.
     variable folder
     variable trim_passes
     variable trim_settled
-    set currents [device_currents $targets]
+    set currents [device_currents $point]
     for {set pass 0} {$pass <= $trim_passes} {incr pass} {
         set direct [direct $sizes $bias $corner [file join $folder direct]]
         set apart 0
@@ -983,15 +988,7 @@ proc ossa::lna::size {targets limits} {
     }
 
     # First passives, then the rules and the feedback search in turn
-    lassign [dict get $targets feedback_range] - range1 - range2
-    dict set sizes R1 [rppd $targets [dict get $widths R1] [expr {sqrt([::tcl::mathop::* {*}$range1])}]]
-    dict set sizes R2 [rppd $targets [dict get $widths R2] [expr {sqrt([::tcl::mathop::* {*}$range2])}]]
-    foreach name {RB1 RB2 RB3 RB4 RB5} {
-        dict set sizes $name [rppd $targets [dict get $widths RB] 3000.0]
-    }
-    foreach name {C1 C2 C3 C4 C5 C6 C7} {
-        dict set sizes $name [dict create model cap_cmim w 40.0 l 40.0 count 1]
-    }
+    set sizes [passives $sizes $targets]
     for {set round 0} {$round < 3} {incr round} {
         set rules [coupling_rules $sizes $targets]
         set sizes [dict get $rules sizes]
@@ -1001,8 +998,99 @@ proc ossa::lna::size {targets limits} {
     set rules [coupling_rules $sizes $targets]
     set sizes [dict get $rules sizes]
 
-    return [dict create sizes [order $sizes] vbn $vbn drains $drains bias $bias direct $direct \
+    return [dict create sizes [order $sizes] point $point vbn $vbn drains $drains bias $bias direct $direct \
         switch_ohm $on rules [dict get $rules report] search [dict get $search report]]
+}
+
+# The operating point that the targets give: the mirror, the three stage
+# currents and the gm/ID or drain level of each.
+proc ossa::lna::given_point {targets} {
+    set point {}
+    foreach key {mirror stage1 stage2 stage3} {
+        dict set point $key [dict get $targets $key]
+    }
+    return $point
+}
+
+# Device sizes of an operating point at the sizing corner, from the tables
+# alone: the mirror and VBN, each stack with its PMOS at its diode bias and
+# its NMOS at VBN, stage 3 with its load, the fixed devices and RREF.
+proc ossa::lna::devices {targets point} {
+    set corner [dict get $targets sizing_corner]
+    set length [dict get $targets length]
+    set finger [dict get $targets finger]
+    set supply [dict get $targets supply]
+    set nmos sg13_lv_nmos
+    set pmos sg13_lv_pmos
+
+    # Mirror and VBN
+    set mirror [dict get $point mirror]
+    set reference [diode $nmos $corner $length [dict get $mirror gm_id]]
+    set vbn [dict get $reference vgs]
+    set sizes [dict create M6 [mos $nmos [expr {[dict get $mirror current] / [dict get $reference id_w]}] $length $finger]]
+    set bias [dict create M6 $reference]
+
+    # Stacks, each PMOS at its diode bias and each NMOS at VBN
+    set drains {}
+    foreach {stage upper lower drain} {stage1 M1 M2 D1 stage2 M3 M4 D2} {
+        set current [dict get $point $stage current]
+        set top [diode $pmos $corner $length [dict get $point $stage pmos_gm_id]]
+        set level [expr {$supply - [dict get $top vgs]}]
+        set bottom [ossa::tables::bias $nmos $corner $length $vbn $level]
+        dict set sizes $upper [mos $pmos [expr {$current / [dict get $top id_w]}] $length $finger]
+        dict set sizes $lower [mos $nmos [expr {$current / [dict get $bottom id_w]}] $length $finger]
+        dict set bias $upper $top
+        dict set bias $lower [dict replace $bottom vds $level]
+        dict set drains $drain $level
+    }
+
+    # Stage 3 and its load
+    set stage3 [dict get $point stage3]
+    set level [dict get $stage3 drain]
+    set point5 [ossa::tables::bias $nmos $corner $length $vbn $level]
+    dict set sizes M5 [mos $nmos [expr {[dict get $stage3 current] / [dict get $point5 id_w]}] $length $finger]
+    dict set bias M5 [dict replace $point5 vds $level]
+    dict set drains D3 $level
+    set widths [dict get $targets resistor_width]
+    dict set sizes RD [rppd $targets [dict get $widths RD] \
+        [expr {($supply - $level) / [dict get $stage3 current]}]]
+
+    # Reference resistor, less the switch M7 in its linear region
+    dict for {name device} [dict get $targets fixed] {
+        dict set sizes $name $device
+    }
+    set on [switch_ohm [dict get $sizes M7] $corner $supply]
+    dict set sizes RREF [rppd $targets [dict get $widths RREF] \
+        [expr {($supply - $vbn) / [dict get $mirror current] - $on}]]
+    return [dict create sizes $sizes bias $bias vbn $vbn drains $drains switch_ohm $on]
+}
+
+# First passives: R1 and R2 at the middle of their ranges, each Rb at
+# 3 kohm and each capacitor at 40 um, for the rules and the feedback search
+# to replace.
+proc ossa::lna::passives {sizes targets} {
+    set widths [dict get $targets resistor_width]
+    lassign [dict get $targets feedback_range] - range1 - range2
+    dict set sizes R1 [rppd $targets [dict get $widths R1] [expr {sqrt([::tcl::mathop::* {*}$range1])}]]
+    dict set sizes R2 [rppd $targets [dict get $widths R2] [expr {sqrt([::tcl::mathop::* {*}$range2])}]]
+    foreach name {RB1 RB2 RB3 RB4 RB5} {
+        dict set sizes $name [rppd $targets [dict get $widths RB] 3000.0]
+    }
+    foreach name {C1 C2 C3 C4 C5 C6 C7} {
+        dict set sizes $name [dict create model cap_cmim w 40.0 l 40.0 count 1]
+    }
+    return $sizes
+}
+
+# Hold factors for the transistors of a set of sizes, so that the operating
+# point of those sizes takes them without an ngspice run.
+proc ossa::lna::keep_factors {sizes factors} {
+    variable factor_cache
+    set key {}
+    foreach name {M1 M2 M3 M4 M5 M6 M7} {
+        lappend key [dict get $sizes $name]
+    }
+    set factor_cache($key) $factors
 }
 
 # Sizes in the order of the sizes file.
@@ -1265,7 +1353,7 @@ proc ossa::lna::report {result targets limits} {
     lappend lines "  The direct current is the kit's, with the device alone at the bias that the tables gave it."
     lappend lines [format "  %-4s %-13s %6s %8s %5s %8s %6s %7s %7s %9s %9s %6s" \
         device model current direct vgs gm/ID fT_GHz width fingers W/L_law W_law ratio]
-    set currents [device_currents $targets]
+    set currents [device_currents [dict get $result point]]
     dict for {name bias} [dict get $result bias] {
         set device [dict get $sizes $name]
         set current [dict get $currents $name]

@@ -18,6 +18,7 @@ package ifneeded ossa 0.1 [list apply {{dir} {
         squarelaw.tcl
         fom.tcl
         lna.tcl
+        search.tcl
         targets.tcl
     } {
         uplevel #0 [list source [file join $dir $file]]

@@ -18,6 +18,7 @@ set targets {}
 dict set targets supply          1.2
 dict set targets sizing_corner   typical
 dict set targets check_corner    slow_hot
+dict set targets fast_corner     fast_cold
 dict set targets band            {0.7e9 4.6e9}
 dict set targets band_points     9
 dict set targets port_ohm        50.0
@@ -86,5 +87,39 @@ dict set targets wiring {
 }
 
 # What the wiring resistance and the 40 mismatch samples cost at slow_hot
-# in the landed design's sign-off, taken off each margin.
-dict set targets allowance       {s11_db 0.26  s21_db 1.12  nf_db 0.26}
+# in the landed design's sign-off, taken off each margin. The power
+# allowance is three standard deviations of the 200 samples of make mc at
+# fast_cold, 0.277 mW at commit 6733374.
+dict set targets allowance       {s11_db 0.26  s21_db 1.12  nf_db 0.26  power_mw 0.83}
+
+# ----------------------------------------------------------------------------
+# Operating-point search
+# ----------------------------------------------------------------------------
+
+# Range of each axis of the search, from a low end to a high end in a
+# count of evenly spaced points. Currents are in A, the stage-3 drain in V.
+dict set targets search {
+    mirror_current   {0.20e-3  0.60e-3  5}
+    mirror_gm_id     {6.0      10.0     5}
+    stage1_current   {3.0e-3   4.6e-3   5}
+    stage1_gm_id     {4.0      7.0      5}
+    stage2_current   {0.8e-3   2.0e-3   5}
+    stage2_gm_id     {3.5      6.5      5}
+    stage3_current   {1.2e-3   2.2e-3   5}
+    stage3_drain     {0.50     0.80     5}
+}
+
+# Passes over every axis, halvings of the spans about the best point, and
+# worker processes that share the candidates.
+dict set targets search_counts   {passes 2  refinements 2  jobs 2}
+
+# The margin that the design aims at in each row. Each margin is divided by
+# it, and the point with the greatest least quotient wins.
+dict set targets aim             {s11_db 1.0  s21_db 1.0  nf_db 0.3  power_share 0.2}
+
+# The reference current charges the NMOS gate networks to VBN within this
+# share of the wake aim. The self-biased nodes slew in the rest of it.
+dict set targets wake            {aim_ns 20.0  charge_share 0.5}
+
+# Power levels of the frontier, in mW.
+dict set targets frontier_mw     {7.0  8.0  9.0  10.0  11.0  11.7}

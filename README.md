@@ -59,6 +59,7 @@ The repository is laid out as the following table shows.
 | signoff/ | sign-off configuration, the configuration of the corner crossings, the locked specification and the open items |
 | tests/ | tcltest suites, their cases and fixtures, the fault patches of sign-off and the mutants of make mutants |
 | doc/ | the generated LNA datasheet with its plots, the pictures of the schematics and the layout, the review table, the cases of the plan's reviews and the noise budget of the layout's wiring |
+| doc/search/ | the frontier report of the operating-point search |
 | doc/mc/ | the Monte Carlo report of the LNA and the report of the corner crossings, with their histograms and lna_mc.py, which writes both |
 
 ## 5 Targets
@@ -74,6 +75,8 @@ The Makefile has the targets in the following table.
 | make check-layout | the project's own layout checks on the GDS: guard rings, dummies, matched groups, LU.b and the metal space beside wide lines (layout/README.md, section 5) |
 | make tables | build/tables/typical.tbl, slow_hot.tbl and fast_cold.tbl, one ngspice session each, the corners as parallel jobs |
 | make size | design/lna/sizes.tcl from the targets and the tables, failing when the committed file differs |
+| make search | build/search/lna_search.txt, the operating-point search within the ranges of the targets on two worker processes (section 9.7). It runs outside CI. |
+| make frontier | doc/search/lna_frontier.txt, the best point of the search at each power level of the targets (section 9.7). It runs outside CI. |
 | make bench-tables | the table build timed as one session per corner and as one ngspice run per length |
 | make test | the tables and the GDS, then every tcltest suite, ending with a line 'N passed, N failed' |
 | make signoff | `signoff run signoff/lna.toml` after the netlists, the layout and the LEF |
@@ -414,6 +417,20 @@ tests/sizer.test runs the sizer once on every `make test` and compares what it p
 | R1 at the break of the match | 4 | the worst in-band S11 of the model with R1 at the printed value, on the limit within 0.02 dB | sizer-r1-break, and lna-r1-break-resistive against a hand calculation on a resistive amplifier |
 
 The Miller part of G5 has no printed gain to compare with, and the sizer's VBN, drain levels, switch resistance and R2 are not compared with a second calculation. The predicted S-parameters and NF are compared with ngspice at typical in the schematic view only (section 9.4). The lna-power tests of tests/lna.test hold the sizer's own power check just inside and just past the limit, at zero and below zero, with the worst corner in either order, and on a garbled value.
+
+### 9.7 Operating-point search
+
+`tclsh bin/ossa search lna` searches the operating point within the ranges of the section Operating-point search of design/lna/targets.tcl: the mirror current and gm/ID, the three stage currents, the PMOS gm/ID of stages 1 and 2 and the drain level of stage 3. lib/ossa/search.tcl holds the search and its report. The sizer itself still sizes the point that the targets give, so the search only reports for now.
+
+Each candidate is sized from the tables alone with the kit's finger factors of the targets' point, which every candidate shares, so no candidate runs ngspice. Its coupling capacitors and Rb follow the rules of section 9.1 once, and R1 and R2 come from a log grid of 5 by 3 points at slow_hot. S11, S21 and NF are taken at typical and slow_hot and the power at fast_cold, each in the layout view after the allowances of the targets. The power allowance is three standard deviations of the 200 samples of `make mc` at fast_cold, 0.83 mW. Each margin is divided by the margin that the design aims at, 1 dB for S11 and S21, 0.3 dB for NF and 20 % of the power limit, and the point with the greatest least quotient wins. Two checks are made on every candidate, and a candidate that fails either does not meet. The reference current must charge the NMOS gate networks (C1, C4, C6, C8 and the gates of M2, M4, M5 and M6) to VBN within half of the wake aim of 20 ns. The PMOS gate return of each stage must keep (1 + A) / (2 pi Rb Cc) under 0.15 GHz at fast_cold, the corner of the highest gain and the least Rb Cc. A missed check costs its candidate a penalty and how far it is missed, so that the search still moves toward the points that pass.
+
+The search is a bounded coordinate search. It starts at the middle of every range, tries every grid value of each axis in turn about the best point in each of 2 passes, and then halves the span of every axis about the best point, 2 times. That is 193 candidates with five points per axis, shared between two worker processes that each load the tables once. A candidate that cannot be drawn, such as one that needs a resistor under the kit's least length, ranks below every other. The report names every axis of the chosen point that sits on an end of its range. `ossa search lna --frontier` runs the same search with each power level of the targets in place of the power limit and prints one line for each level.
+
+`make frontier` wrote doc/search/lna_frontier.txt on the working tree of commit @S@, in 444 s of wall time on two cores shared with another job of this project. Its last line is the search at the power limit of 11.7 mW, which took 193 candidates in about 98 s of that, some 1.0 s a candidate on one core. It chose a mirror of 0.425 mA at gm/ID 7.5, stage currents of 4.20, 1.10 and 1.45 mA, PMOS gm/ID of 4.56 and 3.50 and a stage-3 drain of 0.50 V. Its least quotient is 0.40, of the power row at 9.93 mW with 0.94 mW of margin, and the quotients of NF and S21 at slow_hot are 0.43 and 0.44. The gate charge takes 9.97 ns of its 10 ns. The Rb Cc window is missed by both PMOS gate returns. At fast_cold stage 1 has a gain A of 5.39 and stage 2 of 7.63 with Rb Cc of 4.67 and 4.61 ns, which puts the corners at 0.218 and 0.298 GHz. No point of the frontier passes the window at any level.
+
+The window is out of reach with the wake rule of section 9.1. That rule holds the largest Rb Cc over the corners to 7 ns, which leaves about 4.7 ns at fast_cold, so (1 + A) would have to stay under 2 pi x 0.15 GHz x 4.7 ns = 4.4 in both stages, a gain of 3.4 each, against the 5.4 and 7.6 of the best point, whose S21 at slow_hot has 0.44 dB of margin. The landed design passes sign-off with its corners above 0.15 GHz, as section 3 of the sizing report prints. A start-up circuit that bypasses the Rb resistors while the block wakes, as the fast-wake work plans, would free Rb Cc from the wake rule and bring the window within reach. Until then the search writes no sizes, `make check-sizes` and the report of an unmet point with its marks in the sizes file are not built, the sizer keeps the targets' point, and the row own:lna:sizer_spec stays open.
+
+tests/search.test holds the ranges, the quotients, the least and the better of two candidates in both orders, the search on a stand-in score with its peak inside and at either end of a range, the frontier, the worker protocol with stand-in workers that answer, fail, stop or answer garbage, and the targets of the search. It compares the gate charge and the gate corners with hand calculations, and one candidate at the targets' point with the sizer's prediction at slow_hot, within 0.5 dB. That candidate gave S11 -10.28, S21 14.61 and NF 5.20 dB against the prediction's -10.63, 14.49 and 5.28 dB, the difference coming from the coarse R1 and R2 grid.
 
 ## 10 CACE datasheet and the Tcl runner
 
