@@ -426,7 +426,7 @@ Each candidate is sized from the tables alone with the kit's finger factors of t
 
 The search is a bounded coordinate search. It starts at the middle of every range, tries every grid value of each axis in turn about the best point in each of 2 passes, and then halves the span of every axis about the best point, 2 times. That is 193 candidates with five points per axis, shared between two worker processes that each load the tables once. A candidate that cannot be drawn, such as one that needs a resistor under the kit's least length, ranks below every other. The report names every axis of the chosen point that sits on an end of its range. `ossa search lna --frontier` runs the same search with each power level of the targets in place of the power limit and prints one line for each level.
 
-`make frontier` wrote doc/search/lna_frontier.txt on the working tree of commit @S@, in 444 s of wall time on two cores shared with another job of this project. Its last line is the search at the power limit of 11.7 mW, which took 193 candidates in about 98 s of that, some 1.0 s a candidate on one core. It chose a mirror of 0.425 mA at gm/ID 7.5, stage currents of 4.20, 1.10 and 1.45 mA, PMOS gm/ID of 4.56 and 3.50 and a stage-3 drain of 0.50 V. Its least quotient is 0.40, of the power row at 9.93 mW with 0.94 mW of margin, and the quotients of NF and S21 at slow_hot are 0.43 and 0.44. The gate charge takes 9.97 ns of its 10 ns. The Rb Cc window is missed by both PMOS gate returns. At fast_cold stage 1 has a gain A of 5.39 and stage 2 of 7.63 with Rb Cc of 4.67 and 4.61 ns, which puts the corners at 0.218 and 0.298 GHz. No point of the frontier passes the window at any level.
+`make frontier` wrote doc/search/lna_frontier.txt on the working tree that became commit 8cfbf9f, before that commit's changes to the choice of the nearest frontier line, to the order in which the workers are read and to the checks of the targets, none of which changes a candidate. It took 444 s of wall time on two cores shared with another job of this project. Its last line is the search at the power limit of 11.7 mW, which took 193 candidates in about 98 s of that, some 1.0 s a candidate on one core. It chose a mirror of 0.425 mA at gm/ID 7.5, stage currents of 4.20, 1.10 and 1.45 mA, PMOS gm/ID of 4.56 and 3.50 and a stage-3 drain of 0.50 V. Its least quotient is 0.40, of the power row at 9.93 mW with 0.94 mW of margin, and the quotients of NF and S21 at slow_hot are 0.43 and 0.44. The gate charge takes 9.97 ns of its 10 ns. The Rb Cc window is missed by both PMOS gate returns. At fast_cold stage 1 has a gain A of 5.39 and stage 2 of 7.63 with Rb Cc of 4.67 and 4.61 ns, which puts the corners at 0.218 and 0.298 GHz. No point of the frontier passes the window at any level.
 
 The window is out of reach with the wake rule of section 9.1. That rule holds the largest Rb Cc over the corners to 7 ns, which leaves about 4.7 ns at fast_cold, so (1 + A) would have to stay under 2 pi x 0.15 GHz x 4.7 ns = 4.4 in both stages, a gain of 3.4 each, against the 5.4 and 7.6 of the best point, whose S21 at slow_hot has 0.44 dB of margin. The landed design passes sign-off with its corners above 0.15 GHz, as section 3 of the sizing report prints. A start-up circuit that bypasses the Rb resistors while the block wakes, as the fast-wake work plans, would free Rb Cc from the wake rule and bring the window within reach. Until then the search writes no sizes, `make check-sizes` and the report of an unmet point with its marks in the sizes file are not built, the sizer keeps the targets' point, and the row own:lna:sizer_spec stays open.
 
