@@ -21,7 +21,7 @@ TARGETS_JSON := build/targets/lna.json
 # the sizes file and keeps the undo buffer in memory for parallel runs.
 XSCHEM     = mkdir -p "$$HOME/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all netlist sizes-json targets-json gds lef check-layout tables table-files bench-tables size search frontier test signoff pictures clean
+.PHONY: all netlist sizes-json targets-json gds lef check-layout tables table-files bench-tables size check-sizes search frontier test signoff pictures clean
 .DELETE_ON_ERROR:
 .SECONDARY: build/bench/lna_rf.cace.spice build/bench/lna_wake.cace.spice
 
@@ -48,18 +48,18 @@ bench-tables:
 # Sizing
 # ----------------------------------------------------------------------------
 
-# The sizes file is committed. The check writes it anew and fails when the
-# committed one differs, which it then replaces.
-size: tables
-	$(TCLSH) bin/ossa size lna --output build/size/lna_sizes.tcl --report build/size/lna_report.txt \
-	    --run build/runs/size
-	@if cmp -s build/size/lna_sizes.tcl design/lna/sizes.tcl; then \
-	    echo "design/lna/sizes.tcl agrees with the sizer"; \
-	else \
-	    cp build/size/lna_sizes.tcl design/lna/sizes.tcl; \
-	    echo "design/lna/sizes.tcl differed from the sizer and is rewritten"; \
-	    exit 1; \
-	fi
+# The sizes file is committed. make size writes it anew, and make
+# check-sizes fails when the committed file differs from what the sizer
+# writes, naming the first line that differs.
+size: build/size/lna_sizes.tcl
+	cp build/size/lna_sizes.tcl design/lna/sizes.tcl
+
+check-sizes: build/size/lna_sizes.tcl
+	$(TCLSH) bin/ossa check-sizes --committed design/lna/sizes.tcl --written build/size/lna_sizes.tcl
+
+.PHONY: build/size/lna_sizes.tcl
+build/size/lna_sizes.tcl: tables
+	$(TCLSH) bin/ossa size lna --output $@ --report build/size/lna_report.txt --run build/runs/size
 
 # The operating-point search and its frontier, on two worker processes.
 # Both only report for now and run outside CI (README, section 9.7).

@@ -106,4 +106,71 @@ test sizes-input-12 {an empty dictionary fails} -body {
     ossa::sizes::check {}
 } -returnCodes error -match glob -result {*holds no device dictionary}
 
+# ----------------------------------------------------------------------------
+# Committed sizes against the sizer's
+# ----------------------------------------------------------------------------
+
+set committed [file join $root design lna sizes.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}] \
+    ossa-sizes-test-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# A copy of the committed sizes with one replacement
+proc sizes_copy {name old new} {
+    global committed scratch
+    set channel [open $committed rb]
+    set text [read $channel]
+    close $channel
+    if {$old ne "" && [string first $old $text] < 0} {
+        error "sizes_copy: '$old' is not in $committed"
+    }
+    set path [file join $scratch $name]
+    set channel [open $path wb]
+    puts -nonewline $channel [expr {$old eq "" ? $text : [string map [list $old $new] $text]}]
+    close $channel
+    return $path
+}
+
+test sizes-compare-1 {an equal copy has no difference} -body {
+    ossa::sizes::first_difference $committed [sizes_copy same.tcl "" ""]
+} -result {}
+
+test sizes-compare-2 {one changed size names its line and both texts} -body {
+    set path [sizes_copy changed.tcl "w  99.40" "w  99.41"]
+    set line [lsearch [split [read [set channel [open $committed]]] \n] "*M1 *"]
+    close $channel
+    string equal [ossa::sizes::first_difference $committed $path] \
+        "line [expr {$line + 1}]: $committed has '    M1    {model sg13_lv_pmos  w  99.40  l 0.13  ng 20}',\
+ the sizer wrote '    M1    {model sg13_lv_pmos  w  99.41  l 0.13  ng 20}'"
+} -result 1
+
+test sizes-compare-3 {a sizer file with an extra last line is named at that line} -body {
+    set path [sizes_copy longer.tcl "\n\}\n" "\n\}\n# extra\n"]
+    ossa::sizes::first_difference $committed $path
+} -match glob -result {line *: * has '', the sizer wrote '# extra'}
+
+test sizes-compare-4 {a sizer file cut short is named at its end} -body {
+    set path [sizes_copy shorter.tcl "\n\}\n" "\n"]
+    ossa::sizes::first_difference $committed $path
+} -match glob -result {line *: * has '\}', the sizer wrote ''}
+
+test sizes-compare-5 {a missing file fails} -body {
+    ossa::sizes::first_difference $committed [file join $scratch absent.tcl]
+} -returnCodes error -match glob -result {sizes: */absent.tcl: file not found}
+
+test sizes-compare-6 {ossa check-sizes exits 1 on one changed size and names the line} -body {
+    set path [sizes_copy command.tcl "ng 21" "ng 22"]
+    set failed [catch {exec [info nameofexecutable] [file join $root bin ossa] check-sizes \
+        --committed $committed --written $path 2>@1} output]
+    list $failed [string match "*check-sizes: the committed sizes differ from the sizer's at line *ng 22*" $output]
+} -result {1 1}
+
+test sizes-compare-7 {ossa check-sizes passes on an equal copy} -body {
+    exec [info nameofexecutable] [file join $root bin ossa] check-sizes \
+        --committed $committed --written [sizes_copy same.tcl "" ""]
+} -match glob -result {*agrees with the sizer}
+
+file delete -force $scratch
+
 cleanupTests

@@ -259,3 +259,38 @@ proc ossa::sizes::netlist_differences {path sizes} {
     }
     return $differences
 }
+
+# ----------------------------------------------------------------------------
+# Committed sizes against the sizer's
+# ----------------------------------------------------------------------------
+
+# The first line at which the committed sizes file and the one the sizer
+# wrote differ, as a sentence, or "" when they are equal byte for byte.
+proc ossa::sizes::first_difference {committed written} {
+    set texts {}
+    foreach path [list $committed $written] {
+        if {![file isfile $path]} {
+            error "sizes: $path: file not found"
+        }
+        set channel [open $path rb]
+        lappend texts [read $channel]
+        close $channel
+    }
+    lassign $texts old new
+    if {$old eq $new} {
+        return ""
+    }
+    set old_lines [split $old \n]
+    set new_lines [split $new \n]
+    set count [expr {max([llength $old_lines], [llength $new_lines])}]
+    for {set index 0} {$index < $count} {incr index} {
+        set a [lindex $old_lines $index]
+        set b [lindex $new_lines $index]
+        if {$a ne $b || $index >= [llength $old_lines] || $index >= [llength $new_lines]} {
+            set a [expr {$index < [llength $old_lines] ? "'$a'" : "the end of the file"}]
+            set b [expr {$index < [llength $new_lines] ? "'$b'" : "the end of the file"}]
+            return "line [expr {$index + 1}]: $committed has $a, the sizer wrote $b"
+        }
+    }
+    return "the files differ in their line endings"
+}
