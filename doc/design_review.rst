@@ -296,3 +296,60 @@ points (README, section 10.2) with 11.04 mW at mos_ff and 85 C, and at
 fast_hot the worst of the 40 samples drew 11.431 mW with a capability of
 1.00, the lowest of the crossings. That crossing remains the corner to
 watch for power.
+
+5 Findings of the operating-point search
+----------------------------------------
+
+The search of the operating point (README, section 9.7) raised four
+findings. The table below gives R25 to R28 with the test or run that
+covers each, and says plainly where none does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - A specification that no point meets ended in a power error and
+       left no sizes to study.
+     - medium
+     - When no point meets every row, the sizer writes the sizes of the
+       point with the greatest least quotient, marks each unmet row and
+       exits non-zero.
+     - Not covered. The search reports the best figure of each unmet row
+       with the point that reached it, but the sizer does not take its
+       point yet, and the unreachable-specification test is not written.
+   * - R26
+     - The model was compared with ngspice at typical only, while the
+       search ranks points at slow_hot and fast_cold.
+     - medium
+     - The predicted gain, input resistance and NF of the chosen point are
+       compared with ngspice at typical and slow_hot, and its power at
+       fast_cold.
+     - Partly. search-evaluate-sizer holds one candidate at the targets'
+       point to the sizer's own prediction at slow_hot within 0.5 dB. The
+       comparison with ngspice at slow_hot and fast_cold is not built.
+   * - R27
+     - The mirror current and the stage gains set the charge time of the
+       gate networks and the corner of each PMOS gate return, which no
+       candidate was checked for.
+     - high
+     - Every candidate is checked for both, a missed check ranks it below
+       every candidate that passes, and the report names each axis that
+       sits on an end of its range.
+     - search-charge-time and search-gate-corners against hand
+       calculations, search-score-charge and search-score-window with a
+       best candidate that misses each check, and search-on-bounds. The
+       search of README section 9.7 found no point that passes the Rb Cc
+       window under the wake rule.
+   * - R28
+     - The search had no line of its own in the CI budget.
+     - low
+     - The report states the time of one candidate beside the counts.
+     - The frontier report of README section 9.7, about 1.0 s a candidate
+       on one core and 193 candidates in about 98 s on two processes. The
+       search is not run in CI yet, so CI's log has no time for it.

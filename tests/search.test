@@ -778,4 +778,38 @@ test search-evaluate-margins {the power and S11 margins of the targets' point ag
 } -result {ok ok ok}
 
 file delete -force $scratch
+# ----------------------------------------------------------------------------
+# Checks in the score
+# ----------------------------------------------------------------------------
+
+# Gate returns at 0.10 GHz pass the 0.15 GHz window; one at 0.30 GHz
+# misses it by a factor of 2.
+set gates_pass {C2 {gain 3.0 seconds 5e-9 hertz 1.0e8} C5 {gain 3.0 seconds 5e-9 hertz 1.0e8}}
+set gates_miss {C2 {gain 3.0 seconds 5e-9 hertz 1.0e8} C5 {gain 9.0 seconds 5e-9 hertz 3.0e8}}
+set charge_pass {farad 8e-12 seconds 9e-9 allowed 1e-8 met 1}
+set charge_miss {farad 8e-12 seconds 1.5e-8 allowed 1e-8 met 0}
+
+test search-score-pass {a candidate that passes both checks scores its least quotient} -body {
+    ossa::search::score 0.4 $charge_pass $gates_pass 1 0.15e9
+} -result 0.4
+
+test search-score-charge {the best candidate that misses the gate charge ranks below a worse one that passes} -body {
+    set missed [ossa::search::score 2.0 $charge_miss $gates_pass 1 0.15e9]
+    set passed [ossa::search::score 0.1 $charge_pass $gates_pass 1 0.15e9]
+    list [expr {$passed > $missed}] [format %.3f $missed]
+} -result {1 -98.500}
+
+test search-score-window {the best candidate that misses the Rb Cc window ranks below a worse one that passes} -body {
+    set missed [ossa::search::score 2.0 $charge_pass $gates_miss 0 0.15e9]
+    set passed [ossa::search::score 0.1 $charge_pass $gates_pass 1 0.15e9]
+    list [expr {$passed > $missed}] [format %.3f $missed]
+} -result {1 -99.000}
+
+test search-score-nearer {of two that miss the window, the nearer one scores higher} -body {
+    set far [ossa::search::score 1.0 $charge_pass $gates_miss 0 0.15e9]
+    set near [ossa::search::score 1.0 $charge_pass \
+        {C2 {gain 3.0 seconds 5e-9 hertz 1.0e8} C5 {gain 5.0 seconds 5e-9 hertz 1.8e8}} 0 0.15e9]
+    expr {$near > $far}
+} -result 1
+
 cleanupTests

@@ -170,6 +170,21 @@ proc ossa::search::gate_corners {design sizes targets corner} {
     return $result
 }
 
+# Score of a candidate: its least quotient, less the penalty and how far a
+# check is missed when either is, so that the search still moves toward
+# the points that pass.
+proc ossa::search::score {lowest charge gates window_met corner_hz} {
+    variable check_penalty
+    if {[dict get $charge met] && $window_met} {
+        return $lowest
+    }
+    set excess [expr {max(0.0, [dict get $charge seconds] / [dict get $charge allowed] - 1.0)}]
+    dict for {capacitor entry} $gates {
+        set excess [expr {$excess + max(0.0, [dict get $entry hertz] / $corner_hz - 1.0)}]
+    }
+    return [expr {$lowest - $check_penalty - $excess}]
+}
+
 # ----------------------------------------------------------------------------
 # One candidate
 # ----------------------------------------------------------------------------
@@ -204,7 +219,6 @@ proc ossa::search::feedback {sizes targets limits factors} {
 # feedback grid, and the figures at the check corner are those of the
 # grid's best pair.
 proc ossa::search::evaluate {targets limits values factors} {
-    variable check_penalty
     set drawn [ossa::lna::devices $targets [point $values]]
     set sizes [ossa::lna::passives [dict get $drawn sizes] $targets]
     ossa::lna::keep_factors $sizes $factors
@@ -258,17 +272,8 @@ proc ossa::search::evaluate {targets limits values factors} {
     }
     set checks [dict create charge $charge window [dict create met $window_met gates $gates]]
 
-    # A missed check costs the penalty and how far it is missed, so that
-    # the search still moves toward the points that pass.
     set meets [expr {$lowest >= 0.0 && [dict get $charge met] && $window_met}]
-    set excess [expr {max(0.0, [dict get $charge seconds] / $allowed - 1.0)}]
-    dict for {capacitor entry} $gates {
-        set excess [expr {$excess + max(0.0, [dict get $entry hertz] / [dict get $targets corner_hz] - 1.0)}]
-    }
-    set score $lowest
-    if {![dict get $charge met] || !$window_met} {
-        set score [expr {$lowest - $check_penalty - $excess}]
-    }
+    set score [score $lowest $charge $gates $window_met [dict get $targets corner_hz]]
     return [dict create values $values figures $figures margins $margins quotients $quotients \
         binding $binding least $lowest score $score meets $meets checks $checks]
 }
