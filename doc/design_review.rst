@@ -330,9 +330,13 @@ covers each, and says plainly where none does yet.
      - The predicted gain, input resistance and NF of the chosen point are
        compared with ngspice at typical and slow_hot, and its power at
        fast_cold.
-     - Partly. search-evaluate-sizer holds one candidate at the targets'
-       point to the sizer's own prediction at slow_hot within 0.5 dB. The
-       comparison with ngspice at slow_hot and fast_cold is not built.
+     - lna-ngspice-gain-slow-hot, lna-ngspice-rin-slow-hot and
+       lna-ngspice-nf-slow-hot hold the model to ngspice on the committed
+       sizes at slow_hot, and lna-ngspice-power-fast-cold holds its power
+       at fast_cold (README, section 9.4). search-evaluate-sizer holds one
+       candidate at the targets' point to the sizer's prediction at
+       slow_hot within 0.5 dB. The chosen point of the search is not
+       compared, because the sizer does not take it yet.
    * - R27
      - The mirror current and the stage gains set the charge time of the
        gate networks and the corner of each PMOS gate return, which no

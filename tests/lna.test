@@ -937,6 +937,48 @@ test lna-ngspice-points {ngspice gives a figure at each of the band points} -bod
     llength [agreement_rows]
 } -result [dict get $committed_targets band_points]
 
+# The search ranks points at slow_hot and the power at fast_cold, so the
+# model is held to ngspice there as well.
+proc agreement_rows_at {corner} {
+    if {![info exists ::agreement_at($corner)]} {
+        set ::agreement_at($corner) [ossa::lna::compare $::committed $::committed_targets $::netlist \
+            [file join $::scratch agreement_$corner] $corner]
+    }
+    return $::agreement_at($corner)
+}
+
+proc agreement_at {corner figure} {
+    set misses {}
+    foreach row [agreement_rows_at $corner] {
+        if {$figure in [dict get $row misses]} {
+            lappend misses [format %.3g [dict get $row frequency]]
+        }
+    }
+    return $misses
+}
+
+test lna-ngspice-gain-slow-hot {the predicted gain agrees with ngspice at every band point at slow_hot} -body {
+    agreement_at slow_hot gain
+} -result {}
+
+test lna-ngspice-rin-slow-hot {the predicted input resistance agrees with ngspice at every band point at slow_hot} -body {
+    agreement_at slow_hot rin
+} -result {}
+
+test lna-ngspice-nf-slow-hot {the predicted NF agrees with ngspice at every band point at slow_hot} -body {
+    agreement_at slow_hot nf
+} -result {}
+
+# The power of the model at fast_cold against an ngspice operating point of
+# the schematic, within 1 % of ngspice.
+test lna-ngspice-power-fast-cold {the predicted power agrees with ngspice at fast_cold} -body {
+    set result [ossa::lna::compare_power $committed $committed_targets $netlist \
+        [file join $scratch power_fast_cold] fast_cold]
+    set model [dict get $result power]
+    set simulated [dict get $result power_ngspice]
+    expr {abs($model - $simulated) <= 0.01 * $simulated && $simulated > 0.008 ? "ok" : "$model W against $simulated W"}
+} -result ok
+
 # The table widths carry the stage currents, so each device alone at the
 # bias that the tables gave it must draw its current within 1 %.
 test lna-direct-currents {the kit's drain current of each stage device at its table bias} -body {

@@ -1653,9 +1653,11 @@ proc ossa::lna::deck {netlist targets corner} {
 # Gain, input resistance, input capacitance and NF at each band point, from
 # ngspice on the netlist and from the expressions on the schematic view,
 # side by side.
-proc ossa::lna::compare {sizes targets netlist folder} {
+proc ossa::lna::compare {sizes targets netlist folder {corner ""}} {
     variable agreement
-    set corner [dict get $targets sizing_corner]
+    if {$corner eq ""} {
+        set corner [dict get $targets sizing_corner]
+    }
     set deck [deck $netlist $targets $corner]
     set values [ossa::ngspice::run $folder lna_agreement [dict get $deck text] [dict get $deck names] -seed 1]
     set point [operating_point $sizes $targets $corner]
@@ -1675,6 +1677,36 @@ proc ossa::lna::compare {sizes targets netlist folder} {
         incr index
     }
     return $rows
+}
+
+# Supply power of the sized schematic at a corner from an ngspice
+# operating point, beside the model's, both in W.
+proc ossa::lna::compare_power {sizes targets netlist folder corner} {
+    set entry [ossa::kit::corner $corner]
+    set supply [dict get $targets supply]
+    set lines [list "* LNA schematic power against the model, $corner"]
+    lappend lines ".lib cornerMOSlv.lib mos_[dict get $entry process]"
+    lappend lines ".lib cornerRES.lib [dict get $entry res]"
+    lappend lines ".lib cornerCAP.lib [dict get $entry cap]"
+    lappend lines ".temp [dict get $entry temp]"
+    lappend lines ".include [file normalize $netlist]"
+    lappend lines ""
+    lappend lines "xdut in out vdd vdd 0 lna"
+    lappend lines "vvdd vdd 0 $supply"
+    lappend lines "rsource in 0 1g"
+    lappend lines "rload out 0 [format %.12g [dict get $targets port_ohm]]"
+    lappend lines ""
+    lappend lines ".control"
+    lappend lines "op"
+    lappend lines "let power = -$supply * i(vvdd)"
+    lappend lines "echo \"$::ossa::ngspice::begin_marker\""
+    lappend lines "print power"
+    lappend lines "echo \"$::ossa::ngspice::end_marker\""
+    lappend lines ".endc"
+    lappend lines ".end"
+    set values [ossa::ngspice::run $folder lna_power [join $lines \n] {power} -seed 1]
+    set point [operating_point $sizes $targets $corner]
+    return [dict create power [dict get $point power] power_ngspice [dict get $values power]]
 }
 
 # Figures of one row outside the agreement tolerances.
