@@ -382,7 +382,7 @@ The predicted gain, input resistance and NF were compared with ngspice on the si
 | 4.11 GHz | 21.10 dB | 20.72 dB | 47.6 ohm | 47.7 ohm | 3.89 dB | 3.85 dB |
 | 4.60 GHz | 20.18 dB | 19.78 dB | 45.4 ohm | 45.6 ohm | 3.95 dB | 3.91 dB |
 
-The search ranks points at slow_hot and their power at fast_cold, so the same comparison runs at slow_hot in the tests lna-ngspice-gain-slow-hot, lna-ngspice-rin-slow-hot and lna-ngspice-nf-slow-hot, with the same tolerances. On the committed sizes of commit cd4542b, run on the working tree of commit bc324be, the gain of the model at slow_hot lay 0.09 to 0.43 dB above ngspice, the input resistance within 1.1 % and the NF within 0.10 dB, the largest at 0.7 GHz (4.56 against 4.66 dB). `ossa::lna::compare_power` holds the model's supply power against an ngspice operating point of the schematic, and at fast_cold it gave 10.140 mW against 10.144 mW, which the test lna-ngspice-power-fast-cold holds within 1 %. The same run at fast_cold, which no test repeats, put the gain 0.06 to 0.38 dB above ngspice and the NF within 0.06 dB.
+The search ranks points at slow_hot and their power at fast_cold, so the same comparison runs at slow_hot in the tests lna-ngspice-gain-slow-hot, lna-ngspice-rin-slow-hot and lna-ngspice-nf-slow-hot, with the same tolerances. On the committed sizes of commit cd4542b, run on the working tree that became commit 89db5bf, the gain of the model at slow_hot lay 0.09 to 0.43 dB above ngspice, the input resistance within 1.1 % and the NF within 0.10 dB, the largest at 0.7 GHz (4.56 against 4.66 dB). `ossa::lna::compare_power` holds the model's supply power against an ngspice operating point of the schematic, and at fast_cold it gave 10.140 mW against 10.144 mW, which the test lna-ngspice-power-fast-cold holds within 1 %. The same run at fast_cold, which no test repeats, put the gain 0.06 to 0.38 dB above ngspice and the NF within 0.06 dB.
 
 The capacitance seen into IN is compared at the top of the band only, where the report gives it. At commit cd4542b `ossa::lna::compare` gave 299.3 fF from the schematic view and 294.4 fF from ngspice at 4.6 GHz, 1.6 % apart, and the test lna-ngspice-cin holds them within 5 %. Towards the bottom of the band the two lie further apart, 10.4 % at 0.7 GHz (280.7 and 313.1 fF). The cause of that difference has not been studied.
 
