@@ -320,9 +320,11 @@ covers each, and says plainly where none does yet.
      - When no point meets every row, the sizer writes the sizes of the
        point with the greatest least quotient, marks each unmet row and
        exits non-zero.
-     - Not covered. The search reports the best figure of each unmet row
-       with the point that reached it, but the sizer does not take its
-       point yet, and the unreachable-specification test is not written.
+     - search-unmet-exit, search-unmet-sizes, search-unmet-best and
+       search-unmet-frontier run ``ossa size lna --search`` with NF at
+       most 3 dB, and two more cases give it a garbled and a missing
+       limits file. ``make size`` does not search yet (README, section
+       9.7).
    * - R26
      - The model was compared with ngspice at typical only, while the
        search ranks points at slow_hot and fast_cold.

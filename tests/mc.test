@@ -148,7 +148,7 @@ proc targets_case {allowance} {
     return $path
 }
 
-set case_targets [targets_case {s11_db 0.26  s21_db 1.12  nf_db 0.26}]
+set case_targets [targets_case {s11_db 0.26  s21_db 1.12  nf_db 0.26 power_mw 0.83}]
 
 # The mc command on a case. Returns the exit code, the output, the report
 # path and the histogram folder.
@@ -402,11 +402,18 @@ test mc-limit-both-past {samples 0.0001 mW past either limit of power are both c
 test mc-allowance-table {each allowance against 3 sigma at slow_hot, with a hand calculation} -body {
     set text [good_text]
     list [row_of $text s11 dB] [row_of $text s21 dB] [row_of $text nf dB]
-} -result {{| s11 | dB | 0.260 | 0.735 | 0.240 | smaller than 3 sigma |} {| s21 | dB | 1.120 | 1.225 | 0.600 | smaller than 3 sigma |} {| nf | dB | 0.260 | 0.245 | 0.080 | at least 3 sigma |}}
+} -result {{| s11 | dB | slow_hot | 0.260 | 0.735 | 0.240 | smaller than 3 sigma |} {| s21 | dB | slow_hot | 1.120 | 1.225 | 0.600 | smaller than 3 sigma |} {| nf | dB | slow_hot | 0.260 | 0.245 | 0.080 | at least 3 sigma |}}
+
+# The case's power samples at fast_cold are 10.75, 11.05, 10.45 and 10.75
+# mW around a nominal 10.81 mW: sigma is sqrt(0.18 / 3) = 0.2449 mW, so
+# 3 sigma is 0.735 mW, and the worst sample lies 0.24 mW above nominal.
+test mc-allowance-power {the power allowance is compared at fast_cold, with a hand calculation} -body {
+    row_of [good_text] power mW
+} -result {| power | mW | fast_cold | 0.830 | 0.735 | 0.240 | at least 3 sigma |}
 
 test mc-allowance-sentence {the rows whose allowance is smaller than 3 sigma are named, and those without one} -body {
     lines_starting [good_text] "The allowances of"
-} -result {{The allowances of s11 and s21 are smaller than three standard deviations at slow_hot. The sizer has no allowance for power, k, delta and s12.}}
+} -result {{The allowances of s11 and s21 are smaller than three standard deviations at their corners. The sizer has no allowance for k, delta and s12.}}
 
 test mc-allowance-wiring {the report says that the allowance holds the wiring as well as mismatch} -body {
     string match "*The allowance holds the cost of the wiring as well as that of mismatch, and it is set here against three standard deviations of mismatch alone.*" [good_text]
@@ -414,38 +421,38 @@ test mc-allowance-wiring {the report says that the allowance holds the wiring as
 
 # 3 sigma of nf at slow_hot is 0.244949 dB.
 test mc-allowance-inside {an allowance of 0.2450 dB holds 3 sigma of 0.24495 dB} -body {
-    row_of [mc_text [copy_case] --targets [targets_case {s11_db 0.26 s21_db 1.12 nf_db 0.2450}]] nf dB
-} -result {| nf | dB | 0.245 | 0.245 | 0.080 | at least 3 sigma |}
+    row_of [mc_text [copy_case] --targets [targets_case {s11_db 0.26 s21_db 1.12 nf_db 0.2450 power_mw 0.83}]] nf dB
+} -result {| nf | dB | slow_hot | 0.245 | 0.245 | 0.080 | at least 3 sigma |}
 
 test mc-allowance-short {an allowance of 0.2449 dB is smaller than 3 sigma of 0.24495 dB} -body {
-    set text [mc_text [copy_case] --targets [targets_case {s11_db 0.26 s21_db 1.12 nf_db 0.2449}]]
+    set text [mc_text [copy_case] --targets [targets_case {s11_db 0.26 s21_db 1.12 nf_db 0.2449 power_mw 0.83}]]
     list [row_of $text nf dB] [lines_starting $text "The allowances of"]
-} -result {{| nf | dB | 0.245 | 0.245 | 0.080 | smaller than 3 sigma |} {{The allowances of s11, s21 and nf are smaller than three standard deviations at slow_hot. The sizer has no allowance for power, k, delta and s12.}}}
+} -result {{| nf | dB | slow_hot | 0.245 | 0.245 | 0.080 | smaller than 3 sigma |} {{The allowances of s11, s21 and nf are smaller than three standard deviations at their corners. The sizer has no allowance for k, delta and s12.}}}
 
 # The worst s11 sample at slow_hot lies -10.70 + 10.94 = 0.24 dB from
 # the nominal run.
 test mc-allowance-travel-inside {an allowance of 0.2401 dB holds the worst sample 0.24 dB from nominal} -body {
-    lines_starting [mc_text [copy_case] --targets [targets_case {s11_db 0.2401 s21_db 1.12 nf_db 0.26}]] "The allowances of"
-} -result {{The allowances of s11 and s21 are smaller than three standard deviations at slow_hot. The sizer has no allowance for power, k, delta and s12.}}
+    lines_starting [mc_text [copy_case] --targets [targets_case {s11_db 0.2401 s21_db 1.12 nf_db 0.26 power_mw 0.83}]] "The allowances of"
+} -result {{The allowances of s11 and s21 are smaller than three standard deviations at their corners. The sizer has no allowance for k, delta and s12.}}
 
 test mc-allowance-travel-past {an allowance of 0.2399 dB does not hold the worst sample 0.24 dB from nominal} -body {
-    lines_starting [mc_text [copy_case] --targets [targets_case {s11_db 0.2399 s21_db 1.12 nf_db 0.26}]] "The allowances of"
-} -result {{The allowances of s11 and s21 are smaller than three standard deviations at slow_hot. The worst of the 4 samples lies further from the nominal run than the allowance for s11. The sizer has no allowance for power, k, delta and s12.}}
+    lines_starting [mc_text [copy_case] --targets [targets_case {s11_db 0.2399 s21_db 1.12 nf_db 0.26 power_mw 0.83}]] "The allowances of"
+} -result {{The allowances of s11 and s21 are smaller than three standard deviations at their corners. The worst of the 4 samples lies further from the nominal run than the allowance for s11. The sizer has no allowance for k, delta and s12.}}
 
 test mc-allowance-none-short {with every allowance at least 3 sigma the report says so} -body {
-    lines_starting [mc_text [copy_case] --targets [targets_case {s11_db 0.8 s21_db 1.3 nf_db 0.26}]] "Every allowance"
-} -result {{Every allowance is at least three standard deviations at slow_hot. The sizer has no allowance for power, k, delta and s12.}}
+    lines_starting [mc_text [copy_case] --targets [targets_case {s11_db 0.8 s21_db 1.3 nf_db 0.26 power_mw 0.83}]] "Every allowance"
+} -result {{Every allowance is at least three standard deviations at its corner. The sizer has no allowance for k, delta and s12.}}
 
 test mc-allowance-one-short {a single short allowance is named alone} -body {
-    lines_starting [mc_text [copy_case] --targets [targets_case {s11_db 0.8 s21_db 1.12 nf_db 0.26}]] "The allowance of"
-} -result {{The allowance of s21 is smaller than three standard deviations at slow_hot. The sizer has no allowance for power, k, delta and s12.}}
+    lines_starting [mc_text [copy_case] --targets [targets_case {s11_db 0.8 s21_db 1.12 nf_db 0.26 power_mw 0.83}]] "The allowance of"
+} -result {{The allowance of s21 is smaller than three standard deviations at its corner. The sizer has no allowance for k, delta and s12.}}
 
 test mc-allowance-unknown-row {an allowance that names no sampled row fails} -body {
-    mc_fails [copy_case] --targets [targets_case {s11_db 0.26 s21_db 1.12 gain_db 0.26}]
-} -match glob -result {1 0 0 {lna_mc.py: */targets.tcl: allowance gain_db names no sampled row}}
+    mc_fails [copy_case] --targets [targets_case {s11_db 0.26 s21_db 1.12 gain_db 0.26 power_mw 0.83}]
+} -match glob -result {1 0 0 {lna_mc.py: */targets.tcl: the sizer's targets reader failed, lna: targets in */targets.tcl: allowance must give s11_db, s21_db, nf_db, power_mw and nothing else}}
 
 test mc-allowance-garbled {an allowance that is not a number fails in the sizer's reader} -body {
-    mc_fails [copy_case] --targets [targets_case {s11_db 0.26 s21_db 1.1o nf_db 0.26}]
+    mc_fails [copy_case] --targets [targets_case {s11_db 0.26 s21_db 1.1o nf_db 0.26 power_mw 0.83}]
 } -match glob -result {1 0 0 {lna_mc.py: */targets.tcl: the sizer's targets reader failed, lna: targets in */targets.tcl: allowance '1.1o' is not a positive number}}
 
 test mc-allowance-no-targets {a missing targets file fails} -body {

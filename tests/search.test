@@ -518,7 +518,7 @@ test search-share-stopped {a worker that stops fails the batch} -setup {
     ossa::search::share $workers $requests
 } -cleanup {
     ossa::search::stop_workers $workers
-} -returnCodes error -match regexp -result {^(search: a worker stopped without an answer|error writing "[^"]+": broken pipe)$}
+} -returnCodes error -match regexp -result {^search: a worker stopped (without an answer|before its request)$}
 
 test search-share-garbage {an answer of an unknown kind fails the batch} -setup {
     set workers [ossa::search::start_workers 2 [stand_in worker_garbage.tcl {done 42}]]
@@ -777,7 +777,6 @@ test search-evaluate-margins {the power and S11 margins of the targets' point ag
         [within [dict get $own quotients power] [expr {(11.7 - $power - 0.83) / 2.34}] 1e-9]
 } -result {ok ok ok}
 
-file delete -force $scratch
 # ----------------------------------------------------------------------------
 # Checks in the score
 # ----------------------------------------------------------------------------
@@ -811,5 +810,64 @@ test search-score-nearer {of two that miss the window, the nearer one scores hig
         {C2 {gain 3.0 seconds 5e-9 hertz 1.0e8} C5 {gain 5.0 seconds 5e-9 hertz 1.8e8}} 0 0.15e9]
     expr {$near > $far}
 } -result 1
+
+# ----------------------------------------------------------------------------
+# A specification that no point meets
+# ----------------------------------------------------------------------------
+
+# NF at most 3 dB is tighter than the locked 5.88 dB and out of reach of
+# every point, so the sizer must still write the sizes of the best point,
+# mark the unmet rows, print the best figure of each and the nearest
+# frontier line, and exit non-zero.
+set unmet_limits [file join $scratch unmet limits.toml]
+file mkdir [file dirname $unmet_limits]
+write_text $unmet_limits [string map {"max     = 5.88" "max     = 3.0"} [read_text $limits_path]]
+set unmet_sizes [file join $scratch unmet sizes.tcl]
+set unmet_report [file join $scratch unmet report.txt]
+set unmet_failed [catch {
+    exec [info nameofexecutable] [file join $root bin ossa] size lna --search \
+        --output $unmet_sizes --report $unmet_report --targets $command_targets --limits $unmet_limits \
+        --tables [file join $root build tables] --run [file join $scratch unmet run] 2>@1
+} unmet_output]
+
+test search-unmet-exit {the sizer exits non-zero and says that no point meets} -body {
+    list $unmet_failed [string match "*size: no point of the search meets every row and check*" $unmet_output]
+} -result {1 1}
+
+test search-unmet-sizes {the sizes of the best point are written and mark both NF rows} -body {
+    set text [read_text $unmet_sizes]
+    list [llength [regexp -all -inline {# Unmet: nf_typical, [0-9.]+ dB past its limit} $text]] \
+        [llength [regexp -all -inline {# Unmet: nf_slow_hot, [0-9.]+ dB past its limit} $text]] \
+        [dict exists [ossa::sizes::load $unmet_sizes] M1]
+} -result {1 1 1}
+
+test search-unmet-best {the report gives the best NF reached, its limit and the point that reached it} -body {
+    set text [read_text $unmet_report]
+    list [regexp {nf_slow_hot unmet: best [0-9.]+ dB against the limit of 3.0 dB, at mirror_current} $text] \
+        [regexp {nf_typical unmet: best [0-9.]+ dB against the limit of 3.0 dB, at mirror_current} $text]
+} -result {1 1}
+
+test search-unmet-frontier {the report ends its search with the nearest frontier line} -body {
+    set lines [split [read_text $unmet_report] \n]
+    set at [lsearch $lines "*Nearest line of the frontier:*"]
+    list [expr {$at >= 0}] [regexp {^\s+11\.70 } [lindex $lines $at+2]]
+} -result {1 1}
+
+test search-unmet-garbled-limits {a garbled limits file fails naming the file} -body {
+    set path [file join $scratch unmet garbled.toml]
+    write_text $path "\[\[spec\]\]\nfigure = \"rf.nf_max_db\"\nmax = 3.0\n"
+    catch {exec [info nameofexecutable] [file join $root bin ossa] size lna --search \
+        --output [file join $scratch unmet garbled.tcl] --limits $path --targets $command_targets 2>@1} output
+    set output
+} -match glob -result {*garbled.toml*}
+
+test search-unmet-missing-limits {a missing limits file fails naming the file} -body {
+    catch {exec [info nameofexecutable] [file join $root bin ossa] size lna --search \
+        --output [file join $scratch unmet missing.tcl] --limits [file join $scratch absent.toml] \
+        --targets $command_targets 2>@1} output
+    set output
+} -match glob -result {*absent.toml*}
+
+file delete -force $scratch
 
 cleanupTests

@@ -34,8 +34,10 @@ CORNER_PATTERN = re.compile(r"^\S+$")
 # Capability is taken against three standard deviations, and the mismatch
 # allowances of the sizer are compared with the same at their own corner.
 SIGMA_COUNT       = 3
-ALLOWANCE_CORNER  = "slow_hot"
-ALLOWANCE_SUFFIX  = "_db"
+
+# The sizer's allowances in dB are taken at the check corner, and its power
+# allowance in mW at the fast corner, where the supply current is highest.
+ALLOWANCE_CORNERS = {"_db": "slow_hot", "_mw": "fast_cold"}
 
 # Digits of a shown value, as decimals or as significant digits
 UNIT_DIGITS = {
@@ -301,10 +303,13 @@ def load_allowances(path, limits):
     names = {row["name"]: row for row in limits["sampled"]}
     allowances = {}
     for key, value in zip(words[0::2], words[1::2]):
-        name = key[:-len(ALLOWANCE_SUFFIX)] if key.endswith(ALLOWANCE_SUFFIX) else None
+        name, corner = None, None
+        for suffix, place in ALLOWANCE_CORNERS.items():
+            if key.endswith(suffix):
+                name, corner = key[:-len(suffix)], place
         if name not in names:
             raise ReportError(f"{path}: allowance {key} names no sampled row")
-        allowances[name] = number(value, f"{path} allowance {key}")
+        allowances[name] = (number(value, f"{path} allowance {key}"), corner)
     return allowances
 
 
@@ -491,9 +496,10 @@ def mc_document(args, limits, runs, results, allowances):
     # Allowances
     lines += ["## 3 Mismatch allowances", "",
               f"The sizer takes the allowance that {args.targets} gives a row off the row's margin. It holds "
-              f"what the wiring resistance and the 40 mismatch samples cost at {ALLOWANCE_CORNER} in the "
-              "landed design's sign-off. Table 3 compares each allowance with three standard deviations of "
-              f"the {args.samples} samples at {ALLOWANCE_CORNER}, and gives the distance from the nominal run to "
+              "what the wiring resistance and the 40 mismatch samples cost at its corner in the "
+              "landed design's sign-off, slow_hot for the rows in dB and fast_cold for power. Table 3 compares "
+              f"each allowance with three standard deviations of the {args.samples} samples at its corner, and "
+              "gives the distance from the nominal run to "
               "the worst sample towards the limit. The allowance holds the cost of the wiring as well as that "
               "of mismatch, and it is set here against three standard deviations of mismatch alone. An "
               "allowance smaller than 3 sigma is therefore short before the wiring takes its part.", ""]
@@ -504,10 +510,10 @@ def mc_document(args, limits, runs, results, allowances):
     for row in limits["sampled"]:
         if row["name"] not in allowances:
             continue
-        result = by_key.get((row["name"], ALLOWANCE_CORNER))
+        allowance, corner = allowances[row["name"]]
+        result = by_key.get((row["name"], corner))
         if result is None:
-            raise ReportError(f"row {row['name']} has an allowance but no run at {ALLOWANCE_CORNER}")
-        allowance = allowances[row["name"]]
+            raise ReportError(f"row {row['name']} has an allowance but no run at {corner}")
         spread = SIGMA_COUNT * result["stats"]["sigma"]
         travel = excess(row, result["stats"]["worst"]) - excess(row, result["nominal"])
         holds = allowance >= spread
@@ -515,20 +521,19 @@ def mc_document(args, limits, runs, results, allowances):
             short.append(row["name"])
         if travel > allowance:
             beyond.append(row["name"])
-        rows.append([row["name"], row["unit"] or "none", decimals(allowance, ALLOWANCE_DIGITS),
+        rows.append([row["name"], row["unit"] or "none", corner, decimals(allowance, ALLOWANCE_DIGITS),
                      decimals(spread, ALLOWANCE_DIGITS), decimals(travel, ALLOWANCE_DIGITS),
                      "at least 3 sigma" if holds else "smaller than 3 sigma"])
-    lines += table(["Row", "Unit", "Allowance", "3 sigma", "Nominal to worst", "Allowance against 3 sigma"],
-                   rows, "llrrrl")
+    lines += table(["Row", "Unit", "Corner", "Allowance", "3 sigma", "Nominal to worst", "Allowance against 3 sigma"],
+                   rows, "lllrrrl")
     lines.append("")
     without = [row["name"] for row in limits["sampled"] if row["name"] not in allowances]
     if len(short) == 1:
-        sentence = f"The allowance of {short[0]} is smaller than three standard deviations at {ALLOWANCE_CORNER}."
+        sentence = f"The allowance of {short[0]} is smaller than three standard deviations at its corner."
     elif short:
-        sentence = (f"The allowances of {listing(short)} are smaller than three standard deviations at "
-                    f"{ALLOWANCE_CORNER}.")
+        sentence = f"The allowances of {listing(short)} are smaller than three standard deviations at their corners."
     else:
-        sentence = f"Every allowance is at least three standard deviations at {ALLOWANCE_CORNER}."
+        sentence = "Every allowance is at least three standard deviations at its corner."
     if beyond:
         sentence += (f" The worst of the {args.samples} samples lies further from the nominal run than the "
                      f"allowance for {listing(beyond)}.")

@@ -534,6 +534,28 @@ proc ossa::search::unmet_lines {result limits} {
     return $lines
 }
 
+# Marks of the rows and checks that a candidate misses, one sentence each,
+# for the sizes file and the report.
+proc ossa::search::unmet_marks {candidate} {
+    set marks {}
+    dict for {key margin} [dict get $candidate margins] {
+        if {$margin < 0.0} {
+            set unit [expr {$key eq "power" ? "mW" : "dB"}]
+            lappend marks [format "Unmet: %s, %.2f %s past its limit after the allowances." \
+                $key [expr {-$margin}] $unit]
+        }
+    }
+    set charge [dict get $candidate checks charge]
+    if {![dict get $charge met]} {
+        lappend marks [format "Unmet: the gate charge takes %.2f ns of %.2f ns allowed." \
+            [expr {[dict get $charge seconds] * 1e9}] [expr {[dict get $charge allowed] * 1e9}]]
+    }
+    if {![dict get $candidate checks window met]} {
+        lappend marks "Unmet: the Rb Cc window of the PMOS gate returns at the fast corner."
+    }
+    return $marks
+}
+
 # ----------------------------------------------------------------------------
 # Processes
 # ----------------------------------------------------------------------------
