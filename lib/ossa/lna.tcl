@@ -1619,21 +1619,23 @@ proc ossa::lna::band_frequencies {targets} {
     return $result
 }
 
+# Model libraries, temperature and netlist of a deck at a corner.
+proc ossa::lna::corner_lines {netlist corner} {
+    set entry [ossa::kit::corner $corner]
+    return [list ".lib cornerMOSlv.lib mos_[dict get $entry process]" \
+        ".lib cornerRES.lib [dict get $entry res]" ".lib cornerCAP.lib [dict get $entry cap]" \
+        ".temp [dict get $entry temp]" ".include [file normalize $netlist]"]
+}
+
 # Deck of the sized schematic between the ports of the targets, with the
 # least DC block of the targets, for S-parameters and noise at the band
 # points.
 proc ossa::lna::deck {netlist targets corner} {
-    set entry [ossa::kit::corner $corner]
     set port [format %.12g [dict get $targets port_ohm]]
     set block [lindex [dict get $targets dc_block_range] 0]
     set frequencies [band_frequencies $targets]
     set count [llength $frequencies]
-    set lines [list "* LNA schematic against the expressions, $corner"]
-    lappend lines ".lib cornerMOSlv.lib mos_[dict get $entry process]"
-    lappend lines ".lib cornerRES.lib [dict get $entry res]"
-    lappend lines ".lib cornerCAP.lib [dict get $entry cap]"
-    lappend lines ".temp [dict get $entry temp]"
-    lappend lines ".include [file normalize $netlist]"
+    set lines [list "* LNA schematic against the expressions, $corner" {*}[corner_lines $netlist $corner]]
     lappend lines ""
     lappend lines "xdut in out vdd vdd 0 lna"
     lappend lines "vvdd vdd 0 [dict get $targets supply]"
@@ -1700,14 +1702,8 @@ proc ossa::lna::compare {sizes targets netlist folder {corner ""}} {
 # Supply power of the sized schematic at a corner from an ngspice
 # operating point, beside the model's, both in W.
 proc ossa::lna::compare_power {sizes targets netlist folder corner} {
-    set entry [ossa::kit::corner $corner]
     set supply [dict get $targets supply]
-    set lines [list "* LNA schematic power against the model, $corner"]
-    lappend lines ".lib cornerMOSlv.lib mos_[dict get $entry process]"
-    lappend lines ".lib cornerRES.lib [dict get $entry res]"
-    lappend lines ".lib cornerCAP.lib [dict get $entry cap]"
-    lappend lines ".temp [dict get $entry temp]"
-    lappend lines ".include [file normalize $netlist]"
+    set lines [list "* LNA schematic power against the model, $corner" {*}[corner_lines $netlist $corner]]
     lappend lines ""
     lappend lines "xdut in out vdd vdd 0 lna"
     lappend lines "vvdd vdd 0 $supply"
