@@ -292,7 +292,8 @@ def mos_group(layout, name, kind, length, islands, rail, drain_exit, gate_reach=
     its whole strap. With one source sheet, the sources also join a Metal2
     sheet that covers the lower part of the row and the rail side of the
     ring. With two, a second sheet over the upper part of the row returns
-    over the side of the ring away from the drain exit. Returns the cell and its ports in the cell's coordinates.
+    over the side of the ring away from the drain exit. Returns the cell
+    and its ports in the cell's coordinates.
     """
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"{name}: no MOS kind {kind}")

@@ -714,10 +714,7 @@ proc ossa::lna::operating_point {sizes targets corner {factors ""}} {
 proc ossa::lna::finger_factors {sizes targets} {
     variable factor_cache
     variable folder
-    set key {}
-    foreach name {M1 M2 M3 M4 M5 M6 M7} {
-        lappend key [dict get $sizes $name]
-    }
+    set key [factor_key $sizes]
     if {[info exists factor_cache($key)]} {
         return $factor_cache($key)
     }
@@ -1086,11 +1083,16 @@ proc ossa::lna::passives {sizes targets} {
 # point of those sizes takes them without an ngspice run.
 proc ossa::lna::keep_factors {sizes factors} {
     variable factor_cache
+    set factor_cache([factor_key $sizes]) $factors
+}
+
+# The transistor sizes that the factors of a set of sizes depend on.
+proc ossa::lna::factor_key {sizes} {
     set key {}
     foreach name {M1 M2 M3 M4 M5 M6 M7} {
         lappend key [dict get $sizes $name]
     }
-    set factor_cache($key) $factors
+    return $key
 }
 
 # Sizes in the order of the sizes file.

@@ -155,17 +155,13 @@ proc ossa::search::charge_time {design vbn current} {
 proc ossa::search::gate_corners {design sizes targets corner} {
     set low [lindex [dict get $targets band] 0]
     set at_low [ossa::lna::network $design $low]
-    set entry [ossa::kit::corner $corner]
     set result {}
     foreach {capacitor resistor gain} {C2 RB2 gain1 C5 RB4 gain2} {
         set swing [ossa::lna::magnitude [dict get $at_low $gain]]
-        set device [dict get $sizes $capacitor]
-        set farad [expr {[dict get $device count] * [ossa::passives::capacitance [dict get $entry cap] \
-            [dict get $device w] [dict get $device l]]}]
-        set ohm [ossa::passives::resistance [dict get $entry res] [dict get $entry temp] \
-            [dict get $sizes $resistor w] [dict get $sizes $resistor l]]
-        dict set result $capacitor [dict create gain $swing seconds [expr {$ohm * $farad}] \
-            hertz [ossa::lna::high_pass_corner [expr {1.0 + $swing}] [expr {$ohm * $farad}]]]
+        set seconds [dict get [ossa::lna::time_constants [dict get $sizes $resistor w] \
+            [dict get $sizes $resistor l] [dict get $sizes $capacitor]] $corner]
+        dict set result $capacitor [dict create gain $swing seconds $seconds \
+            hertz [ossa::lna::high_pass_corner [expr {1.0 + $swing}] $seconds]]
     }
     return $result
 }
@@ -221,11 +217,12 @@ proc ossa::search::feedback {sizes targets limits factors} {
 proc ossa::search::evaluate {targets limits values factors} {
     set drawn [ossa::lna::devices $targets [point $values]]
     set sizes [ossa::lna::passives [dict get $drawn sizes] $targets]
+
+    # The factors are held by the transistor sizes, which the passives
+    # below leave alone, so one call serves every operating point.
     ossa::lna::keep_factors $sizes $factors
     set sizes [dict get [ossa::lna::coupling_rules $sizes $targets] sizes]
-    ossa::lna::keep_factors $sizes $factors
     lassign [feedback $sizes $targets $limits $factors] sizes check_figures check_point
-    ossa::lna::keep_factors $sizes $factors
 
     # Figures at the sizing and fast corners
     set sizing [dict get $targets sizing_corner]
