@@ -429,7 +429,7 @@ Each candidate is sized from the tables alone with the kit's finger factors of t
 
 The search is a bounded coordinate search. It starts at the middle of every range, tries every grid value of each axis in turn about the best point in each of 2 passes, and then halves the span of every axis about the best point, 2 times. That is 193 candidates with five points per axis, shared between two worker processes that each load the tables once. A candidate that cannot be drawn, such as one that needs a resistor under the kit's least length, ranks below every other. The report names every axis of the chosen point that sits on an end of its range. `ossa search lna --frontier` runs the same search with each power level of the targets in place of the power limit and prints one line for each level.
 
-`make frontier` wrote doc/search/lna_frontier.txt on the working tree that became commit 8cfbf9f, before that commit's changes to the choice of the nearest frontier line, to the order in which the workers are read and to the checks of the targets, none of which changes a candidate. It took 444 s of wall time on two cores shared with another job of this project. Its last line is the search at the power limit of 11.7 mW, which took 193 candidates in about 98 s of that, some 1.0 s a candidate on one core. It chose a mirror of 0.425 mA at gm/ID 7.5, stage currents of 4.20, 1.10 and 1.45 mA, PMOS gm/ID of 4.56 and 3.50 and a stage-3 drain of 0.50 V. Its least quotient is 0.40, of the power row at 9.93 mW with 0.94 mW of margin, and the quotients of NF and S21 at slow_hot are 0.43 and 0.44. The gate charge takes 9.97 ns of its 10 ns. The Rb Cc window is missed by both PMOS gate returns. At fast_cold stage 1 has a gain A of 5.39 and stage 2 of 7.63 with Rb Cc of 4.67 and 4.61 ns, which puts the corners at 0.218 and 0.298 GHz. No point of the frontier passes the window at any level.
+`make frontier` wrote doc/search/lna_frontier.txt on the working tree that became commit 8cfbf9f, before that commit's changes to the choice of the nearest frontier line, to the order in which the workers are read and to the checks of the targets, none of which changes a candidate. It took 444 s of wall time on two cores shared with another job of this project. Its last line is the search at the power limit of 11.7 mW, which took 193 candidates in about 98 s of that, some 1.0 s a candidate on one core. `make search` on the working tree of commit 64b0f11, with no other job on the machine, chose the same point with the same figures in 49.2 s, 509 ms a candidate on one core. It chose a mirror of 0.425 mA at gm/ID 7.5, stage currents of 4.20, 1.10 and 1.45 mA, PMOS gm/ID of 4.56 and 3.50 and a stage-3 drain of 0.50 V. Its least quotient is 0.40, of the power row at 9.93 mW with 0.94 mW of margin, and the quotients of NF and S21 at slow_hot are 0.43 and 0.44. The gate charge takes 9.97 ns of its 10 ns. The Rb Cc window is missed by both PMOS gate returns. At fast_cold stage 1 has a gain A of 5.39 and stage 2 of 7.63 with Rb Cc of 4.67 and 4.61 ns, which puts the corners at 0.218 and 0.298 GHz. No point of the frontier passes the window at any level.
 
 The window is out of reach with the wake rule of section 9.1. That rule holds the largest Rb Cc over the corners to 7 ns, which leaves about 4.7 ns at fast_cold, so (1 + A) would have to stay under 2 pi x 0.15 GHz x 4.7 ns = 4.4 in both stages, a gain of 3.4 each, against the 5.4 and 7.6 of the best point, whose S21 at slow_hot has 0.44 dB of margin. The landed design passes sign-off with its corners above 0.15 GHz, as section 3 of the sizing report prints. A start-up circuit that bypasses the Rb resistors while the block wakes, as the fast-wake work plans, would free Rb Cc from the wake rule and bring the window within reach. Until then `make size` and `make check-sizes` keep sizing the targets' point, and the row own:lna:sizer_spec stays open.
 
@@ -524,4 +524,4 @@ The case runner-deck-moved of tests/runner.test copies the project to another pa
 
 signoff/pending lists every row, cell and fault of the plan that is not met or not built yet, each with its reason. CI prints it. The row own:lna:mc has left it, because `make mc` and its report are built (section 6.6). The rows lna:lef, lna:rebuilt, own:lna:rule_scripts, own:lna:em and the faults guard_ring_removed and dummies_removed have left it with the LEF, the own layout checks and the source sheets of the layout notes, sections 3 to 6. M6 sets M2 and M4 from other columns of the floorplan, so those two ratios are not common-centroid (layout notes, section 4). The locked list has no row for it, so it is not in signoff/pending.
 
-The locked list also holds lna:spec:wake_small_block and lna:spec:wake_large_block, the project's own wake rows of the start-up circuit. They are not in signoff/pending, because the LNA configuration has no such rows yet and sign-off fails a pending row under which nothing fails. They come back with the rows, in the change that builds the start-up circuit. own:lna:fast_wake stands for that work until then.
+The locked list also holds lna:spec:wake_small_block and lna:spec:wake_large_block, the project's own wake rows of the start-up circuit. They are not in signoff/pending, because the LNA configuration has no such rows yet and sign-off fails a pending row under which nothing fails. They come back with the rows, in the change that builds the start-up circuit. The locked fault row lna:faults:startup_removed left signoff/pending for the same reason once every other fault was caught, because signoff/lna.toml has no such fault until the start-up circuit exists. own:lna:fast_wake stands for the start-up circuit, its wake rows and its fault until then.
