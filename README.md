@@ -98,11 +98,11 @@ The LNA has the pins of the following table.
 
 | pin | direction | function |
 |-----|-----------|----------|
-| IN | input | RF input, 50 ohm, at the stage-1 drain level, through the board's DC block (section 6.2) |
+| IN | input | RF input, 50 ohm, at the stage-1 drain level, through the board's DC block (section 6.2), specified on the bare pin without pad or ESD load (section 6.3) |
 | OUT | output | RF output, 50 ohm, AC-coupled on chip |
 | EN | input | enable, asserted high, 1.2 V logic |
-| VDD | supply | 1.2 V |
-| VSS | supply | ground and substrate |
+| VDD | supply | 1.2 V exactly, decoupled outside the block (section 6.3) |
+| VSS | supply | ground and substrate, and the ground of both RF ports |
 
 ### 6.2 Operation and the board's DC block
 
@@ -122,6 +122,8 @@ In sleep IN follows the stage-1 drain to about 1.14 V, and the DC block charges 
 | decay of IN, 100 pF | 66.7 ns | 75.0 ns | 59.0 ns |
 
 ### 6.3 Active figures
+
+The rows are specified at VDD = 1.2 V only, with both RF ports referred to VSS, no inductance in VDD or VSS and no pad or ESD load on the pins, as the sign-off and CACE benches hold them. The block holds no decoupling between VDD and VSS of its own. On the extracted netlist with nominal devices, binding rows fail outside these conditions. The power row fails at fast_cold with VDD 5 % high, because the reference resistor RREF sets the mirror current from VDD, and S21 and NF fail at slow_hot with VDD 10 % low. A tenth of a nanohenry between VSS and the ground of the ports fails S11 at slow_hot, and a nanohenry in series with VDD without decoupling takes K below 1 at fast_cold, so the integration must provide decoupling and a low-inductance common ground. The kit's 2 kV ESD diodes with a pad on IN fail S11 at slow_hot.
 
 The figures below come from the sign-off in `.ci/run` on a clean clone of commit cda7a56 with six cores, beside other jobs. The sizes are those that the sizer wrote at commit cd4542b (section 9.3), and the layout has the source sheets and widened stripes of the layout notes, section 6. The rf bench holds the least DC block of 25 pF. The benches ran on the netlist that Magic extracted from the layout with wire resistance, and sign-off judged each binding row on 40 mismatch samples at each of the three corners. Every binding row held, as the following table shows with the worst of the 40 samples at each corner.
 
